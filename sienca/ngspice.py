@@ -1,0 +1,68 @@
+"""Run ngspice in batch mode on a deck of our own, one thread, with the IHP SG13G2 OSDI models loaded.
+
+Used by `make tables`, `make size` and the command benches. Inside a signoff command bench the models come from
+$SIGNOFF_HEADER; outside one (tables, size) `header(corner)` writes the kit's corner sections itself.
+"""
+import os
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Corners of the specification (process, vdd, temp, res/cap/hbt). Kept equal to signoff/sienca.limits.toml.
+CORNERS = {
+    "typical": ("tt", 1.2, 27, "typ"),
+    "slow": ("ss", 1.08, -40, "wcs"),
+    "fast": ("ff", 1.32, 85, "bcs"),
+    "slow_hot": ("ss", 1.08, 85, "wcs"),
+}
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed an error: the figures of that run are worthless."""
+
+
+def header(corner="typical"):
+    """Model sections, temperature and vdd of one corner, as signoff's header gives them."""
+    process, vdd, temp, rc = CORNERS[corner]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{rc}",
+        f".lib {MODELS}/cornerCAP.lib cap_{rc}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]) + "\n"
+
+
+def write_spiceinit(folder):
+    """Start-up file beside the deck: one thread and the kit's compiled Verilog-A models (PSP, r3_cmc)."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {p}" for p in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+ERROR_WORDS = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open",
+               "too few parameters", "too many parameters", "unknown subckt", "no such command")
+
+
+def run(deck_text, folder, name="run", timeout=1800):
+    """Write folder/name.sp, run it, and return the log text. Raise SimulationError on any error line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=timeout, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if any(word in line.lower() for word in ERROR_WORDS) and "warning" not in line.lower()
+           and not line.lower().lstrip().startswith("note")]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
+    return log

@@ -1,0 +1,35 @@
+# SIENCA make targets. Python runs from .venv (made here); ngspice and signoff come from the machine.
+#   make tables   gm/ID, fT and gamma tables of sg13_lv at typical (build/tables/)
+#   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
+#   make sim      every bench once at CORNER (default typical) through `signoff sim`
+#   make unit     the unit tests of the product code (pytest)
+#   make test     what CI runs: everything above, then `signoff run signoff/sienca.toml`, whole
+CORNER ?= typical
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+BENCHES := ac stab enable supply off iip3 trim
+
+.PHONY: venv tables size sim unit test clean
+venv: $(VENV)/done
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: venv
+	python -m sienca.tables
+
+size: tables
+	python -m sienca.size
+
+sim: venv
+	for b in $(BENCHES); do signoff sim signoff/sienca.toml $$b --corner $(CORNER) || exit 1; done
+
+unit: venv
+	python -m pytest -q tests
+
+test: tables size unit
+	signoff run signoff/sienca.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+"""Figures of the plain-deck benches, printed as 'name = number' for signoff (post = "python3 -m sienca.post B").
+
+Each function reads the raw files that its deck wrote in the run folder ($SIGNOFF_DIR, or the folder given as the
+second argument) and computes the figures with sienca/rf.py. Any missing file, vector or window raises, so a bench
+that could not be measured fails.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sienca import rf
+
+F_RF = 1.5e9          # Hz, the frequency of the gain, Rin and enable figures
+DEVICES = [f"@n.xdut.xcore.xm{i}.nsg13_lv_nmos" for i in range(1, 9)]   # M1-M8 of sienca_core
+
+
+def say(name, value, fmt="{:.4g}"):
+    if not math.isfinite(value):
+        raise rf.MeasurementError(f"{name} is not finite: {value}")
+    print(f"{name} = " + fmt.format(value))
+
+
+def one(plots, name):
+    return rf.plot(plots, name)
+
+
+def at(plot, vector, f):
+    """The value of a vector at the AC point f (which the deck's sweep must hold)."""
+    freq = rf.frequency(plot)
+    i = int(np.argmin(abs(freq - f)))
+    if abs(freq[i] - f) > 1e-6 * f:
+        raise rf.MeasurementError(f"no AC point at {f:g} Hz")
+    return vector[i]
+
+
+def mean_over(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoids on the transient's own points, ends interpolated)."""
+    t, y = np.asarray(t).real, np.asarray(y).real
+    slack = 1e-9 * (t1 - t0)
+    if not (t[0] - slack <= t0 < t1 <= t[-1] + slack):
+        raise rf.MeasurementError(f"window [{t0:g}, {t1:g}] s outside the run [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t0) & (t < t1)
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.interp(tt, t, y)
+    return float(np.trapezoid(yy, tt) / (t1 - t0))
+
+
+def headroom_mv(op):
+    """Least V_DS - V_DSsat of M1-M8, mV (the plan asks >= 50 mV)."""
+    return 1e3 * min(float(op[f"{d}[vds]"][0].real - op[f"{d}[vdss]"][0].real) for d in DEVICES)
+
+
+def ac(folder):
+    op = one(rf.read_raw(folder / "ac_op.raw"), "operating point")
+    sweep = one(rf.read_raw(folder / "ac.raw"), "ac analysis")
+    say("gain_db", float(at(sweep, rf.gain_db(sweep), F_RF)))
+    say("rin_ohm", float(at(sweep, rf.zin(sweep), F_RF).real))
+    say("s11_db", float(at(sweep, rf.s11_db(rf.zin(sweep)), F_RF)))
+    say("headroom_mv", headroom_mv(op))
+    say("idd_ma", -1e3 * float(op["i(vdd)"][0].real))
+    say("out_dc_v", float(op["v(outp)"][0].real))
+
+
+def stab(folder):
+    p1 = one(rf.read_raw(folder / "stab_p1.raw"), "ac analysis")
+    p2 = one(rf.read_raw(folder / "stab_p2.raw"), "ac analysis")
+    freq = rf.frequency(p1)
+    if not np.array_equal(freq, rf.frequency(p2)):
+        raise rf.MeasurementError("the two stab runs have different frequencies")
+    mu = rf.mu_from_z(rf.z_from_runs(p1, p2))
+    say("mu_min", rf.worst(mu, "min"))
+    say("mu_min_at_ghz", float(freq[int(np.argmin(mu))]) / 1e9)
+
+
+def enable(folder, edge=0.1e-6):
+    """settle_db = |G(1 us) - G_ac|: the tone's gain in the 20 cycles ending 1 us after the edge against the AC gain
+    at the started operating point (same corner, trim). The tone's EMF is read from the same run, v(sp, sn)."""
+    g_ac = float(at(one(rf.read_raw(folder / "enable_ac.raw"), "ac analysis"),
+                    rf.gain_db(one(rf.read_raw(folder / "enable_ac.raw"), "ac analysis")), F_RF))
+    tran = one(rf.read_raw(folder / "enable_tran.raw"), "transient")
+    t = tran["time"].real
+    out = (tran["v(outp)"] - tran["v(outn)"]).real
+    emf = (tran["v(sp)"] - tran["v(sn)"]).real
+    g = {}
+    for us in (1, 3, 4):
+        t_end = edge + us * 1e-6
+        g[us] = 20 * math.log10(rf.tone_amplitude(t, out, F_RF, t_end) / (rf.tone_amplitude(t, emf, F_RF, t_end) / 2))
+    say("settle_db", abs(g[1] - g_ac))
+    say("gain_ac_db", g_ac)
+    say("gain_1us_db", g[1])
+    say("gain_3us_db", g[3])
+    say("gain_4us_db", g[4])
+    say("drift_db", abs(g[3] - g[4]))
+    say("final_db", abs(g[4] - g_ac))
+
+
+def supply(folder):
+    """start_ratio for run 1 (100 us ramp, read 1 us after it) and run 2 (en edge at 2 us, read 1 us after it),
+    each over the operating point's supply current; power from run 2."""
+    i_op = -float(one(rf.read_raw(folder / "supply_op.raw"), "operating point")["i(vdd)"][0].real)
+    if not i_op > 0:
+        raise rf.MeasurementError(f"operating point supply current {i_op} A is not positive")
+    reads = {}
+    for run, (t0, t1) in (("run1", (100.9e-6, 101e-6)), ("run2", (2.9e-6, 3.0e-6))):
+        tran = one(rf.read_raw(folder / f"supply_{run}.raw"), "transient")
+        t = tran["time"].real
+        reads[run] = (mean_over(t, -tran["i(vdd)"].real, t0, t1), mean_over(t, tran["v(vdd)"].real, t0, t1))
+    for run in ("run1", "run2"):
+        say("start_ratio", reads[run][0] / i_op)
+    say("power_mw", 1e3 * reads["run2"][0] * reads["run2"][1])
+    say("i_op_ma", 1e3 * i_op)
+    say("i_run1_ma", 1e3 * reads["run1"][0])
+    say("i_run2_ma", 1e3 * reads["run2"][0])
+
+
+def off(folder, fall=1e-6):
+    """Supply current averaged 10-12 us after en falls, uA; the outputs' least level there, V."""
+    tran = one(rf.read_raw(folder / "off.raw"), "transient")
+    t = tran["time"].real
+    say("idd_ua", 1e6 * mean_over(t, -tran["i(vdd)"].real, fall + 10e-6, fall + 12e-6))
+    say("out_off_v", min(mean_over(t, tran[v].real, fall + 10e-6, fall + 12e-6) for v in ("v(outp)", "v(outn)")))
+
+
+def iip3(folder, f1=1.5e9, f2=1.51e9, t_start=40e-9, t_end=140e-9, r_source=100.0):
+    """Two-tone IIP3 at the output, the input tone's available power from its EMF read in the same run."""
+    tran = one(rf.read_raw(folder / "iip3.raw"), "transient")
+    t = tran["time"].real
+    emf = (tran["v(sp)"] - tran["v(sn)"]).real
+    # f1 makes 150 periods of the window and f2 151: the DFT bin of f1 holds f1 alone.
+    emf_f1 = rf.tone_amplitude(t, emf, f1, t_end, cycles=round((t_end - t_start) * f1))
+    pin_dbm = 10 * math.log10(emf_f1 ** 2 / (8 * r_source) / 1e-3)
+    value, amp = rf.iip3_dbm(t, (tran["v(outp)"] - tran["v(outn)"]).real, f1, f2, t_start, t_end, pin_dbm)
+    say("iip3_dbm", value)
+    say("pin_dbm", pin_dbm)
+    say("im3_dbc", 20 * math.log10(min(amp["2f1-f2"], amp["2f2-f1"]) / amp["f1"]))
+
+
+BENCHES = {"ac": ac, "stab": stab, "enable": enable, "supply": supply, "off": off, "iip3": iip3}
+
+if __name__ == "__main__":
+    bench = sys.argv[1]
+    folder = Path(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_DIR"])
+    BENCHES[bench](folder)

@@ -1,0 +1,117 @@
+"""The trim command bench: every code's transistor figures in one ngspice run per corner or mismatch sample.
+
+One deck sweeps the 16 codes by alterparam and reset, so the operating points, AC and noise of every code share
+one mismatch draw (R12). For each code: the least V_DS - V_DSsat of M1-M8, gain and S11 over 0.8-2.5 GHz and .noise
+over 0.8-2.5 GHz (0.1 GHz steps, 1.5 GHz among them). NF counts the source at 290 K (sienca/rf.py).
+
+The picked code is 1000, the nominal code, until the noise model lands and picks it (listed in signoff/pending).
+Printed for signoff: nf_max_db, gain_min_db, s11_max_db over the band at the picked code; nf_gap_db, the picked
+code's NF at 1.5 GHz minus the least of all 16 codes'; and NF at 0.8, 1.5 and 2.5 GHz, headroom_mv, every code's
+NF at 1.5 GHz.
+
+Run as a signoff command (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP set), or by hand with
+`python -m sienca.trim CORNER` (the kit's corner sections and the schematics; folder build/trim/CORNER).
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sienca import ngspice, rf
+from sienca.post import DEVICES, headroom_mv
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = [format(c, "04b") for c in range(16)]
+PICKED = "1000"            # nominal code; the model-based pick replaces it
+BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
+
+
+def deck(header_includes):
+    f0, f1, n = BAND
+    probes = " ".join(f"{d}[{p}]" for d in DEVICES for p in ("vds", "vdss"))
+    lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
+        f".include {ROOT}/netlist/sienca.sp",
+        ".param t3=1 t2=0 t1=0 t0=0",
+        ".param va=0 fa=1.5e9 vb=0 fb=1.51e9",
+        f".include {ROOT}/benches/fixture.inc",
+        f".include {ROOT}/benches/source.inc",
+        f".include {ROOT}/benches/nodeset.inc",
+        "VDD vdd 0 {vdd}",
+        "VEN enx 0 {vdd}",
+        ".control",
+    ]
+    for code in CODES:
+        bits = " ".join(f"t{3 - i}={b}" for i, b in enumerate(code))
+        lines += [
+            f"alterparam {bits}",
+            "reset",
+            "op",
+            f"write trim_op_{code}.raw i(vdd) {probes}",
+            f"ac lin {n} {f0} {f1}",
+            f"write trim_ac_{code}.raw v(inp) v(inn) v(outp) v(outn) i(vsrc)",
+            f"noise v(outp,outn) vsrc lin {n} {f0} {f1} 1",
+            "setplot noise1",
+            f"write trim_noise_{code}.raw all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def figures(folder, temp_c):
+    """Per code: (NF over the band in dB, gain over the band in dB, S11 over the band in dB, headroom mV, freq)."""
+    out = {}
+    for code in CODES:
+        op = rf.plot(rf.read_raw(folder / f"trim_op_{code}.raw"), "operating point")
+        ac = rf.plot(rf.read_raw(folder / f"trim_ac_{code}.raw"), "ac analysis")
+        noise = rf.plot(rf.read_raw(folder / f"trim_noise_{code}.raw"), "noise spectral density")
+        freq, nf = rf.noise_figure_db(noise, temp_c=temp_c)
+        if not np.allclose(freq, rf.frequency(ac)):
+            raise rf.MeasurementError(f"code {code}: AC and noise frequencies differ")
+        out[code] = dict(freq=freq, nf=nf, gain=rf.gain_db(ac), s11=rf.s11_db(rf.zin(ac)),
+                         headroom=headroom_mv(op), idd=-float(op["i(vdd)"][0].real))
+    return out
+
+
+def at(freq, values, f):
+    i = int(np.argmin(abs(freq - f)))
+    if abs(freq[i] - f) > 1e-6 * f:
+        raise rf.MeasurementError(f"no point at {f:g} Hz")
+    return float(values[i])
+
+
+def main():
+    if "SIGNOFF_HEADER" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    else:
+        corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
+        folder = ROOT / "build" / "trim" / corner
+        temp_c = ngspice.CORNERS[corner][2]
+        includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
+            f".include {ROOT}/netlist/{c}.sp"
+            for c in ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")]
+    ngspice.run(deck(includes), folder, "trim")
+    fig = figures(folder, temp_c)
+    nf15 = {code: at(f["freq"], f["nf"], 1.5e9) for code, f in fig.items()}
+    p = fig[PICKED]
+    print(f"picked code {PICKED}: the nominal code (the model-based pick is not built yet)")
+    for code in CODES:
+        print(f"nf_code_{code}_db = {nf15[code]:.4g}")
+        print(f"headroom_code_{code}_mv = {fig[code]['headroom']:.4g}")
+    print(f"picked_code = {int(PICKED, 2)}")
+    print(f"nf_max_db = {rf.worst(p['nf'], 'max'):.4g}")
+    print(f"gain_min_db = {rf.worst(p['gain'], 'min'):.4g}")
+    print(f"s11_max_db = {rf.worst(p['s11'], 'max'):.4g}")
+    for f, name in ((0.8e9, "0p8"), (1.5e9, "1p5"), (2.5e9, "2p5")):
+        print(f"nf_{name}_db = {at(p['freq'], p['nf'], f):.4g}")
+    print(f"headroom_mv = {p['headroom']:.4g}")
+    print(f"idd_ma = {1e3 * p['idd']:.4g}")
+    print(f"nf_gap_db = {nf15[PICKED] - min(nf15.values()):.4g}")
+    best = min(nf15, key=nf15.get)
+    print(f"least NF at 1.5 GHz of the 16 codes: code {best}")
+
+
+if __name__ == "__main__":
+    main()

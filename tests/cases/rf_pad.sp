@@ -1,0 +1,37 @@
+* Matched 6 dB differential pad at 27 C: gain -6 dB, S11 = -inf, NF = 10 log10(1 + (10^0.6 - 1) 300.15/290)
+* = 6.112 dB (NF = loss only at 290 K); binary and ascii raw files
+.param loss_db=6
+* Balanced T pad, 100 ohm differential: half of the series arm in each leg, the shunt arm split in two with
+* its centre grounded (a virtual ground for the differential signal, and the DC path of every node).
+.param k={10**(loss_db/20)} rser={50*(k-1)/(k+1)} rsh={100*k/(k*k-1)}
+.subckt pad ip in op on
+r1p ip mp {rser}
+r1n in mn {rser}
+r2p mp 0 {rsh}
+r2n mn 0 {rsh}
+r3p mp op {rser}
+r3n mn on {rser}
+.ends pad
+* The LNA benches' source: 1 V emf, two 50 ohm resistors
+vsrc sp sn dc 0 ac 1
+rsp sp inp 50
+rsn sn inn 50
+xpad inp inn outp outn pad
+* the termination is the measurement's load, not part of the pad: noiseless, as NF = loss assumes
+rl outp outn 100 noisy=0
+.control
+ac lin 5 0.8e9 2.5e9
+write rf_pad.raw v(inp) v(inn) v(outp) v(outn) i(vsrc)
+noise v(outp,outn) vsrc lin 5 0.8e9 2.5e9 1
+setplot noise1
+set appendwrite
+write rf_pad.raw all
+unset appendwrite
+set filetype=ascii
+setplot ac1
+write rf_pad_ascii.raw v(inp) v(inn) v(outp) v(outn) i(vsrc)
+set appendwrite
+setplot noise1
+write rf_pad_ascii.raw all
+.endc
+.end

@@ -5,6 +5,7 @@ density, a window outside the data): a figure that could not be measured is neve
 """
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -50,7 +51,7 @@ def read_raw(path):
     A name that occurs twice in one plot (the PSP noise sources have two 'flicker') keeps its first spelling
     and gets '#2', '#3'... on the later ones.
     """
-    data = open(path, "rb").read()
+    data = Path(path).read_bytes()
     if not data:
         raise RawFileError(f"{path}: empty file")
     plots, pos = [], 0
@@ -65,7 +66,7 @@ def read_raw(path):
 def _line(data, pos, path):
     end = data.find(b"\n", pos)
     if end < 0:
-        raise RawFileError(f"{path}: header cut short at byte {pos}")
+        raise RawFileError(f"{path}: file cut short at byte {pos}")
     try:
         return data[pos:end].decode("utf-8").rstrip("\r"), end + 1
     except UnicodeDecodeError as err:

@@ -114,7 +114,7 @@ def sweep_deck(kind, corner="typical"):
         f"  let sall = onoise_n.xn.n{model}^2",
         "  echo ROWNOISE $&vg_ $&sidid $&sigig $&sedge $&sall",
         "  destroy all",
-        f"  let vg_ = v + {VGS_STEP}",
+        f"  let vg_ = vg_ + {VGS_STEP}",
         "end",
         ".endc",
         ".end",

@@ -45,6 +45,7 @@ def deck(header_includes):
     for code in CODES:
         bits = " ".join(f"t{3 - i}={b}" for i, b in enumerate(code))
         lines += [
+            "destroy all",                    # so that this code's noise plot is noise1 again
             f"alterparam {bits}",
             "reset",
             "op",

@@ -188,15 +188,18 @@ def test_iip3_of_a_cubic_from_ngspice(raw):
         rf.iip3_dbm(tran["time"], tran["v(out)"], 1.00e9, 1.01e9, 0, 95e-9, pin_dbm=-10)
 
 
-@pytest.mark.parametrize("im3_low, im3_high, worst_db", [(1e-2, 1e-3, 20.0), (1e-3, 1e-2, 20.0),
-                                                          (1e-3, 1e-4, 30.0), (1e-4, 1e-3, 30.0)])
+# fundamentals 1 V at f1 and 0.5 V at f2; each side is Pin + 20 log10(fund / im3) / 2 with its adjacent tone:
+# 2f1-f2 against f1, 2f2-f1 against f2; the lower side is the answer
+@pytest.mark.parametrize("im3_low, im3_high, worst_db", [(1e-2, 1e-3, 20.0), (1e-3, 1e-2, 10 * math.log10(50)),
+                                                          (1e-3, 1e-4, 30.0), (1e-4, 1e-3, 10 * math.log10(500))])
 def test_iip3_takes_the_lower_side(im3_low, im3_high, worst_db):
     f1, f2 = 1.00e9, 1.01e9
     t = np.linspace(0, 200e-9, 40001)
-    v = (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t) + im3_low * np.cos(2 * np.pi * (2 * f1 - f2) * t)
-         + im3_high * np.sin(2 * np.pi * (2 * f2 - f1) * t))
+    v = (np.cos(2 * np.pi * f1 * t) + 0.5 * np.cos(2 * np.pi * f2 * t)
+         + im3_low * np.cos(2 * np.pi * (2 * f1 - f2) * t) + im3_high * np.sin(2 * np.pi * (2 * f2 - f1) * t))
     iip3, amp = rf.iip3_dbm(t, v, f1, f2, 50e-9, 150e-9, pin_dbm=-30)
-    assert iip3 == pytest.approx(-30 + worst_db, abs=1e-6)   # Pin + (0 dB - 20 log10(im3)) / 2, larger im3
+    assert iip3 == pytest.approx(-30 + worst_db, abs=1e-6)
+    assert amp["f2"] == pytest.approx(0.5, rel=1e-6)
     assert amp["2f1-f2"] == pytest.approx(im3_low, rel=1e-6) and amp["2f2-f1"] == pytest.approx(im3_high, rel=1e-6)
 
 

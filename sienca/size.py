@@ -7,11 +7,12 @@
      CG cascodes M5/M6 gm >= 2 gm_M1 at M1's current (R10)     gm/ID >= 20
      CS cascodes M7/M8 gm/ID 15-20, W <= 1.3 W_CS, source-node pole gm / C_node >= 2 pi 10 GHz, with
                        C_node = W_CS C_dd/W + W_cas C_ss/W (C per um from the tables' AC columns)
-2. The whole macro (netlist/sienca.sp with its bias, in benches/fixture.inc) at typical, trim 1000: each device's
-   gm, I_D, gm/ID and V_DS - V_DSsat against its target; k = Cx / (Cx + C_g,CG) and
-   k_c = Cc / (Cc + C_g,CS (1 + Miller)) from the operating point (C per um from the tables at each device's
-   V_GS; Miller = gm_CS / (gm + gmb + gds of the cascode + gds_CS), the CS gain to its drain node), against
-   k >= 0.85 and k_c >= 0.9 (R3); the same ratios measured from .ac at 1.5 GHz as a cross-check.
+2. The whole macro (netlist/sienca.sp with its own bias, in benches/fixture.inc, started from benches/nodeset.inc;
+   no ideal-bias stand-in) at typical, trim 1000: each device's gm, I_D, gm/ID and V_DS - V_DSsat against its
+   target; k = Cx / (Cx + C_g,CG) and k_c = Cc / (Cc + C_g,CS (1 + Miller)) from the operating point (C per um
+   from the tables at each device's V_GS; Miller = |v(n3p) / v(gcsp)|, the CS device's gain to its drain node,
+   from .ac at 1.5 GHz), against k >= 0.85 and k_c >= 0.9 (R3). The ratios the circuit really makes are printed
+   beside them from the same .ac: k from M1's v_gs = (1 + k) v(inp, inn) / 2, k_c = |v(gcsp) / v(inn)|.
 3. The noise table (R7): .noise on the whole macro at typical and slow_hot, 0.8-2.5 GHz in 0.1 GHz steps with
    per-element output; each element's output noise is put in a group by its instance path, and its share of
    F - 1 is N_group / N_src,290, where the 50 ohm source resistors, simulated at T, are counted at 290 K:
@@ -40,6 +41,7 @@ LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_
 # ---- targets of the plan (architecture.md, Budgets and sienca_core's row; design-review R3, R10)
 CG_ID, CG_GM = 1.1e-3, 11e-3            # A, S: Rin = 1 / (gm (1 + k)) = 50 ohm
 CS_ID, CS_GM_ID = 5.6e-3, 13.0          # A, 1/V: gm about 72 mS
+PLAN_CS_GM = 85e-3                      # S: the plan's core row (gm/ID about 15), printed for information
 CGC_GM_RATIO = 2.0                      # CG cascode gm over M1's (R10)
 CSC_GM_ID = (15.0, 20.0)                # CS cascode gm/ID window (R10)
 CSC_W_RATIO = 1.3                       # CS cascode W <= 1.3 W_CS
@@ -208,6 +210,10 @@ def widths(nmos, core, say):
     g = drawn_gm_id("XM3", CS_ID)
     say(f"{'M3/M4 CS':<16} {'5.6 mA at gm/ID 13 (gm 72.8 mS)':<34} {w_cs:12.1f} {w['XM3']:11.1f} {g:12.2f}  "
         f"{verdict(abs(g / CS_GM_ID - 1) <= TOL)} (gm {g * CS_ID * 1e3:.1f} mS)")
+
+    w_plan = width_for(nmos, CS_ID, PLAN_CS_GM / CS_ID)
+    say(f"{'  (plan row)':<16} {'gm 85 mS at 5.6 mA (gm/ID 15.2)':<34} {w_plan:12.1f} {w['XM3']:11.1f} "
+        f"{'':>12}  info: the plan's G = 96.9 mS counts 85 mS")
 
     gm_id_cgc = CGC_GM_RATIO * CG_GM / CG_ID
     w_cgc = width_for(nmos, CG_ID, gm_id_cgc)
@@ -424,6 +430,8 @@ def print_noise(corner, noise, say):
         say(f"{label:<18}{row}{extra}")
     total = [sum(v[i] for v in groups.values()) for i in range(len(F_NOISE))]
     say(f"{'F - 1':<18}" + "".join(f"{v:9.3f}" for v in total))
+    say(f"{'(source, 290 K)':<18}" + "".join(f"{1.0:9.3f}" for _ in F_NOISE)
+        + f"   simulated at T it would read {(temp_c + 273.15) / T0:.3f}")
     say(f"{'NF dB':<18}" + "".join(f"{v:9.2f}" for v in nf) + "   plan " + " ".join(f"{v:.2f}" for v in
                                                                                    PLAN_NF[corner]))
     say(f"worst NF over 0.8-2.5 GHz (0.1 GHz steps): {worst:.2f} dB at {f_worst / 1e9:.1f} GHz"

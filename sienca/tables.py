@@ -10,12 +10,15 @@ One ngspice run per device type sweeps |V_GS| from 0.2 to 1.0 V at |V_DS| = 0.6 
            C_dd = Im(Y_drain)/w  drain driven (C_gd + C_db + C_ds): the load a drain puts on its node
            C_ss = Im(Y_source)/w source driven (C_gs + C_sb + C_ds): the load a cascode's source puts on its node
          The operating-point [cgg] reads about 1/3 to 1/4 of the AC-measured C_gg here, so every capacitance
-         in the tables comes from the AC admittance.
+         in the tables comes from the AC admittance. Per um they depend on the finger count: one 4 um finger
+         reads C_gg 1.57 and C_gd 0.60 fF/um at V_GS 0.55 V, 10 fingers 1.21 and 0.42, 140 fingers 1.17 and
+         0.41 (gate-end fringe shared over more fingers); the tables use 10, near the core's devices.
   noise  at 1.5 GHz, the drain current noise of a copy whose drain current is sensed by a 0 V source and
          turned into a voltage by a 1 ohm CCVS; gate, source and bulk at AC ground. PSP splits the channel
          noise into an uncorrelated part ("idid") and a part shared with the induced gate noise ("igig"): both
          are drain current noise here, so gamma = (S_idid + S_igig + S_ididedge) / (4 k T g_m). The gate
          resistance, junction and flicker terms are left out of gamma (they are listed per device in .noise).
+         The kit's pMOS reads gamma 1.1-1.9 this way (its noise parameters, not a sign error: nMOS 0.6-1.0).
 
 Columns of build/tables/<type>_l0.13.csv (per um of total gate width; magnitudes for the pMOS):
   vgs [V], id_w [uA/um], gm_id [1/V], gm_w [uS/um], gds_w [uS/um], cgg_w, cgd_w, cdd_w, css_w [fF/um],
@@ -243,7 +246,11 @@ def main(argv=None):
     ap.add_argument("--corner", default="typical", choices=sorted(ngspice.CORNERS))
     args = ap.parse_args(argv)
     for kind in DEVICES:
-        table = make(kind, args.corner)
+        try:
+            table = make(kind, args.corner)
+        except ngspice.SimulationError as err:
+            print(f"tables: {err}", file=sys.stderr)
+            return 1
         print(summary(kind, table))
         print(f"wrote {table_path(kind, args.corner).relative_to(ROOT)}\n")
     return 0

@@ -43,10 +43,9 @@ def deck(header_includes):
         ".control",
     ]
     for code in CODES:
-        bits = " ".join(f"t{3 - i}={b}" for i, b in enumerate(code))
         lines += [
             "destroy all",                    # so that this code's noise plot is noise1 again
-            f"alterparam {bits}",
+            *[f"alterparam t{3 - i}={b}" for i, b in enumerate(code)],   # one parameter per alterparam
             "reset",
             "op",
             f"write trim_op_{code}.raw i(vdd) {probes}",
@@ -85,7 +84,8 @@ def main():
     if "SIGNOFF_HEADER" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-        includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                    f".include {ngspice.STDCELL_SPICE}"]   # the kit's sg13g2_buf_1 of the fixture
     else:
         corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
         folder = ROOT / "build" / "trim" / corner

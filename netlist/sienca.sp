@@ -14,10 +14,10 @@ xload vdd outp outn vss sienca_load
 xbias vdd vss ena enb trim0 trim1 trim2 trim3 vbcg vbcs vcas vbp vbn sienca_bias
 xpd vdd vss en ena enb gcgp gcgn gcsp gcsn vcas vbcg vbcs vbp vbn sienca_pd
 * Wire loads (estimates, until the macro is drawn; cap_cmim's model has no plate parasitic):
-* inputs: bottom plates of Cx and Cc (about 3,800 um2 of Metal5 at about 0.015 fF/um2, 57 fF) and the route
+* inputs: bottom plates of Cx and Cc (about 6,500 um2 of Metal5 at about 0.015 fF/um2, 97 fF) and the route
 * from the pads' side to the core and the capacitors (about 200 um, 20 fF).
-CWINP inp vss 77f
-CWINN inn vss 77f
+CWINP inp vss 117f
+CWINN inn vss 117f
 * outputs: core to the loads and out to the mixer (about 150 um of wide Metal3/4, 20 fF).
 CWOUTP outp vss 20f
 CWOUTN outn vss 20f

@@ -8,13 +8,16 @@
 *
 * Ports: inp inn gcgp gcgn gcsp gcsn vbcg vbcs vss
 .subckt sienca_couple inp inn gcgp gcgn gcsp gcsn vbcg vbcs vss
-* Cx = 0.6 pF (20 x 20 um, 1.5 fF/um2): about 11x the CG gate capacitance (55 fF): k about 0.9.
+* Cx = 0.6 pF (20 x 20 um, 1.5 fF/um2): about 9.4x the CG gate capacitance (64 fF with its wire, make size):
+* k = 0.90 by Cx / (Cx + C_g); the AC run reads 0.80, since C_gs returns to the moving source.
 XCXP gcgp inn cap_cmim w=20u l=20u
 XCXN gcgn inp cap_cmim w=20u l=20u
-* Cc = 5.1 pF (58.3 x 58.3 um): about 6x the CS gate's 0.85 pF with Miller: k_c about 0.86.
-XCCP gcsp inn cap_cmim w=58.3u l=58.3u
-XCCN gcsn inp cap_cmim w=58.3u l=58.3u
-* Gate resistors: 8 kohm = 30.8 squares of rppd, 1 um wide (RC = 40 ns with Cc).
+* Cc = 9.1 pF (78 x 78 um): 9.2x the CS gate's 0.99 pF with Miller (make size): k_c about 0.9 (R3). 5.1 pF
+* gave k_c 0.84 and NF 0.13-0.15 dB worse at the hot corners (docs/attempts/nf.md).
+XCCP gcsp inn cap_cmim w=78u l=78u
+XCCN gcsn inp cap_cmim w=78u l=78u
+* Gate resistors: 8 kohm = 30.8 squares of rppd, 1 um wide (RC = 73 ns with Cc: the gates settle well inside
+* the 1 us enable time; their noise is 0.02-0.03 of F - 1).
 XRGP vbcg gcgp vss rppd w=1u l=30.8u b=0
 XRGN vbcg gcgn vss rppd w=1u l=30.8u b=0
 XRSP vbcs gcsp vss rppd w=1u l=30.8u b=0

@@ -2,14 +2,15 @@
 #   make tables   gm/ID, fT and gamma tables of sg13_lv at typical (build/tables/)
 #   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
 #   make sim      every bench once at CORNER (default typical) through `signoff sim`
+#   make trim     the trim bench by hand at CORNER: every code's transistor NF, the picked code's figures
 #   make unit     the unit tests of the product code (pytest)
-#   make test     what CI runs: everything above, then `signoff run signoff/sienca.toml`, whole
+#   make test     what CI runs: tables, size and unit, then `signoff run signoff/sienca.toml`, whole
 CORNER ?= typical
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac stab enable supply off iip3 trim
 
-.PHONY: venv tables size sim unit test clean
+.PHONY: venv tables size sim trim unit test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -24,6 +25,9 @@ size: tables
 
 sim: venv
 	for b in $(BENCHES); do signoff sim signoff/sienca.toml $$b --corner $(CORNER) || exit 1; done
+
+trim: venv
+	python -m sienca.trim $(CORNER)
 
 unit: venv
 	python -m pytest -q tests

@@ -1,14 +1,14 @@
 * sienca_bias: bias generator of SIENCA. A constant-gm reference (beta multiplier with an rppd R_S) copies
 * M1's device and V_DS, so gm_CG tracks 1/R_S and Rin = 1/(gm_CG (1 + k)) follows one rppd (+-10%).
 * pMOS unit current sources (5 uA each, I_ref / 10) feed:
-*   - the CG replica (diode through its cascode): vbcg, M1/M2 carry 10.4x its current (source a few mV up);
+*   - the CG replica (diode through its cascode): vbcg, M1/M2 carry 10.5x its current (source a few mV up);
 *   - the CS replica (diode through its cascode): vbcs, M3/M4 carry 35x the DAC current
 *     I_CS,rep = 5 uA x (24 + code): 0.75x (0000) to 1.22x (1111) of 160 uA (1000), binary, monotonic;
 *   - the cascode line: vcas = V_GS(diode at M7's density) + I R_V, I R_V tracking the constant-gm current.
 * Start-up (XMSU) pulls vbp down while ena is high and the units carry less than a 1 uA sink; off once the
 * reference runs; with ena low every start-up device and source switch is off, so the power-down pull-downs
 * of sienca_pd meet no opposing current.
-* Budget: about 0.43 mA at typical, trim 1111 (reference 0.1 mA, CG replica 0.11, DAC 0.2, vcas 0.025).
+* Budget: about 0.40 mA at typical, trim 1111 (reference 0.1 mA, CG replica 0.08, DAC 0.2, vcas 0.025).
 *
 * Ports: vdd vss
 *        ena enb        enable (high = on) and its complement, from the inverters in sienca_pd
@@ -27,7 +27,8 @@ XSWA vdd enb spa vdd sg13_lv_pmos w=10u l=0.13u ng=10
 XPA vbn vbp spa vdd sg13_lv_pmos w=40u l=1u ng=10
 XSWB vdd enb spb vdd sg13_lv_pmos w=10u l=0.13u ng=10
 XPB vbp vbp spb vdd sg13_lv_pmos w=40u l=1u ng=10
-* XMNA: 2 um at 50 uA, 25 uA/um = M1's density (1.1 mA on 44 um), L = 0.13 um like M1. Diode through its
+* XMNA: 2 um at 50 uA, 25 uA/um, L = 0.13 um like M1 (M1 runs at 19 uA/um since attempt 3 of docs/attempts/nf.md:
+* gm_M1/gm_XMNA is then a fixed ratio in square law, near enough across corners: Rin 47-57 ohm per side). Diode through its
 * cascode XMCA (3x wider, as M5 is to M1), so its V_DS (0.33 V typical) copies M1's instead of V_GS:
 * without the cascodes the supply alone moved gm by -7 % / +6 % at 1.08 / 1.32 V (drain-induced barrier
 * lowering at L = 0.13 um); with them by -2 % / +1.5 %.
@@ -61,12 +62,13 @@ XMSIP su run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSIN su run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSU vbp su vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 *
-* --- CG replica: 21 units, 105 uA -------------------------------------------------------------------------
-* One 4 um finger of M1 (25-26 uA/um), diode through a cascode 3x its width (as M5 to M1): V_GS and V_DS
-* copied, vbcg = its gate. 21 units rather than 20: M1's source sits about 7 mV above ground (inductor
-* series resistance), so M1 carries 10.4x the replica: 1.09 mA at typical.
-XSWG vdd enb spg vdd sg13_lv_pmos w=21u l=0.13u ng=21
-XPG vbcg vbp spg vdd sg13_lv_pmos w=84u l=1u ng=21
+* --- CG replica: 16 units, 80 uA --------------------------------------------------------------------------
+* One 4 um finger of M1 (19-20 uA/um), diode through a cascode 3x its width (as M5 to M1): V_GS and V_DS
+* copied, vbcg = its gate. M1's source sits a few mV above ground (inductor series resistance), so M1 carries
+* 10.5x the replica: 0.84 mA at typical. 16 units, not 21 (1.09 mA): the CG pair's noise at the hot corners
+* (docs/attempts/nf.md, attempt 3).
+XSWG vdd enb spg vdd sg13_lv_pmos w=16u l=0.13u ng=16
+XPG vbcg vbp spg vdd sg13_lv_pmos w=64u l=1u ng=16
 XMCGC vbcg vcas ncg vss sg13_lv_nmos w=12u l=0.13u ng=3
 XMCG ncg vbcg vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 *

@@ -13,7 +13,7 @@
    from the tables at each device's V_GS; Miller = |v(n3p) / v(gcsp)|, the CS device's gain to its drain node,
    from .ac at 1.5 GHz), against k >= 0.85 and k_c >= 0.9 (R3). The ratios the circuit really makes are printed
    beside them from the same .ac: k from M1's v_gs = (1 + k) v(inp, inn) / 2, k_c = |v(gcsp) / v(inn)|.
-3. The noise table (R7): .noise on the whole macro at typical and slow_hot, 0.8-2.5 GHz in 0.1 GHz steps with
+3. The noise table (R7): .noise on the whole macro at typical, slow_hot and fast, 0.8-2.5 GHz in 0.1 GHz steps with
    per-element output; each element's output noise is put in a group by its instance path, and its share of
    F - 1 is N_group / N_src,290, where the 50 ohm source resistors, simulated at T, are counted at 290 K:
        F = (N_tot - N_src + N_src 290/T) / (N_src 290/T)
@@ -39,7 +39,10 @@ RUN = ROOT / "build" / "run_tables" / "size"
 LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
 
 # ---- targets of the plan (architecture.md, Budgets and sienca_core's row; design-review R3, R10)
-CG_ID, CG_GM = 1.1e-3, 11e-3            # A, S: Rin = 1 / (gm (1 + k)) = 50 ohm
+# CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (docs/attempts/nf.md, attempt 3): less CG channel
+# noise at the hot corners, Rin about 51 ohm per side at typical, S11 still -8.4 dB or better.
+CG_ID, CG_GM = 0.85e-3, 9.0e-3          # A, S
+PLAN_CG_ID, PLAN_CG_GM = 1.1e-3, 11e-3  # A, S: the plan's row, printed for information
 CS_ID, CS_GM_ID = 5.6e-3, 13.0          # A, 1/V: gm about 72 mS
 PLAN_CS_GM = 85e-3                      # S: the plan's core row (gm/ID about 15), printed for information
 CGC_GM_RATIO = 2.0                      # CG cascode gm over M1's (R10)
@@ -52,7 +55,7 @@ TOL = 0.10                              # a simulated gm or I_D within 10 % of i
 CMIM_AREA, CMIM_PERIM = 1.5e-15, 40e-18  # F/um2, F/um: cap_cmim at cap_typ (cornerCAP.lib, capacitors_mod.lib)
 F_NOISE = (0.8e9, 1.5e9, 2.5e9)
 F_AC = 1.5e9
-CORNERS = ("typical", "slow_hot")
+CORNERS = ("typical", "slow_hot", "fast")   # fast (ff, 85 C, bcs) is the worst NF corner of the first cut
 T0 = rf.T0
 
 # Plan's noise table at typical (F - 1 shares, gamma = 0.8) and its NF lines, for comparison.
@@ -203,8 +206,12 @@ def widths(nmos, core, say):
 
     w_cg = width_for(nmos, CG_ID, CG_GM / CG_ID)
     g = drawn_gm_id("XM1", CG_ID)
-    say(f"{'M1/M2 CG':<16} {'gm 11 mS at 1.1 mA (gm/ID 10)':<34} {w_cg:12.1f} {w['XM1']:11.1f} {g:12.2f}  "
+    cg_target = f"gm {CG_GM * 1e3:.0f} mS at {CG_ID * 1e3:.2f} mA (gm/ID {CG_GM / CG_ID:.1f})"
+    say(f"{'M1/M2 CG':<16} {cg_target:<34} {w_cg:12.1f} {w['XM1']:11.1f} {g:12.2f}  "
         f"{verdict(abs(g * CG_ID / CG_GM - 1) <= TOL)} (gm {g * CG_ID * 1e3:.1f} mS)")
+    w_plan = width_for(nmos, PLAN_CG_ID, PLAN_CG_GM / PLAN_CG_ID)
+    say(f"{'  (plan row)':<16} {'gm 11 mS at 1.1 mA (gm/ID 10)':<34} {w_plan:12.1f} {w['XM1']:11.1f} "
+        f"{'':>12}  info: moved to the line above for NF at the hot corners")
 
     w_cs = width_for(nmos, CS_ID, CS_GM_ID)
     g = drawn_gm_id("XM3", CS_ID)
@@ -220,7 +227,7 @@ def widths(nmos, core, say):
     g = drawn_gm_id("XM5", CG_ID)
     ratio = g * CG_ID / CG_GM
     say(f"{'M5/M6 CG cas':<16} {f'gm >= 2x M1 (gm/ID >= {gm_id_cgc:.0f})':<34} {w_cgc:12.1f} {w['XM5']:11.1f} "
-        f"{g:12.2f}  {verdict(ratio >= CGC_GM_RATIO)} (gm {ratio:.2f}x M1's 11 mS)")
+        f"{g:12.2f}  {verdict(ratio >= CGC_GM_RATIO)} (gm {ratio:.2f}x M1's {CG_GM * 1e3:.0f} mS)")
 
     lo, hi = (width_for(nmos, CS_ID, x) for x in CSC_GM_ID)
     g = drawn_gm_id("XM7", CS_ID)
@@ -339,7 +346,8 @@ def devices_table(op, say):
         margin = g("vds") - g("vdss")
         n = int(name[2:])
         if n in (1, 2):
-            target = f"gm 11 mS, 1.1 mA +-10 %: {verdict(abs(gm / CG_GM - 1) <= TOL and abs(i_d / CG_ID - 1) <= TOL)}"
+            target = (f"gm {CG_GM * 1e3:.0f} mS, {CG_ID * 1e3:.2f} mA +-10 %: "
+                      f"{verdict(abs(gm / CG_GM - 1) <= TOL and abs(i_d / CG_ID - 1) <= TOL)}")
         elif n in (3, 4):
             target = (f"5.6 mA, gm/ID 13 +-10 %: "
                       f"{verdict(abs(i_d / CS_ID - 1) <= TOL and abs(gm / i_d / CS_GM_ID - 1) <= TOL)}")
@@ -432,10 +440,10 @@ def print_noise(corner, noise, say):
     say(f"{'F - 1':<18}" + "".join(f"{v:9.3f}" for v in total))
     say(f"{'(source, 290 K)':<18}" + "".join(f"{1.0:9.3f}" for _ in F_NOISE)
         + f"   simulated at T it would read {(temp_c + 273.15) / T0:.3f}")
-    say(f"{'NF dB':<18}" + "".join(f"{v:9.2f}" for v in nf) + "   plan " + " ".join(f"{v:.2f}" for v in
-                                                                                   PLAN_NF[corner]))
+    say(f"{'NF dB':<18}" + "".join(f"{v:9.2f}" for v in nf)
+        + ("   plan " + " ".join(f"{v:.2f}" for v in PLAN_NF[corner]) if corner in PLAN_NF else ""))
     say(f"worst NF over 0.8-2.5 GHz (0.1 GHz steps): {worst:.2f} dB at {f_worst / 1e9:.1f} GHz"
-        + ("; the limit, judged at slow_hot, is 3.5 dB" if corner == "slow_hot" else ""))
+        + "; the limit, 3.5 dB, holds at every corner")
     say()
 
 

@@ -8,6 +8,10 @@ Figures are from `python -m sienca.trim CORNER` (the trim command bench run by h
 | first cut (Cc 5.1 pF, W_CS 560 um) | 3.243 | 2.613 | 3.801 | 3.625 |
 | attempt 1: Cc 9.1 pF (kept) | 3.108 | 2.525 | 3.643 | 3.491 |
 | attempt 2: and W_CS 720 um (rejected) | 3.117 | 2.551 | 3.597 | 3.512 |
+| attempt 3, CG replica 19 units (M1 about 0.99 mA) | 3.050 | 2.482 | 3.571 | 3.438 |
+| attempt 3, 17 units | 2.986 | 2.437 | 3.492 | 3.380 |
+| attempt 3, 16 units, 0.84 mA (kept) | 2.952 | 2.412 | 3.449 | 3.349 |
+| attempt 3, 15 units | 2.916 | 2.387 | 3.404 | 3.316 |
 
 ## Attempt 1: Cc 5.1 -> 9.1 pF (k_c 0.84 -> 0.90, R3)
 - Analysis: `make size` read k_c = 0.837 from the AC run: the CS pair's gate saw only 84 % of the opposite input, so
@@ -24,9 +28,20 @@ Figures are from `python -m sienca.trim CORNER` (the trim command bench run by h
   S11 fell to -7.6 dB at slow, 0.6 dB from its limit.
 - Rejected: the netlists were put back.
 
+## Attempt 3: less current in the CG pair (CG replica 21 -> 16 units of 5 uA; M1 1.09 -> 0.84 mA)
+- Analysis: `make size` at fast (ff, 1.32 V, 85 C, bcs) showed the CG pair at 0.155 of F - 1 against 0.09 at
+  typical: the constant-gm bias raises gm_CG as R_S falls (bcs), and the CG pair's residual channel noise grows
+  with gm_CG, while Rin sat at 41-45 ohm per side, below the source's 50 ohm, with the plan's 11 mS.
+- Change: the CG replica's source (XPG, XSWG in sienca_bias) from 21 to 16 fingers: M1 0.84 mA, gm 9.0 mS.
+- Result (swept 19, 17, 16, 15 units, table above): NF falls by about 0.05 dB per 2 units at every corner, and S11
+  rises (the worst over the band and corners: -9.03 dB at 21 units, -8.40 at 16, -8.22 at 15, all at slow);
+  Rin at 1.5 GHz is 51.2 ohm per side at typical, 46.6 at fast, 56.9 at slow_hot (ac bench). Gain rises 0.2-0.3 dB.
+  16 units keep 1.1 dB of S11 margin for the extracted layout's input capacitance and meet NF at fast by 0.05 dB.
+- Kept: the row nf is met at all four corners on the schematic.
+
 ## Where it stands
-fast (ff, 1.32 V, 85 C) misses by 0.14 dB: F - 1 scales with the devices' temperature (358/300 = 1.19 against
-typical), and typical sits at 3.11 dB. The levers left: the trim's pick (1111 gives 0.10-0.11 dB lower NF at
-1.5 GHz wherever headroom allows: the model-based pick is not built yet), R_L against headroom (slow_hot at trim
-1111 leaves M3 and M5 about 56 mV over V_DSsat), and the gate resistors (0.02-0.03 of F - 1). A third attempt is
-still to come; the row stays in signoff/pending.
+The row nf is met on the schematic at every corner, worst 3.449 dB at fast, 0.05 dB from its limit: the margin for
+the extracted core, its wire capacitance and the layout's gate resistance is thin. The levers left are the trim's
+model-based pick (code 1111 reads about 0.11 dB lower at 1.5 GHz wherever headroom allows: not built yet), R_L
+against headroom (M3 and M5 about 56 mV over V_DSsat at slow_hot, trim 1111), and the gate resistors (0.02-0.04 of
+F - 1).

@@ -19,33 +19,35 @@ current, and a power-down network, complete it. Every block is a hand-written SP
 
 ## Results
 
-All figures are from `signoff run signoff/sienca.toml` at commit b767ed9 (2026-12-23), on the **schematics** with
+All figures are from `signoff run signoff/sienca.toml` at commit 5e1d339 (2026-12-23), on the **schematics** with
 estimated wire loads (no block is drawn yet, so none is extracted; the model is not built yet). Worst over the
 corners typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C, bcs) and slow_hot (ss,
 1.08 V, 85 C, wcs); trim figures at code 1000, the nominal code, which stands in for the model's pick.
 
 | row | limit | typical | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| function_typical: gain at 1.5 GHz, trim 1000 | >= 12 dB | 14.18 dB | | schematic | met |
-| function: gain at 1.5 GHz, trim 1000 | >= 12 dB | 14.18 dB | 13.90 dB (fast) | schematic | met |
-| nf: NF over 0.8-2.5 GHz | <= 3.5 dB | 3.108 dB | 3.643 dB (fast) | schematic | **missed at fast** (pending) |
-| nf_mismatch: 20 seeds at typical | <= 3.5 dB | | 3.347 dB (seed 9) | schematic | met |
-| gain over 0.8-2.5 GHz | >= 12 dB | 13.14 dB | 12.95 dB (fast) | schematic | met |
-| s11 over 0.8-2.5 GHz | <= -7 dB | -9.36 dB | -9.03 dB (slow) | schematic | met |
-| power at trim 1111 | <= 20 mW | 19.80 mW | | schematic | met |
-| pd_current, 10-12 us after en falls | <= 10 uA | | 0.659 uA (fast) | schematic | met |
-| enable: abs(G(1 us) - G_ac) | <= 1 dB | 0.021 dB | 0.028 dB (slow_hot) | schematic | met |
+| function_typical: gain at 1.5 GHz, trim 1000 | >= 12 dB | 14.52 dB | | schematic | met |
+| function: gain at 1.5 GHz, trim 1000 | >= 12 dB | 14.52 dB | 14.27 dB (fast) | schematic | met |
+| nf: NF over 0.8-2.5 GHz | <= 3.5 dB | 2.952 dB | 3.449 dB (fast) | schematic | met (0.05 dB margin) |
+| nf_mismatch: 20 seeds at typical | <= 3.5 dB | | 3.239 dB (seed 9) | schematic | met |
+| gain over 0.8-2.5 GHz | >= 12 dB | 13.40 dB | 13.26 dB (fast) | schematic | met |
+| s11 over 0.8-2.5 GHz | <= -7 dB | -8.89 dB | -8.40 dB (slow) | schematic | met |
+| power at trim 1111 | <= 20 mW | 19.19 mW | | schematic | met |
+| pd_current, 10-12 us after en falls | <= 10 uA | | 0.656 uA (fast) | schematic | met |
+| enable: abs(G(1 us) - G_ac) | <= 1 dB | 0.022 dB | 0.029 dB (slow) | schematic | met |
 | startup: supply current over the operating point's | 0.95-1.05 | 1.000, 0.9999 | 0.9988 (slow) | schematic | met |
-| stability: Edwards-Sinsky mu, 10 MHz-20 GHz | >= 1 | 1.303 | 1.284 (slow) | schematic | met |
-| trim_pick: NF gap of code 1000 to the best of 16 | <= 0.2 dB | 0.109 dB | 0.113 dB (slow_hot) | schematic | met for code 1000; the model's pick is pending |
+| stability: Edwards-Sinsky mu, 10 MHz-20 GHz | >= 1 | 1.305 | 1.284 (slow) | schematic | met |
+| trim_pick: NF gap of code 1000 to the best of 16 | <= 0.2 dB | 0.119 dB | 0.125 dB (slow_hot) | schematic | met for code 1000; the model's pick is pending |
 | model_nf: model against transistors | <= 0.3 dB | | | model | not built (pending) |
-| nf_typical (stretch) | <= 2.8 dB | 3.108 dB | | schematic | missed (stretch) |
-| iip3 (stretch), two tones at -25 dBm | >= -10 dBm | +5.08 dBm | | schematic | met (stretch) |
+| nf_typical (stretch) | <= 2.8 dB | 2.952 dB | | schematic | missed (stretch) |
+| iip3 (stretch), two tones at -25 dBm | >= -10 dBm | +4.38 dBm | | schematic | met (stretch) |
 | core_area (reported) | | | | layout | not drawn yet |
 
-Also printed (same run): Rin at 1.5 GHz 89.3 ohm differential at typical (81.4 fast, 99.8 slow_hot); least
-V_DS - V_DSsat of M1-M8 at code 1000 107 mV typical, 85 mV slow_hot; supply current 14.05 mA at code 1000, typical.
-What is not met or not built is listed, with its reasons, in `signoff/pending`, which CI prints.
+Also printed (same run): Rin at 1.5 GHz 102.4 ohm differential at typical (93.2 fast, 113.7 slow_hot); NF at 0.8,
+1.5 and 2.5 GHz at typical 2.95, 2.77 and 2.94 dB; least V_DS - V_DSsat of M1-M8 at code 1000 108 mV typical, 86 mV
+slow_hot; supply current 13.55 mA at code 1000, typical. The design's path to these figures is in
+docs/attempts/nf.md and docs/failures.md. What is not met or not built is listed, with its reasons, in
+`signoff/pending`, which CI prints.
 
 ## Commands
 - `make sim` runs every bench once at the typical corner (`make sim CORNER=slow` at another), through `signoff sim`.

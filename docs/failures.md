@@ -40,4 +40,14 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
 - Cause: ngspice's `alterparam` takes one parameter per command; a line with four set only the first or none.
   Separately, each code's .noise adds new plots, so `setplot noise1` read the first code's noise for every code.
 - Fix: one `alterparam` per bit, and `destroy all` before each code, so that code's noise plot is noise1 (checked
-  on a two-run resistor deck). The codes now spread from NF 3.24 dB (0000) to 2.93 dB (1111) at 1.5 GHz.
+  on a two-run resistor deck). After the fix the codes spread from NF 3.244 dB (0000) to 2.933 dB (1111) at 1.5 GHz
+  (first cut, typical).
+
+## F7. The first cut missed NF at the hot corners: 3.801 dB at fast, 3.625 dB at slow_hot
+- Seen: the first whole `signoff run signoff/sienca.toml` (first cut: Cc 5.1 pF, CG pair 1.09 mA): row nf missed at
+  fast and slow_hot (worst at 0.8 GHz); met at typical (3.243) and slow (2.613).
+- Cause: F - 1 scales with the devices' temperature (x1.19 at 85 C); k_c was 0.84, so G was 82 mS against the
+  plan's 97 mS; and at fast the constant-gm bias raised the CG pair's gm (R_S at bcs), whose residual channel
+  noise reached 0.155 of F - 1.
+- Fix: Cc 9.1 pF (k_c 0.90) and the CG pair at 0.84 mA (CG replica 16 units): 3.449 dB at fast, 3.349 dB at
+  slow_hot (signoff run at commit 5e1d339). Each step is recorded in docs/attempts/nf.md.

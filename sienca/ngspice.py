@@ -12,6 +12,9 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# The leaf cells of SIENCA (netlist/CELL.sp), as signoff/sienca.toml lists them; netlist/sienca.sp is the top.
+LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
+
 # Corners of the specification (process, vdd, temp, res/cap/hbt). Kept equal to signoff/sienca.limits.toml.
 CORNERS = {
     "typical": ("tt", 1.2, 27, "typ"),

@@ -36,7 +36,7 @@ NETLIST = ROOT / "netlist"
 BENCHES = ROOT / "benches"
 OUT = ROOT / "build" / "size"
 RUN = ROOT / "build" / "run_tables" / "size"
-LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
+LEAVES = ngspice.LEAVES
 
 # ---- targets of the plan (architecture.md, Budgets and sienca_core's row; design-review R3, R10)
 # CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (docs/attempts/nf.md, attempt 3): less CG channel

@@ -92,7 +92,7 @@ def main():
         temp_c = ngspice.CORNERS[corner][2]
         includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
             f".include {ROOT}/netlist/{c}.sp"
-            for c in ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")]
+            for c in ngspice.LEAVES]
     ngspice.run(deck(includes), folder, "trim")
     fig = figures(folder, temp_c)
     nf15 = {code: at(f["freq"], f["nf"], 1.5e9) for code, f in fig.items()}

@@ -23,17 +23,17 @@ def say(name, value, fmt="{:.4g}"):
     print(f"{name} = " + fmt.format(value))
 
 
-def one(plots, name):
-    return rf.plot(plots, name)
+def at_freq(freq, values, f):
+    """values at the sweep point f, which the sweep must hold (to 1e-6 of f)."""
+    i = int(np.argmin(abs(freq - f)))
+    if abs(freq[i] - f) > 1e-6 * f:
+        raise rf.MeasurementError(f"no sweep point at {f:g} Hz")
+    return values[i]
 
 
 def at(plot, vector, f):
-    """The value of a vector at the AC point f (which the deck's sweep must hold)."""
-    freq = rf.frequency(plot)
-    i = int(np.argmin(abs(freq - f)))
-    if abs(freq[i] - f) > 1e-6 * f:
-        raise rf.MeasurementError(f"no AC point at {f:g} Hz")
-    return vector[i]
+    """The value of a vector of an AC or noise plot at its point f."""
+    return at_freq(rf.frequency(plot), vector, f)
 
 
 def mean_over(t, y, t0, t1):
@@ -55,8 +55,8 @@ def headroom_mv(op):
 
 
 def ac(folder):
-    op = one(rf.read_raw(folder / "ac_op.raw"), "operating point")
-    sweep = one(rf.read_raw(folder / "ac.raw"), "ac analysis")
+    op = rf.plot(rf.read_raw(folder / "ac_op.raw"), "operating point")
+    sweep = rf.plot(rf.read_raw(folder / "ac.raw"), "ac analysis")
     say("gain_db", float(at(sweep, rf.gain_db(sweep), F_RF)))
     say("rin_ohm", float(at(sweep, rf.zin(sweep), F_RF).real))
     say("s11_db", float(at(sweep, rf.s11_db(rf.zin(sweep)), F_RF)))
@@ -66,8 +66,8 @@ def ac(folder):
 
 
 def stab(folder):
-    p1 = one(rf.read_raw(folder / "stab_p1.raw"), "ac analysis")
-    p2 = one(rf.read_raw(folder / "stab_p2.raw"), "ac analysis")
+    p1 = rf.plot(rf.read_raw(folder / "stab_p1.raw"), "ac analysis")
+    p2 = rf.plot(rf.read_raw(folder / "stab_p2.raw"), "ac analysis")
     freq = rf.frequency(p1)
     if not np.array_equal(freq, rf.frequency(p2)):
         raise rf.MeasurementError("the two stab runs have different frequencies")
@@ -79,9 +79,9 @@ def stab(folder):
 def enable(folder, edge=0.1e-6):
     """settle_db = |G(1 us) - G_ac|: the tone's gain in the 20 cycles ending 1 us after the edge against the AC gain
     at the started operating point (same corner, trim). The tone's EMF is read from the same run, v(sp, sn)."""
-    g_ac = float(at(one(rf.read_raw(folder / "enable_ac.raw"), "ac analysis"),
-                    rf.gain_db(one(rf.read_raw(folder / "enable_ac.raw"), "ac analysis")), F_RF))
-    tran = one(rf.read_raw(folder / "enable_tran.raw"), "transient")
+    sweep = rf.plot(rf.read_raw(folder / "enable_ac.raw"), "ac analysis")
+    g_ac = float(at(sweep, rf.gain_db(sweep), F_RF))
+    tran = rf.plot(rf.read_raw(folder / "enable_tran.raw"), "transient")
     t = tran["time"].real
     out = (tran["v(outp)"] - tran["v(outn)"]).real
     emf = (tran["v(sp)"] - tran["v(sn)"]).real
@@ -101,12 +101,12 @@ def enable(folder, edge=0.1e-6):
 def supply(folder):
     """start_ratio for run 1 (100 us ramp, read 1 us after it) and run 2 (en edge at 2 us, read 1 us after it),
     each over the operating point's supply current; power from run 2."""
-    i_op = -float(one(rf.read_raw(folder / "supply_op.raw"), "operating point")["i(vdd)"][0].real)
+    i_op = -float(rf.plot(rf.read_raw(folder / "supply_op.raw"), "operating point")["i(vdd)"][0].real)
     if not i_op > 0:
         raise rf.MeasurementError(f"operating point supply current {i_op} A is not positive")
     reads = {}
     for run, (t0, t1) in (("run1", (100.9e-6, 101e-6)), ("run2", (2.9e-6, 3.0e-6))):
-        tran = one(rf.read_raw(folder / f"supply_{run}.raw"), "transient")
+        tran = rf.plot(rf.read_raw(folder / f"supply_{run}.raw"), "transient")
         t = tran["time"].real
         reads[run] = (mean_over(t, -tran["i(vdd)"].real, t0, t1), mean_over(t, tran["v(vdd)"].real, t0, t1))
     for run in ("run1", "run2"):
@@ -119,7 +119,7 @@ def supply(folder):
 
 def off(folder, fall=1e-6):
     """Supply current averaged 10-12 us after en falls, uA; the outputs' least level there, V."""
-    tran = one(rf.read_raw(folder / "off.raw"), "transient")
+    tran = rf.plot(rf.read_raw(folder / "off.raw"), "transient")
     t = tran["time"].real
     say("idd_ua", 1e6 * mean_over(t, -tran["i(vdd)"].real, fall + 10e-6, fall + 12e-6))
     say("out_off_v", min(mean_over(t, tran[v].real, fall + 10e-6, fall + 12e-6) for v in ("v(outp)", "v(outn)")))
@@ -127,7 +127,7 @@ def off(folder, fall=1e-6):
 
 def iip3(folder, f1=1.5e9, f2=1.51e9, t_start=40e-9, t_end=140e-9, r_source=100.0):
     """Two-tone IIP3 at the output, the input tone's available power from its EMF read in the same run."""
-    tran = one(rf.read_raw(folder / "iip3.raw"), "transient")
+    tran = rf.plot(rf.read_raw(folder / "iip3.raw"), "transient")
     t = tran["time"].real
     emf = (tran["v(sp)"] - tran["v(sn)"]).real
     # f1 makes 150 periods of the window and f2 151: the DFT bin of f1 holds f1 alone.

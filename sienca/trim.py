@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from sienca import ngspice, rf
-from sienca.post import DEVICES, headroom_mv
+from sienca.post import DEVICES, at_freq, headroom_mv
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [format(c, "04b") for c in range(16)]
@@ -74,10 +74,7 @@ def figures(folder, temp_c):
 
 
 def at(freq, values, f):
-    i = int(np.argmin(abs(freq - f)))
-    if abs(freq[i] - f) > 1e-6 * f:
-        raise rf.MeasurementError(f"no point at {f:g} Hz")
-    return float(values[i])
+    return float(at_freq(freq, values, f))
 
 
 def main():

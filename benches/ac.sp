@@ -1,6 +1,6 @@
 * SIENCA ac bench: whole LNA at trim 1000, operating point found with .nodeset on the bias core; gain at 1.5 GHz
-* (ac.gain_db: rows function_typical, function), Rin at 1.5 GHz (R5), the least V_DS - V_DSsat of M1-M8
-* (headroom_mv: R6). Figures come from sienca/rf.py (post), reading ac.raw.
+* (ac.gain_db: rows function_typical, function), Rin at 1.5 GHz (R5). Figures come from sienca/rf.py (post),
+* reading ac.raw. No device is probed by name here (R14): the trim command reads the devices' headroom.
 .include netlist/sienca.sp
 .include benches/fixture.inc
 .param t3=1 t2=0 t1=0 t0=0
@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
 .control
 op
-write ac_op.raw i(vdd) v(outp) v(outn) v(inp) v(inn) @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm5.nsg13_lv_nmos[vds] @n.xdut.xcore.xm5.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm6.nsg13_lv_nmos[vds] @n.xdut.xcore.xm6.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm7.nsg13_lv_nmos[vds] @n.xdut.xcore.xm7.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm8.nsg13_lv_nmos[vds] @n.xdut.xcore.xm8.nsg13_lv_nmos[vdss]
+write ac_op.raw i(vdd) v(outp) v(outn) v(inp) v(inn)
 ac lin 3 1.0e9 2.0e9
 write ac.raw v(inp) v(inn) v(outp) v(outn) i(vsrc)
 .endc

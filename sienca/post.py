@@ -14,7 +14,6 @@ import numpy as np
 from sienca import rf
 
 F_RF = 1.5e9          # Hz, the frequency of the gain, Rin and enable figures
-DEVICES = [f"@n.xdut.xcore.xm{i}.nsg13_lv_nmos" for i in range(1, 9)]   # M1-M8 of sienca_core
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -49,18 +48,12 @@ def mean_over(t, y, t0, t1):
     return float(np.trapezoid(yy, tt) / (t1 - t0))
 
 
-def headroom_mv(op):
-    """Least V_DS - V_DSsat of M1-M8, mV (the plan asks >= 50 mV)."""
-    return 1e3 * min(float(op[f"{d}[vds]"][0].real - op[f"{d}[vdss]"][0].real) for d in DEVICES)
-
-
 def ac(folder):
     op = rf.plot(rf.read_raw(folder / "ac_op.raw"), "operating point")
     sweep = rf.plot(rf.read_raw(folder / "ac.raw"), "ac analysis")
     say("gain_db", float(at(sweep, rf.gain_db(sweep), F_RF)))
     say("rin_ohm", float(at(sweep, rf.zin(sweep), F_RF).real))
     say("s11_db", float(at(sweep, rf.s11_db(rf.zin(sweep)), F_RF)))
-    say("headroom_mv", headroom_mv(op))
     say("idd_ma", -1e3 * float(op["i(vdd)"][0].real))
     say("out_dc_v", float(op["v(outp)"][0].real))
 

@@ -30,6 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from sienca import ngspice, rf, tables
+from sienca.devices import parse_instances, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
@@ -77,8 +78,6 @@ GROUPS = (
     ("other", r""),
 )
 
-UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 
 class Report:
     """Lines printed and kept for build/size/size.txt."""
@@ -99,52 +98,7 @@ def verdict(ok):
     return "pass" if ok else "miss"
 
 
-# ---------------------------------------------------------------- netlist parsing
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (case-insensitive, unit letters after it ignored)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * UNITS.get(m.group(2) or "", 1.0)
-
-
-def parse_instances(text, subckt):
-    """Instances (X lines) of one .subckt: {NAME: {'nodes': [...], 'model': str, 'w','l','ng'...: float}}.
-
-    '+' continuation lines are joined; comments ('*' lines, '$' or ';' tails) are dropped. A missing subckt or
-    an X line without a model raises.
-    """
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"[$;]", raw)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    inside, found, devices = False, False, {}
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
-            inside = found = True
-        elif key == ".ends" and inside:
-            inside = False
-        elif inside and key.startswith("x"):
-            positional = [w for w in words[1:] if "=" not in w]
-            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-            if len(positional) < 2:
-                raise ValueError(f"instance without nodes and model: {line!r}")
-            devices[words[0].upper()] = {
-                "nodes": [n.lower() for n in positional[:-1]], "model": positional[-1].lower(),
-                **{k: spice_number(v) for k, v in params.items() if not v.startswith("{")},
-            }
-    if not found:
-        raise ValueError(f"no .subckt {subckt} found")
-    return devices
-
+# ---------------------------------------------------------------- netlist figures
 
 def cmim_capacitance(dev):
     """cap_cmim: C = C_area w l + C_perim 2 (w + l), w and l in m -> F (typical plate values)."""

@@ -1,26 +1,28 @@
-"""The trim command bench: every code's transistor figures in one ngspice run per corner or mismatch sample.
+# ==============================================================================================================
+# trim: command bench, every code's transistor figures in one run
+# ==============================================================================================================
+"""Trim command bench: every code's transistor figures in one ngspice run per corner or sample.
 
 One deck sweeps the 16 codes by alterparam and reset, so the operating points, AC and noise of every code share
 one mismatch draw (R12). For each code: the least V_DS - V_DSsat of M1-M8, gain and S11 over 0.8-2.5 GHz and .noise
-over 0.8-2.5 GHz (0.1 GHz steps, 1.5 GHz among them). NF counts the source at 290 K (sienca/rf.py).
+over 0.8-2.5 GHz (0.1 GHz steps, 1.5 GHz among them). NF counts the source at 290 K (sienca/rf.py). M1-M8 are
+the groups of devices on their terminal nets in the netlist simulated (sienca/devices.py, R14), so the same code
+reads the schematic and the extracted core.
 
 The picked code is 1000, the nominal code, until the noise model lands and picks it (listed in signoff/pending).
-Printed for signoff: nf_max_db, gain_min_db, s11_max_db over the band at the picked code; nf_gap_db, the picked
-code's NF at 1.5 GHz minus the least of all 16 codes'; and NF at 0.8, 1.5 and 2.5 GHz, headroom_mv, every code's
-NF at 1.5 GHz.
 
 Run as a signoff command (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP set), or by hand with
-`python -m sienca.trim CORNER` (the kit's corner sections and the schematics; folder build/trim/CORNER).
+`python -m sienca.trim CORNER [--extracted]` (the kit's corner sections and the schematics, or the core extracted by
+`signoff extract`; folder build/trim/CORNER).
 """
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sienca import ngspice, rf
-from sienca.post import DEVICES, at_freq, headroom_mv
+from sienca import devices, ngspice, rf
+from sienca.post import at_freq
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [format(c, "04b") for c in range(16)]
@@ -28,9 +30,9 @@ PICKED = "1000"            # nominal code; the model-based pick replaces it
 BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
 
 
-def deck(header_includes):
+def deck(header_includes, groups):
     f0, f1, n = BAND
-    probes = " ".join(f"{d}[{p}]" for d in DEVICES for p in ("vds", "vdss"))
+    probes = " ".join(devices.probes(groups))
     lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
         f".include {ROOT}/netlist/sienca.sp",
         ".param t3=1 t2=0 t1=0 t0=0",
@@ -58,8 +60,9 @@ def deck(header_includes):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def figures(folder, temp_c):
-    """Per code: (NF over the band in dB, gain over the band in dB, S11 over the band in dB, headroom mV, freq)."""
+def figures(folder, temp_c, groups):
+    """Per code: NF, gain and S11 over the band (dB), the least headroom of M1-M8 (mV) and its device, the
+    supply current (A), and each device group's operating point (devices.figures)."""
     out = {}
     for code in CODES:
         op = rf.plot(rf.read_raw(folder / f"trim_op_{code}.raw"), "operating point")
@@ -68,8 +71,9 @@ def figures(folder, temp_c):
         freq, nf = rf.noise_figure_db(noise, temp_c=temp_c)
         if not np.allclose(freq, rf.frequency(ac)):
             raise rf.MeasurementError(f"code {code}: AC and noise frequencies differ")
-        out[code] = dict(freq=freq, nf=nf, gain=rf.gain_db(ac), s11=rf.s11_db(rf.zin(ac)),
-                         headroom=headroom_mv(op), idd=-float(op["i(vdd)"][0].real))
+        headroom, worst = devices.headroom_mv(groups, op)
+        out[code] = dict(freq=freq, nf=nf, gain=rf.gain_db(ac), s11=rf.s11_db(rf.zin(ac)), headroom=headroom,
+                         worst=worst, idd=-float(op["i(vdd)"][0].real), devices=devices.figures(groups, op))
     return out
 
 
@@ -77,27 +81,44 @@ def at(freq, values, f):
     return float(at_freq(freq, values, f))
 
 
-def main():
+def measure(includes, core_netlist, folder, temp_c):
+    """One run of the 16 codes with the model and cell includes given; M1-M8 found in core_netlist (the file
+    that holds the sienca_core the run simulates). Returns figures() of the run."""
+    groups = devices.core_groups(core_netlist)
+    ngspice.run(deck(includes, groups), folder, "trim")
+    return figures(folder, temp_c, groups)
+
+
+def by_hand(argv):
+    """(includes, core netlist, folder, temp) for a run outside signoff: the kit's corner sections, the leaf
+    schematics, and the extracted core (build/extracted/sienca_core.spice) with --extracted."""
+    corner = next((a for a in argv if not a.startswith("-")), "typical")
+    core = ROOT / "netlist" / "sienca_core.sp"
+    if "--extracted" in argv:
+        core = ROOT / "build" / "extracted" / "sienca_core.spice"
+    cells = [core] + [ROOT / "netlist" / f"{c}.sp" for c in ngspice.LEAVES if c != "sienca_core"]
+    includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
+        f".include {c}" for c in cells]
+    folder = ROOT / "build" / "trim" / (corner + ("_extracted" if "--extracted" in argv else ""))
+    return includes, core, folder, ngspice.CORNERS[corner][2]
+
+
+def main(argv):
     if "SIGNOFF_HEADER" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
         includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                     f".include {ngspice.STDCELL_SPICE}"]   # the kit's sg13g2_buf_1 of the fixture
+        fig = measure(includes, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                      float(os.environ["SIGNOFF_TEMP"]))
     else:
-        corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
-        folder = ROOT / "build" / "trim" / corner
-        temp_c = ngspice.CORNERS[corner][2]
-        includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
-            f".include {ROOT}/netlist/{c}.sp"
-            for c in ngspice.LEAVES]
-    ngspice.run(deck(includes), folder, "trim")
-    fig = figures(folder, temp_c)
+        fig = measure(*by_hand(argv))
     nf15 = {code: at(f["freq"], f["nf"], 1.5e9) for code, f in fig.items()}
     p = fig[PICKED]
     print(f"picked code {PICKED}: the nominal code (the model-based pick is not built yet)")
     for code in CODES:
         print(f"nf_code_{code}_db = {nf15[code]:.4g}")
         print(f"headroom_code_{code}_mv = {fig[code]['headroom']:.4g}")
+        print(f"idd_code_{code}_ma = {1e3 * fig[code]['idd']:.4g}")
+    steps = [fig[b]["idd"] - fig[a]["idd"] for a, b in zip(CODES, CODES[1:])]
     print(f"picked_code = {int(PICKED, 2)}")
     print(f"nf_max_db = {rf.worst(p['nf'], 'max'):.4g}")
     print(f"gain_min_db = {rf.worst(p['gain'], 'min'):.4g}")
@@ -105,11 +126,17 @@ def main():
     for f, name in ((0.8e9, "0p8"), (1.5e9, "1p5"), (2.5e9, "2p5")):
         print(f"nf_{name}_db = {at(p['freq'], p['nf'], f):.4g}")
     print(f"headroom_mv = {p['headroom']:.4g}")
+    print(f"least headroom at code {PICKED}: {p['worst'][1:]}")
+    for name, d in p["devices"].items():
+        print(f"{name[1:].lower()}_gm_ms = {1e3 * d['gm']:.4g}")
+        print(f"{name[1:].lower()}_ids_ma = {1e3 * d['ids']:.4g}")
+        print(f"{name[1:].lower()}_headroom_mv = {1e3 * d['headroom']:.4g}")
     print(f"idd_ma = {1e3 * p['idd']:.4g}")
+    print(f"idd_step_min_ma = {1e3 * rf.worst(steps, 'min'):.4g}")
     print(f"nf_gap_db = {nf15[PICKED] - min(nf15.values()):.4g}")
     best = min(nf15, key=nf15.get)
     print(f"least NF at 1.5 GHz of the 16 codes: code {best}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -26,14 +26,3 @@ def test_ac_point_pick():
     assert post.at(p, p["v(x)"], 1.5e9) == 2
     with pytest.raises(rf.MeasurementError):
         post.at(p, p["v(x)"], 1.7e9)
-
-
-def test_headroom_is_least_of_all_devices():
-    vec = {}
-    for i, d in enumerate(post.DEVICES):
-        vec[f"{d}[vds]"] = np.array([0.5])
-        vec[f"{d}[vdss]"] = np.array([0.3 if i != 5 else 0.47])   # M6 has 30 mV, the others 200 mV
-    op = rf.Plot("t", "Operating Point", vec)
-    assert post.headroom_mv(op) == pytest.approx(30.0)
-    vec[f"{post.DEVICES[0]}[vdss]"] = np.array([0.48])              # now M1 is worse, first in order
-    assert post.headroom_mv(op) == pytest.approx(20.0)

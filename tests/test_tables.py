@@ -105,19 +105,6 @@ def test_table_peak_bounds_the_gm_id_lookup():
     assert tables.at_gm_id(t, 18.0, "id_w") == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("text, value", [("44u", 44e-6), ("0.13u", 0.13e-6), ("5.1p", 5.1e-12), ("8f", 8e-15),
-                                         ("10k", 1e4), ("1meg", 1e6), ("2.5e9", 2.5e9), ("77fF", 77e-15),
-                                         ("1.5M", 1.5e-3)])
-def test_spice_number(text, value):
-    assert size.spice_number(text) == pytest.approx(value)
-
-
-def test_spice_number_rejects_garble():
-    for bad in ("", "u44", "4..4u", "{w}"):
-        with pytest.raises(ValueError):
-            size.spice_number(bad)
-
-
 NETLIST = """* a cell
 .subckt other a b
 XM1 a b a a sg13_lv_nmos w=1u l=1u ng=1
@@ -133,16 +120,9 @@ XCX g inp cap_cmim w=20u l=20u
 """
 
 
-def test_parse_instances():
+def test_cmim_capacitance_of_a_parsed_instance():
     devs = size.parse_instances(NETLIST, "cell")
-    assert set(devs) == {"XM1", "XM3", "XCX"}
-    assert devs["XM1"]["w"] == pytest.approx(44e-6)
-    assert devs["XM1"]["nodes"] == ["n1", "g", "inp", "vss"]
-    assert devs["XM3"]["model"] == "sg13_lv_nmos"
-    assert devs["XM3"]["ng"] == 140
     assert size.cmim_capacitance(devs["XCX"]) == pytest.approx(1.5e-15 * 400 + 40e-18 * 80)
-    with pytest.raises(ValueError, match="no .subckt"):
-        size.parse_instances(NETLIST, "missing")
 
 
 def test_parse_the_drawn_core():

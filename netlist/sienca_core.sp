@@ -14,7 +14,7 @@
 .subckt sienca_core inp inn outp outn gcgp gcgn gcsp gcsn vcas vss
 * CG pair: gm 9 mS each at 0.84 mA (gm/ID about 10.7, fT about 25 GHz): Rin about 51 ohm at typical (47-57
 * over the corners; 1/(gm (1 + k)) with the AC-effective k of 0.8). The plan's 11 mS at 1.1 mA (Rin 45 ohm) cost
-* 0.2 dB of NF at the hot corners in CG channel noise (docs/attempts/nf.md); 11 fingers of 4 um.
+* 0.2 dB of NF at the hot corners in CG channel noise (doc/attempts/nf.md); 11 fingers of 4 um.
 XM1 n1p gcgp inp vss sg13_lv_nmos w=44u l=0.13u ng=11
 XM2 n1n gcgn inn vss sg13_lv_nmos w=44u l=0.13u ng=11
 * CS pair: 5.6 mA each at trim 1000 (the power budget at trim 1111 caps it), 560 um: gm/ID about 13,

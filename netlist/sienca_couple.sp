@@ -13,7 +13,7 @@
 XCXP gcgp inn cap_cmim w=20u l=20u
 XCXN gcgn inp cap_cmim w=20u l=20u
 * Cc = 9.1 pF (78 x 78 um): 9.2x the CS gate's 0.99 pF with Miller (make size): k_c about 0.9 (R3). 5.1 pF
-* gave k_c 0.84 and NF 0.13-0.15 dB worse at the hot corners (docs/attempts/nf.md).
+* gave k_c 0.84 and NF 0.13-0.15 dB worse at the hot corners (doc/attempts/nf.md).
 XCCP gcsp inn cap_cmim w=78u l=78u
 XCCN gcsn inp cap_cmim w=78u l=78u
 * Gate resistors: 8 kohm = 30.8 squares of rppd, 1 um wide (RC = 73 ns with Cc: the gates settle well inside

@@ -40,7 +40,7 @@ RUN = ROOT / "build" / "run_tables" / "size"
 LEAVES = ngspice.LEAVES
 
 # ---- targets of the plan (architecture.md, Budgets and sienca_core's row; design-review R3, R10)
-# CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (docs/attempts/nf.md, attempt 3): less CG channel
+# CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (doc/attempts/nf.md, attempt 3): less CG channel
 # noise at the hot corners, Rin about 51 ohm per side at typical, S11 still -8.4 dB or better.
 CG_ID, CG_GM = 0.85e-3, 9.0e-3          # A, S
 PLAN_CG_ID, PLAN_CG_GM = 1.1e-3, 11e-3  # A, S: the plan's row, printed for information

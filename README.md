@@ -46,7 +46,7 @@ corners typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32
 Also printed (same run): Rin at 1.5 GHz 102.4 ohm differential at typical (93.2 fast, 113.7 slow_hot); NF at 0.8,
 1.5 and 2.5 GHz at typical 2.95, 2.77 and 2.94 dB; least V_DS - V_DSsat of M1-M8 at code 1000 108 mV typical, 86 mV
 slow_hot; supply current 13.55 mA at code 1000, typical. The design's path to these figures is in
-docs/attempts/nf.md and docs/failures.md. What is not met or not built is listed, with its reasons, in
+doc/attempts/nf.md and doc/failures.md. What is not met or not built is listed, with its reasons, in
 `signoff/pending`, which CI prints.
 
 ## Commands

@@ -50,4 +50,4 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   plan's 97 mS; and at fast the constant-gm bias raised the CG pair's gm (R_S at bcs), whose residual channel
   noise reached 0.155 of F - 1.
 - Fix: Cc 9.1 pF (k_c 0.90) and the CG pair at 0.84 mA (CG replica 16 units): 3.449 dB at fast, 3.349 dB at
-  slow_hot (signoff run at commit 5e1d339). Each step is recorded in docs/attempts/nf.md.
+  slow_hot (signoff run at commit 5e1d339). Each step is recorded in doc/attempts/nf.md.

@@ -89,18 +89,25 @@ def measure(includes, core_netlist, folder, temp_c):
     return figures(folder, temp_c, groups)
 
 
-def by_hand(argv):
-    """(includes, core netlist, folder, temp) for a run outside signoff: the kit's corner sections, the leaf
-    schematics, and the extracted core (build/extracted/sienca_core.spice) with --extracted."""
-    corner = next((a for a in argv if not a.startswith("-")), "typical")
-    core = ROOT / "netlist" / "sienca_core.sp"
-    if "--extracted" in argv:
-        core = ROOT / "build" / "extracted" / "sienca_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.spice"   # written by `signoff extract`
+
+
+def hand_inputs(corner, core=None, tag=""):
+    """(includes, core netlist, folder, temp) for a run outside signoff: the kit's sections of a corner of
+    ngspice.CORNERS, the leaf schematics, and the core from the file given (default: its schematic)."""
+    core = Path(core or ROOT / "netlist" / "sienca_core.sp")
     cells = [core] + [ROOT / "netlist" / f"{c}.sp" for c in ngspice.LEAVES if c != "sienca_core"]
     includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
         f".include {c}" for c in cells]
-    folder = ROOT / "build" / "trim" / (corner + ("_extracted" if "--extracted" in argv else ""))
-    return includes, core, folder, ngspice.CORNERS[corner][2]
+    return includes, core, ROOT / "build" / "trim" / (corner + tag), ngspice.CORNERS[corner][2]
+
+
+def by_hand(argv):
+    """`python -m sienca.trim CORNER [--extracted]`."""
+    corner = next((a for a in argv if not a.startswith("-")), "typical")
+    if "--extracted" in argv:
+        return hand_inputs(corner, EXTRACTED, "_extracted")
+    return hand_inputs(corner)
 
 
 def main(argv):

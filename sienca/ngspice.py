@@ -1,7 +1,8 @@
 """Run ngspice in batch mode on a deck of our own, one thread, with the IHP SG13G2 OSDI models loaded.
 
-Used by `make tables`, `make size` and the command benches. Inside a signoff command bench the models come from
-$SIGNOFF_HEADER; outside one (tables, size) `header(corner)` writes the kit's corner sections itself.
+Used by `make tables`, `make size`, `make crossings` and the command benches. Inside a signoff command bench the
+models come from $SIGNOFF_HEADER; outside one `header(corner)` (tables, size) or `header_at(...)` (crossings) writes
+the kit's corner sections itself.
 """
 import os
 import subprocess
@@ -37,6 +38,27 @@ def header(corner="typical"):
         f".lib {MODELS}/cornerCAP.lib cap_{rc}",
         f".temp {temp}",
         f".param vdd={vdd}",
+    ]) + "\n"
+
+
+# The diode corner that goes with each MOS process corner (the kit's cornerDIO has tt, ss and ff only).
+DIODE_SECTION = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+
+def header_at(process, vdd, temp, passives):
+    """Model sections of any process (tt ss ff sf fs), supply, temperature and passives corner (typ bcs wcs):
+    MOS lv and hv, res, cap and hbt sections of the kit's corner libraries, as signoff's header lists them."""
+    if process not in DIODE_SECTION or passives not in ("typ", "bcs", "wcs"):
+        raise ValueError(f"no corner sections for process {process!r}, passives {passives!r}")
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{passives}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passives}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{passives}",
+        f".lib {MODELS}/cornerDIO.lib {DIODE_SECTION[process]}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
     ]) + "\n"
 
 

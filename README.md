@@ -55,6 +55,9 @@ docs/attempts/nf.md and docs/failures.md. What is not met or not built is listed
   `make size`), runs the unit tests, then `signoff run signoff/sienca.toml`, whole.
 - `make tables` (gm/ID, fT, gamma of sg13_lv at typical), `make size` (widths from targets, each device's simulated
   gm, k and k_c, the noise table at 0.8, 1.5 and 2.5 GHz), `make trim CORNER=fast` (every code's transistor NF).
+- `make crossings` (outside CI) runs the trim, supply and off benches at the corner crossings (ss and ff at
+  1.08 V and 85 C with bcs passives, ff at 1.32 V and -40 C bcs, ss at 1.32 V and -40 C wcs, tt with wcs and bcs,
+  sf and fs) at trim 1000 and 1111 and writes doc/crossings.md; `CORE=extracted` takes the extracted core.
 
 Both `make sim` and `make test` do their own set-up on a fresh machine that has ngspice, the IHP SG13G2 kit under
 $PDK_ROOT and `signoff`.
@@ -76,7 +79,7 @@ no clock, register or logic function, so it has no logic bench, OpenROAD flow or
 - `benches/`: plain ngspice decks (ac, stab, enable, supply, off, iip3), the shared fixture (`fixture.inc`,
   `source.inc`) and the .nodeset on the bias core.
 - `sienca/`: `rf.py` (raw files, NF, gain, S11, mu, tone amplitude, IIP3), `post.py` (the decks' figures),
-  `trim.py` (the trim command bench), `tables.py`, `size.py`, `ngspice.py`.
+  `trim.py` (the trim command bench), `crossings.py` (make crossings), `tables.py`, `size.py`, `ngspice.py`.
 - `tests/`: unit tests (pytest), their decks in `tests/cases/`, the planted faults in `tests/faults/`.
 - `docs/`: `review.md` (review findings and what shows each done), `failures.md`, `attempts/`.
 

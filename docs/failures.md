@@ -51,3 +51,45 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   noise reached 0.155 of F - 1.
 - Fix: Cc 9.1 pF (k_c 0.90) and the CG pair at 0.84 mA (CG replica 16 units): 3.449 dB at fast, 3.349 dB at
   slow_hot (signoff run at commit 5e1d339). Each step is recorded in docs/attempts/nf.md.
+
+## F8. Cascodes in triode at ff, 1.08 V, 85 C, bcs
+- Seen: runs outside CI at that crossing (now `make crossings`, commit 17fd3b8): M5/M6 6.6 mV over V_DSsat at code
+  1000 and 76 mV under it at 1111, M7/M8 27 mV under at 1111; at ss, 1.08 V, 85 C, bcs M5/M6 kept 4.9 mV at 1111.
+- Cause: vcas was V_GS + I R_V from ground, so the output's fall (I R_L grows as rppd falls, vdd low) landed on the
+  cascodes alone. Besides, M5 runs at a third of M7's density: on the one vcas line their sources sit 80 mV apart,
+  and the room both paths share at that crossing is only 8-13 mV wide (docs/attempts/bias.md, 1.1).
+- Fix: vcas = V_GS(XMV, at M7's density) + a tap at 0.40 vdd less I_net R_th (I_net from the units, R_th of rppd):
+  M3's V_DS 0.245 V there, 0.33 V at fast. M1-M8 keep 50 mV at 1000 at the four corners and eight crossings (least
+  54 mV, M3, at ff, 1.08 V; `make crossings` at commit 3e3a13e). Code 1111 keeps none at the two 1.08 V, 85 C, bcs
+  crossings (-25 and 29 mV): less room than two V_DSsat and 100 mV. A wider margin needs M5/M6 on a gate line of
+  their own or at M7's density (the core).
+
+## F9. The bias's current spread 11 % (1 sigma) under mismatch
+- Seen: 100 seeds of the trim bench at typical (commit 17fd3b8): seed 9 gain 11.71 dB; supply current 9.3-17.3 mA.
+- Cause: the reference's current is (V_GS,A - V_GS,B) / R_S = 0.10 V / R_S, and one 2 um XMNA spread that
+  difference by 11 mV; the replicas were single devices, and the kit draws L and W once per instance, so a device
+  of many fingers averages only its V_th.
+- Fix: K = 16 (0.15 V), XMNA one 4 um finger at M1's density (75 uA a branch), XMNB and the replicas as repeated
+  4 um instances: reference 4.6 %, replica ratios 4.4 %, supply current 5.8 % (100 seeds, operating points). 20
+  seeds: gain worst 12.86 dB, NF worst 3.041 dB; 100 seeds: gain worst 12.77 dB (docs/attempts/bias.md, 2).
+
+## F10. A cascode line that lowered M3's V_DS cost NF at the hot corners
+- Seen: trim bench at the four corners with the tap fed by a copy of the DAC (attempt A2): NF 3.370 dB at
+  slow_hot (3.349 before) and 3.452 dB at fast (3.449).
+- Cause: M3's V_DS fell to 0.240 V at slow_hot and 0.301 V at fast (0.257 and 0.325 before); near V_DSsat M3's gm
+  falls. With K = 16 the reference also gives 2 % less current at fast.
+- Fix: the tap falls with I R and takes 0.40 of vdd (M3's V_DS 0.26 V at slow_hot, 0.33 V at fast), and the CG
+  replica at 31 units (M1 0.81 mA): NF 3.426 dB at fast, 3.332 dB at slow_hot.
+
+## F11. With fault 2, the bias at K = 16 starts during the supply ramp at fast
+- Seen: fault 2 (tests/faults/startup_tied_off.patch) on a scratch copy at commit 3e3a13e's circuit,
+  `signoff sim signoff/sienca.toml supply enable --corner typical,slow,fast,slow_hot --samples 0`: at fast, run 1
+  (100 us ramp, en following vdd) reads a start ratio of 1.000; run 2 (en edge after the supply) reads 0.0017, and
+  0.0016-0.0020 at the other corners in both runs; enable reads 82-112 dB. Rows startup and enable still fail at
+  every corner with the fault.
+- Cause (node voltages of run 1 at fast): vbp stayed at 0.03-0.05 V while vdd rose to 0.4 V, and vcas and vbn
+  followed vdd; the reference's devices, their cascodes already on, pull vbp down before the inverters drive ena
+  and the bleed. The zero-current loop gain is K, now 16 against 4.
+- Fix: none needed for the product (it starts either way, and XMSU starts it at every corner); a bleed of 2 or 4
+  uA did not keep it dead (the bleed's gate is the missing ena). Recorded so that the fault's run 1 at fast is not
+  read as a start-up the fault failed to stop.

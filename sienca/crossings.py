@@ -5,6 +5,7 @@
 import argparse
 import contextlib
 import io
+import math
 import re
 import subprocess
 import sys
@@ -159,6 +160,8 @@ def run_crossing(crossing, folder, core=None):
             try:
                 got = run_bench(bench, header_lines, code, folder / f"{bench}_{code}")
                 if bench == "supply":
+                    if len(got["start_ratio"]) != 2:
+                        raise rf.MeasurementError(f"{len(got['start_ratio'])} start ratios printed, not 2")
                     result["codes"][code].update(start_ratio=got["start_ratio"], power_mw=got["power_mw"][0])
                 else:
                     result["codes"][code].update(pd_ua=got["idd_ua"][0], out_off_v=got["out_off_v"][0])
@@ -174,6 +177,10 @@ def misses(result):
         def need(key):
             if key not in f:
                 out.append(f"{code}: no {key} (its bench did not run)")
+                return False
+            values = f[key][:1] if key == "headroom" else (f[key] if isinstance(f[key], list) else [f[key]])
+            if not all(math.isfinite(v) for v in values):
+                out.append(f"{code}: {key} is not a number: {f[key]}")
                 return False
             return True
         if need("nf_max_db") and f["nf_max_db"] > NF_MAX_DB:

@@ -97,3 +97,10 @@ def test_spec_limits_read_and_missing_row_fails(tmp_path):
     bad.write_text('[[spec]]\nname = "nf"\nfigure = "trim.nf_max_db"\nmax = 3.5\n')
     with pytest.raises(KeyError):
         crossings.spec_limits(bad)
+
+
+def test_misses_count_a_nan_figure():
+    code = good_code()
+    code["nf_max_db"] = float("nan")
+    r = {"crossing": "x", "errors": [], "codes": {"1000": code, "1111": good_code()}}
+    assert crossings.misses(r) == ["1000: nf_max_db is not a number: nan"]

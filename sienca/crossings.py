@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sienca import ngspice, post, rf, trim
+from sienca import devices, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "sienca_core.spice"
@@ -104,35 +104,6 @@ def run_bench(bench, header_lines, code, folder):
     return printed_figures(buf.getvalue())
 
 
-def run_trim(header_lines, folder, temp_c):
-    """The trim command's deck and figures (sienca/trim.py), every code in one run."""
-    ngspice.run(trim.deck(header_lines), folder, "trim")
-    return trim.figures(folder, temp_c)
-
-
-# ---------------------------------------------------------------------------------------------------------------
-# Headroom by device
-# ---------------------------------------------------------------------------------------------------------------
-def device_margins_mv(op):
-    """V_DS - V_DSsat in mV of every device that the operating point holds both for, by a short name."""
-    out = {}
-    for name in op.vectors:
-        m = re.fullmatch(r"@(.+)\[vds\]", name)
-        if not m or f"@{m.group(1)}[vdss]" not in op.vectors:
-            continue
-        label = re.sub(r"^.*\.x(m\w+)\.n\w+$", r"\1", m.group(1)).upper()
-        out[label] = 1e3 * float(op[name][0].real - op[f"@{m.group(1)}[vdss]"][0].real)
-    if not out:
-        raise rf.MeasurementError("the operating point holds no device with both vds and vdss")
-    return out
-
-
-def least_margin(margins):
-    """(mV, device) of the least margin; the first in name order where two are equal."""
-    device = min(sorted(margins), key=lambda d: margins[d])
-    return margins[device], device
-
-
 # ---------------------------------------------------------------------------------------------------------------
 # One crossing
 # ---------------------------------------------------------------------------------------------------------------
@@ -143,17 +114,15 @@ def run_crossing(crossing, folder, core=None):
     temp_c = CROSSINGS[crossing][2]
     result = {"crossing": crossing, "codes": {c: {} for c in CODES}, "errors": [], "headroom_codes": {}}
     try:
-        fig = run_trim(header_lines, folder / "trim", temp_c)
+        fig = trim.measure(header_lines, core or ROOT / "netlist" / "sienca_core.sp", folder / "trim", temp_c)
         for code, f in fig.items():
-            margins = device_margins_mv(rf.plot(rf.read_raw(folder / "trim" / f"trim_op_{code}.raw"),
-                                                "operating point"))
-            result["headroom_codes"][code] = least_margin(margins)
+            headroom = (f["headroom"], f["worst"][1:])
+            result["headroom_codes"][code] = headroom
             if code in CODES:
                 result["codes"][code].update(
                     nf_max_db=rf.worst(f["nf"], "max"), gain_min_db=rf.worst(f["gain"], "min"),
-                    s11_max_db=rf.worst(f["s11"], "max"), headroom=least_margin(margins),
-                    idd_ma=1e3 * f["idd"])
-    except (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, OSError) as err:
+                    s11_max_db=rf.worst(f["s11"], "max"), headroom=headroom, idd_ma=1e3 * f["idd"])
+    except (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, devices.NetlistError, OSError) as err:
         result["errors"].append(f"trim: {err}")
     for code in CODES:
         for bench in ("supply", "off"):

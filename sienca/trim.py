@@ -30,7 +30,8 @@ PICKED = "1000"            # nominal code; the model-based pick replaces it
 BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
 
 
-def deck(header_includes, groups):
+def deck(header_includes, groups, params=None):
+    """The trim deck; params {name: value} are set by alterparam before the first code (a record's L_IN, say)."""
     f0, f1, n = BAND
     probes = " ".join(devices.probes(groups))
     lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
@@ -43,6 +44,7 @@ def deck(header_includes, groups):
         "VDD vdd 0 {vdd}",
         "VEN enx 0 {vdd}",
         ".control",
+        *[f"alterparam {k}={v}" for k, v in (params or {}).items()],
     ]
     for code in CODES:
         lines += [
@@ -81,11 +83,11 @@ def at(freq, values, f):
     return float(at_freq(freq, values, f))
 
 
-def measure(includes, core_netlist, folder, temp_c):
+def measure(includes, core_netlist, folder, temp_c, params=None):
     """One run of the 16 codes with the model and cell includes given; M1-M8 found in core_netlist (the file
     that holds the sienca_core the run simulates). Returns figures() of the run."""
     groups = devices.core_groups(core_netlist)
-    ngspice.run(deck(includes, groups), folder, "trim")
+    ngspice.run(deck(includes, groups, params), folder, "trim")
     return figures(folder, temp_c, groups)
 
 

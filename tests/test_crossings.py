@@ -1,35 +1,7 @@
-"""Short tests of the crossings command (sienca/crossings.py): headroom by device, figures, decks, judging."""
-import numpy as np
+"""Short tests of the crossings command (sienca/crossings.py): figures, decks, judging."""
 import pytest
 
 from sienca import crossings, ngspice, rf
-
-
-def op_plot(margins_v):
-    """An operating-point plot whose devices have V_DS - V_DSsat = the given volts (V_DSsat 0.2 V each)."""
-    vec = {"i(vdd)": np.array([-0.013])}
-    for name, m in margins_v.items():
-        vec[f"@n.xdut.xcore.x{name}.nsg13_lv_nmos[vds]"] = np.array([0.2 + m])
-        vec[f"@n.xdut.xcore.x{name}.nsg13_lv_nmos[vdss]"] = np.array([0.2])
-    return rf.Plot("t", "Operating Point", vec)
-
-
-def test_least_margin_known_answer_both_orders():
-    m = crossings.device_margins_mv(op_plot({"m1": 0.150, "m3": 0.054, "m5": 0.059}))
-    assert m == pytest.approx({"M1": 150.0, "M3": 54.0, "M5": 59.0})
-    assert crossings.least_margin(m) == (pytest.approx(54.0), "M3")
-    m = crossings.device_margins_mv(op_plot({"m1": 0.150, "m3": 0.059, "m5": 0.054}))
-    assert crossings.least_margin(m) == (pytest.approx(54.0), "M5")
-    m = crossings.device_margins_mv(op_plot({"m1": -0.030, "m3": 0.059}))      # a device in triode: negative
-    assert crossings.least_margin(m) == (pytest.approx(-30.0), "M1")
-
-
-def test_margins_skip_half_pairs_and_fail_on_none():
-    p = op_plot({"m1": 0.1})
-    p.vectors["@n.xdut.xcore.xm2.nsg13_lv_nmos[vds]"] = np.array([0.01])   # no vdss: not a device figure
-    assert set(crossings.device_margins_mv(p)) == {"M1"}
-    with pytest.raises(rf.MeasurementError):
-        crossings.device_margins_mv(rf.Plot("t", "Operating Point", {"i(vdd)": np.array([0.0])}))
 
 
 def test_printed_figures_keeps_repeats_and_fails_on_garble():

@@ -70,7 +70,7 @@ def write_spiceinit(folder):
 
 
 ERROR_WORDS = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open",
-               "too few parameters", "too many parameters", "unknown subckt", "no such command")
+               "too few parameters", "too many parameters", "too many args", "unknown subckt", "no such command")
 
 
 def run(deck_text, folder, name="run", timeout=1800):

@@ -15,6 +15,7 @@ Run as a signoff command (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_
 `python -m sienca.trim CORNER [--extracted]` (the kit's corner sections and the schematics, or the core extracted by
 `signoff extract`; folder build/trim/CORNER).
 """
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,12 +29,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = [format(c, "04b") for c in range(16)]
 PICKED = "1000"            # nominal code; the model-based pick replaces it
 BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
+WRITE_ARGS = 400           # vectors a write command takes (ngspice 45: 600 pass, 1,000 give 'too many args')
 
 
 def deck(header_includes, groups, params=None):
     """The trim deck; params {name: value} are set by alterparam before the first code (a record's L_IN, say)."""
     f0, f1, n = BAND
-    probes = " ".join(devices.probes(groups))
+    probes = devices.probes(groups)
+    chunks = [probes[i:i + WRITE_ARGS] for i in range(0, len(probes), WRITE_ARGS)]
     lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
         f".include {ROOT}/netlist/sienca.sp",
         ".param t3=1 t2=0 t1=0 t0=0",
@@ -52,7 +55,8 @@ def deck(header_includes, groups, params=None):
             *[f"alterparam t{3 - i}={b}" for i, b in enumerate(code)],   # one parameter per alterparam
             "reset",
             "op",
-            f"write trim_op_{code}.raw i(vdd) {probes}",
+            f"write trim_op_{code}.raw i(vdd)",
+            *[f"write trim_op_{code}_{k}.raw {' '.join(c)}" for k, c in enumerate(chunks)],
             f"ac lin {n} {f0} {f1}",
             f"write trim_ac_{code}.raw v(inp) v(inn) v(outp) v(outn) i(vsrc)",
             f"noise v(outp,outn) vsrc lin {n} {f0} {f1} 1",
@@ -68,6 +72,8 @@ def figures(folder, temp_c, groups):
     out = {}
     for code in CODES:
         op = rf.plot(rf.read_raw(folder / f"trim_op_{code}.raw"), "operating point")
+        for k in range(math.ceil(len(devices.probes(groups)) / WRITE_ARGS)):
+            op.vectors.update(rf.plot(rf.read_raw(folder / f"trim_op_{code}_{k}.raw"), "operating point").vectors)
         ac = rf.plot(rf.read_raw(folder / f"trim_ac_{code}.raw"), "ac analysis")
         noise = rf.plot(rf.read_raw(folder / f"trim_noise_{code}.raw"), "noise spectral density")
         freq, nf = rf.noise_figure_db(noise, temp_c=temp_c)

@@ -4,13 +4,20 @@
 #   make sim      every bench once at CORNER (default typical) through `signoff sim`
 #   make trim     the trim bench by hand at CORNER: every code's transistor NF, the picked code's figures
 #   make unit     the unit tests of the product code (pytest)
-#   make test     what CI runs: tables, size and unit, then `signoff run signoff/sienca.toml`, whole
+#   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
+#   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
+#                 --only drawn`; `make gate-r` prints each device's gate path resistance from the drawing
+#   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
+#   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
+#                 and signoff/sienca.toml, whole (both run; either failing fails the target)
 CORNER ?= typical
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac stab enable supply off iip3 trim
 
-.PHONY: venv tables size sim trim unit test clean
+PYTHON_EXE ?= python3
+
+.PHONY: venv tables size sim trim unit gds layout gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,8 +39,23 @@ trim: venv
 unit: venv
 	python -m pytest -q tests
 
-test: tables size unit
-	signoff run signoff/sienca.toml
+gds: venv
+	python layout/sienca_core.py
+
+layout: gds
+	signoff run signoff/sienca_core.toml --only drawn
+
+gate-r: venv
+	python layout/sienca_core.py --gate-r
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot_core.py
+
+test: tables size unit gds
+	status=0; \
+	signoff run signoff/sienca_core.toml || status=1; \
+	signoff run signoff/sienca.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ import sys
 
 import gdstk
 import numpy as np
+import scipy.sparse
+import scipy.sparse.linalg
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
@@ -178,9 +180,9 @@ def draw_row(L, row, ring_x):
 # ------------------------------------------------------------------------------------------------
 # Boundaries between rows: Metal2 gate buses ("tracks") and the Metal1 stubs from each gate head
 # ------------------------------------------------------------------------------------------------
-def draw_boundary(L, name, lower, upper, tracks, y_low):
-    """TRACKS from bottom to top: (width, [(x0, x1, net)]). Each gate head takes the nearest track
-    that carries its net: on its pad (one via) or at the end of a Metal1 stub (two vias)."""
+def draw_boundary(L, name, lower, upper, tracks, y_low, spaces):
+    """TRACKS from bottom to top: (width, [(x0, x1, net)]), SPACES between them. Each gate head takes
+    the nearest track that carries its net: on its pad (one via) or at the end of a Metal1 stub."""
     ys, y = [], y_low
     for i, (w, segs) in enumerate(tracks):
         for j, (sx0, sx1, net) in enumerate(segs):
@@ -188,7 +190,7 @@ def draw_boundary(L, name, lower, upper, tracks, y_low):
             L.rect(M2, sx0, y, sx1, y + w, net)
             L.gsegs[sid] = (net, sx0, sx1, y, y + w)
         ys.append((y, y + w, segs))
-        y += w + SP_M
+        y += w + (spaces[i] if i < len(spaces) else 0)
     heads = []
     if lower is not None:
         heads += [(lower, s, n, d, "lo") for s, n, d in lower.gates]
@@ -235,21 +237,36 @@ def draw_boundary(L, name, lower, upper, tracks, y_low):
 # ------------------------------------------------------------------------------------------------
 H = ("ABBA" * 9)[:35]
 CS_SEQ = H + "".join("B" if c == "A" else "A" for c in reversed(H))   # mirror swaps A and B
-G_GAP = 1980                          # Activ to Activ across a boundary of three buses
-Y_R2, Y_R1 = 0, WF + G_GAP
-Y_C, Y_G = Y_R1 + WF + G_GAP, Y_R1 + 2 * (WF + G_GAP)
 XL, XR = x_slot(-0.5) - 150, x_slot(141.5) + 150          # extent of the CS rows' tracks
 HL, HR = XC2 // 2 - 110, XC2 // 2 + 110                    # gate buses split at the axis (0.22 um)
-RING = (x_slot(-2) - 405 - 615 - 600, -2160, XC2 - (x_slot(-2) - 405 - 615 - 600), Y_G + WF + 2160)
+NEAR_W, FAR_W = 350, 700             # a near bus holds the pads' vias; a far one two vias a stub
+SP_GATE = 600                        # between buses of opposite phase (M2 sidewall 72 aF/um, not 198)
+# Boundaries: tracks from bottom to top and the spaces between them (nm)
+GCS_BAR = 1000                       # the CS gates' pins: Metal3 bars, one under the rows, one in B2
+B_SPACE = {"B0": [SP_GATE], "B1": [SP_GATE, SP_GATE], "B2": [SP_GATE, SP_GATE + GCS_BAR + SP_M],
+           "B3": [SP_M, SP_GATE],
+           "B4": [SP_GATE]}
+B_WIDTH = {"B0": [FAR_W, NEAR_W], "B1": [NEAR_W, FAR_W, NEAR_W], "B2": [NEAR_W, FAR_W, NEAR_W],
+           "B3": [NEAR_W, FAR_W, NEAR_W], "B4": [NEAR_W, FAR_W]}
+B_H = {k: sum(B_WIDTH[k]) + sum(B_SPACE[k]) for k in B_WIDTH}   # 50 nm beyond each Activ edge too
+Y_R2 = 0
+Y_R1 = Y_R2 + WF + B_H["B1"] + 100
+Y_C = Y_R1 + WF + B_H["B2"] + 100
+Y_G = Y_C + WF + B_H["B3"] + 100
 RING_W = 600
+X_RING = x_slot(-2) - 405 - 615 - RING_W                   # 0.21 um Activ space, 0.18 pSD
+Y_B0 = Y_R2 - 50 - B_H["B0"]                               # bottom of the lowest gate bus
+RING = (X_RING, Y_B0 - SP_M - GCS_BAR, XC2 - X_RING, Y_G + WF + 50 + B_H["B4"] + 220 + RING_W)
 
 
 def cs_row(name, y0, seq):
     """CS row: dummies at slots 0 and 141 share the vss diffusion; units of two fingers around a
     drain, A = M3 (gcsp, n3p), B = M4 (gcsn, n3n), in the order SEQ."""
-    row = Row(name, y0, [(440, 1440, [(XL, XR, "n3p")]),          # n3p: <= 1.8 mA (half row), 2 mA/um
-                         (1680, 2320, [(XL, XR, "vss")]),         # vss: <= 0.5 mA between trunks
-                         (2560, 3560, [(XL, XR, "n3n")])])        # n3n: as n3p
+    # n3p 1.07 um (2.14 mA): the A drains right of the last n3p trunk, 1.95 mA, flow left to it;
+    # vss 0.5 um (1.0 mA): at most 0.9 mA between two vss trunks 9 um apart; n3n as n3p (mirror)
+    row = Row(name, y0, [(440, 1510, [(XL, XR, "n3p")]),
+                         (1750, 2250, [(XL, XR, "vss")]),
+                         (2490, 3560, [(XL, XR, "n3n")])])
     gates, devs, regions, ma = ["vss"], ["dummy"], ["vss", "vss"], [0, 0.103]
     for u, c in enumerate(seq):
         g, d, dr = ("gcsp", "M3", "n3p") if c == "A" else ("gcsn", "M4", "n3n")
@@ -319,13 +336,17 @@ def cg_row(y0):
 # Metal3 trunks, Metal4 pin bars and TopMetal1 pin bars
 # ------------------------------------------------------------------------------------------------
 GATE_NETS = ("gcsp", "gcsn", "gcgp", "gcgn", "vcas")
-GROUPS = [1850, 10850, 19850, 28850]  # left half; each group: gcsp, vss, n3p, gcsn trunks
+GROUPS = [550, 9550, 18550, 27550]    # left half; each group: gcsp, vss, n3p, gcsn trunks
+G_GCSP, G_VSS, G_N3, G_GCSN = (0, 1600), (2600, 3800), (4100, 5300), (6300, 7900)   # gate trunks 1 um off
 CG_TRUNKS = [(28000, "gcgp"), (29900, "inp"), (31800, "gcgn"), (33700, "inn")]   # 0.8 um each
-BAR_BOT = {"gcsp": (-730, 70), "gcsn": (310, 1110)}                         # Metal4 pins
-BAR_TOP = {"inp": (18900, 19700), "inn": (19940, 20740), "gcgp": (20980, 21780),
-           "gcgn": (22020, 22820), "vcas": (23060, 23860)}                  # Metal4 pins
-TM1_VSS = (-2190, -550)              # vss pin: 14.4 mA, TopMetal1 1.64 um carries 24.6 mA
-TM1_OUT = (Y_C + WF + 40, Y_C + WF + 1680)   # outp/outn pins: 8.3 mA each, 1.64 um x 15 mA/um
+# Pins. gcsp and gcsn: Metal3 bars joined to their trunks without vias, gcsp under the rows and gcsn
+# in B2; the others Metal4 bars 0.8 um, gate lines of opposite phase 1.4 um apart.
+BAR_M3 = {"gcsp": (RING[1], RING[1] + GCS_BAR),
+          "gcsn": (Y_R1 + WF + 50 + B_H["B2"] - NEAR_W - SP_M - GCS_BAR, Y_R1 + WF + 50 + B_H["B2"] - NEAR_W - SP_M)}
+_t = Y_G + 1040 - 720                 # the top bars start under the inputs' Metal2 tracks
+BAR_TOP = {n: (_t + i * 1400, _t + i * 1400 + 800) for i, n in enumerate(["inp", "gcgn", "vcas", "gcgp", "inn"])}
+TM1_VSS = (Y_R2 + 1200, Y_R2 + 2840)  # vss pin over R2: 14.4 mA, TopMetal1 1.64 um carries 24.6 mA
+TM1_OUT = (Y_C + WF + 50, Y_C + WF + 1690)        # outp/outn pins: 8.3 mA each, 1.64 um carries 24.6 mA
 
 
 def connect(L, layer, vlayer, x0, x1, y0, y1, net):
@@ -357,19 +378,20 @@ def trunk(L, x0, x1, y0, y1, net, mirror=True):
                     L.gvias.append((k, sid, yc, nv, R_VIA))
 
 
-def stack_to_tm1(L, x0, x1, y0, y1, bar, net):
-    """Via3, Via4 and TopVia1 from a Metal3 trunk to a TopMetal1 bar (TopVia1 420 nm inside it)."""
-    L.rect(M4, x0, y0, x1, y1, net)
-    L.rect(M5, x0, y0, x1, y1, net)
-    n = L.vias(VIA3, x0, y0, x1, y1, net), L.vias(VIA4, x0, y0, x1, y1, net)
+def stack_to_tm1(L, x0, x1, y0, y1, bar, net, grow=0):
+    """Via3, Via4 and TopVia1 from a Metal3 trunk to a TopMetal1 bar (TopVia1 420 nm inside it);
+    Metal4/5 may GROW beyond the trunk to hold more TopVia1."""
+    L.rect(M4, x0 - grow, y0, x1 + grow, y1, net)
+    L.rect(M5, x0 - grow, y0, x1 + grow, y1, net)
+    n = L.vias(VIA3, x0, y0, x1, y1, net), L.vias(VIA4, x0 - grow, y0, x1 + grow, y1, net)
     ta, tb = max(y0 + 100, bar[0] + 420), min(y1 - 100, bar[1] - 420)
-    return n + (L.vias(TV1, x0, ta, x1, tb, net, size=TV, space=TV_SP, enc=0, encx=100),)
+    return n + (L.vias(TV1, x0 - grow, ta, x1 + grow, tb, net, size=TV, space=TV_SP, enc=0, encx=100),)
 
 
 def build():
     L = Layout()
-    r2, r1 = cs_row("R2", Y_R2, "".join("B" if c == "A" else "A" for c in CS_SEQ)), cs_row("R1", Y_R1, CS_SEQ)
-    c, g = cascode_row(Y_C), cg_row(Y_G)
+    r2 = cs_row("R2", Y_R2, "".join("B" if c == "A" else "A" for c in CS_SEQ))
+    r1, c, g = cs_row("R1", Y_R1, CS_SEQ), cascode_row(Y_C), cg_row(Y_G)
     ring_in = (RING[0] + RING_W, RING[2] - RING_W)
     for row in (r2, r1, c, g):
         draw_row(L, row, ring_in)
@@ -381,13 +403,15 @@ def build():
     top_near = [(m5[0], m5[1], "vcas"), (cgl[0], cgl[1], "gcgp"), (cgr[0], cgr[1], "gcgn"),
                 (XC2 - m5[1], XC2 - m5[0], "vcas")]
     top_far = [(cgl[0], cgl[1], "gcgn"), (cgr[0], cgr[1], "gcgp")]
-    draw_boundary(L, "B0", None, r2, [(700, far), (600, near)], Y_R2 - 1340)
-    draw_boundary(L, "B1", r2, r1, [(600, near), (700, far), (600, near)], Y_R2 + WF - 200)
-    draw_boundary(L, "B2", r1, c, [(600, near), (700, far), (600, full)], Y_R1 + WF - 200)
-    b3 = draw_boundary(L, "B3", c, g, [(600, full), (700, top_far), (600, top_near)], Y_C + WF - 200)
-    b4 = draw_boundary(L, "B4", g, None, [(600, top_near), (700, top_far)], Y_G + WF - 200)
-    for k, ((ya, _), (_, yb)) in enumerate(((b3[0], b3[2]), (b4[0], b4[1]))):   # vcas over M5, M6
-        L.pair(M2, m5[0], ya, m5[1], yb, "vcas")
+    spec = {"B0": (None, r2, [far, near], Y_R2 - 50 - B_H["B0"]),
+            "B1": (r2, r1, [near, far, near], Y_R2 + WF + 50),
+            "B2": (r1, c, [near, far, full], Y_R1 + WF + 50),
+            "B3": (c, g, [full, top_far, top_near], Y_C + WF + 50),
+            "B4": (g, None, [top_near, top_far], Y_G + WF + 50)}
+    b = {k: draw_boundary(L, k, lo, up, list(zip(B_WIDTH[k], segs)), y, B_SPACE[k])
+         for k, (lo, up, segs, y) in spec.items()}
+    for k, ((ya, _), (_, yb)) in enumerate(((b["B3"][0], b["B3"][2]), (b["B4"][0], b["B4"][1]))):
+        L.pair(M2, m5[0], ya, m5[1], yb, "vcas")                          # vcas over M5 and M6
         L.gsegs[("V", k, 0)] = ("vcas", m5[0], m5[1], ya, yb)
         L.gsegs[("V", k, 1)] = ("vcas", XC2 - m5[1], XC2 - m5[0], ya, yb)
     # ptap ring (the substrate's only tie) with its Metal1
@@ -397,37 +421,50 @@ def build():
         L.rect(ACTIV, rx0, ry0, rx1, ry1, "vss")
         L.rect(PSD, rx0 - 30, ry0 - 30, rx1 + 30, ry1 + 30)
         L.rect(M1, rx0, ry0, rx1, ry1, "vss")
-        a, b = (ry0 + RING_W, ry1 - RING_W) if vert else (rx0, rx1)     # corners: the rows' contacts
-        n = (b - a - 140 + 180) // 340
+        lo, hi = (ry0 + RING_W, ry1 - RING_W) if vert else (rx0, rx1)     # corners: the rows' contacts
+        n = (hi - lo - 140 + 180) // 340
         for i in range(n):
-            u = a + (b - a - (n * 340 - 180)) // 2 + i * 340
+            u = lo + (hi - lo - (n * 340 - 180)) // 2 + i * 340
             u -= u % 5
             v = (rx0 if vert else ry0) + (RING_W - 160) // 2
             cx, cy = (v, u) if vert else (u, v)
             L.rect(CONT, cx, cy, cx + 160, cy + 160, "vss")
-    # Metal3 trunks. CS array, per group: gate trunks 1 um (AC only), vss and n3p 1.2 um:
-    # each vss trunk carries 7.2 mA / 4 = 1.8 mA down to the pin (2.4 mA allowed), each n3p trunk
-    # 1.8 mA up to M7's sources (2.4 mA allowed).
+    # Metal3 trunks over the CS rows, per group: gate trunks 1 um (AC only); vss and n3p 1.2 um:
+    # each vss trunk carries 14.4 mA / 8 = 1.8 mA down to its pin stack (2.4 mA allowed), each n3p
+    # trunk 7.2 mA / 4 = 1.8 mA up to M7's sources (2.4 mA allowed).
     for s in GROUPS:
-        trunk(L, s, s + 1000, BAR_BOT["gcsp"][0], b_top(L, "B2", 0), "gcsp")
-        trunk(L, s + 4300, s + 5300, Y_R2 - 1340, b_top(L, "B2", 1), "gcsn")
-        trunk(L, s + 1300, s + 2500, y0, Y_R1 + 2320, "vss")
-        trunk(L, s + 2800, s + 4000, Y_R2 + 440, Y_C + 1880, "n3p")
-    # cascode block: outp trunks 2.7 um (at most 2.8 mA each, 5.4 mA allowed), vcas trunks 1 um
+        for (a0, a1), net in ((G_GCSP, "gcsp"), (G_GCSN, "gcsn")):
+            for xa, xb, n in ((s + a0, s + a1, net), (XC2 - s - a1, XC2 - s - a0, mnet(net))):
+                lo = BAR_M3["gcsp"][0] if n == "gcsp" else b["B0"][0][0]
+                hi = BAR_M3["gcsn"][1] if n == "gcsn" else b["B2"][1][1]
+                trunk(L, xa, xb, lo, hi, n, mirror=False)
+        trunk(L, s + G_VSS[0], s + G_VSS[1], TM1_VSS[0] - 200, Y_R1 + 2250, "vss")
+        # n3p: Metal3 from R2 to the top of R1, Metal4 over B2 (the gcsn bar), Metal3 again on C's sources
+        trunk(L, s + G_N3[0], s + G_N3[1], Y_R2 + 440, Y_R1 + 3560, "n3p")
+        trunk(L, s + G_N3[0], s + G_N3[1], Y_C + 440, Y_C + 1880, "n3p")
+        L.pair(M4, s + G_N3[0], Y_R1 + 2000, s + G_N3[1], Y_C + 1880, "n3p")
+        for ya, yb in ((Y_R1 + 2000, Y_R1 + 3560), (Y_C + 440, Y_C + 1880)):   # 1.8 mA: 6 Via3
+            L.vias(VIA3, s + G_N3[0], ya, s + G_N3[1], yb, "n3p")
+            L.vias(VIA3, XC2 - s - G_N3[1], ya, XC2 - s - G_N3[0], yb, "n3n")
+    # cascode block: outp trunks 2.7 um (at most 3.3 mA each, 5.4 mA allowed), vcas trunks 1 um
     for i, s in enumerate(GROUPS[:3]):
         top = Y_G + 1040 if i else TM1_OUT[1]
-        trunk(L, s + 1300, s + 4000, Y_C + 2120, top, "outp")
-        trunk(L, s, s + 1000, Y_C - 400, BAR_TOP["vcas"][1], "vcas")
-        trunk(L, s + 4300, s + 5300, Y_C - 400, BAR_TOP["vcas"][1], "vcas")
-    # CG pair: gate trunks from the buses under the row to their pins; inp/inn (1.1 mA) 0.8 um
-    span = {"gcgp": (b3[2][0], b4[0][1]), "gcgn": (b3[1][0], b4[1][1]),
+        trunk(L, s + G_VSS[0], s + G_N3[1], Y_C + 2120, top, "outp")
+        for a in (G_GCSP, G_GCSN):
+            trunk(L, s + a[0], s + a[1], b["B2"][2][0], max(BAR_TOP["vcas"][1], b["B4"][1][1]), "vcas")
+    span = {"gcgp": (b["B3"][2][0], b["B4"][0][1]), "gcgn": (b["B3"][1][0], b["B4"][1][1]),
             "inp": (Y_G + 440, Y_G + 1040), "inn": (Y_G + 2960, Y_G + 3560)}
     for x, net in CG_TRUNKS:             # each trunk and its mirror image reach both nets' buses and pins
         ys = [*span[net], *span[mnet(net)], *BAR_TOP[net], *BAR_TOP[mnet(net)]]
         trunk(L, x, x + 800, min(ys), max(ys), net)
     # pins: Metal4 bars for the gates, vcas and the inputs; TopMetal1 for vss and the outputs
-    for net, (ya, yb) in list(BAR_BOT.items()) + list(BAR_TOP.items()):
-        xa, xb = (RING[0], RING[2]) if net in ("gcsp", "gcsn", "vcas") else (x_slot(54) - 150, x_slot(87) + 150)
+    for net, (ya, yb) in BAR_M3.items():
+        L.rect(M3, RING[0], ya, RING[2], yb, net)
+        for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
+            if tn == net and ty0 <= yb and ya <= ty1:
+                L.gvias.append((k, "pin", (ya + yb) // 2, 1, 1e-3))
+    for net, (ya, yb) in BAR_TOP.items():
+        xa, xb = (RING[0], RING[2]) if net == "vcas" else (x_slot(54) - 150, x_slot(87) + 150)
         L.rect(M4, xa, ya, xb, yb, net)
         for lay, a0, b0, a1, b1, n in list(L.rects):
             if lay == M3 and n == net and b0 <= ya and yb <= b1:
@@ -436,12 +473,11 @@ def build():
                     if (tn, tx0, ty0) == (net, a0, b0):
                         L.gvias.append((k, "pin", (ya + yb) // 2, nv, R_VIA))
     for lay, a0, b0, a1, b1, n in list(L.rects):
-        if lay == M3 and n == "vss" and b0 <= y0:              # vss trunks: ring and pin
-            L.rect(M2, a0, y0, a1, y0 + RING_W - 20, "vss")
-            L.vias(VIA1, a0, y0, a1, y0 + RING_W - 20, "vss")
-            L.vias(VIA2, a0, y0, a1, y0 + RING_W - 20, "vss")
-            stack_to_tm1(L, a0, a1, TM1_VSS[0] + 150, -1040, TM1_VSS, "vss")
+        if lay == M3 and n == "vss":
+            # 1.8 mA: 6 Via3 and Via4 (2.4 mA), 2 TopVia1 on Metal4/5 grown 0.3 um (2.8 mA)
+            stack_to_tm1(L, a0, a1, TM1_VSS[0] - 200, TM1_VSS[1] + 200, TM1_VSS, "vss", grow=300)
         if lay == M3 and n in ("outp", "outn") and b0 == Y_C + 2120:
+            # at most 3.3 mA: 18 Via3 and Via4 (7.2 mA), 3 TopVia1 (4.2 mA)
             stack_to_tm1(L, a0, a1, TM1_OUT[0], TM1_OUT[1], TM1_OUT, n)
     L.rect(TM1, RING[0], TM1_VSS[0], RING[2], TM1_VSS[1], "vss")
     L.pair(TM1, RING[0], TM1_OUT[0], XC2 // 2 - 820, TM1_OUT[1], "outp")
@@ -454,6 +490,84 @@ def b_top(L, name, i):
 
 
 # ------------------------------------------------------------------------------------------------
+# Gate path resistance: a resistor network of the drawn gate wiring, solved per device
+# ------------------------------------------------------------------------------------------------
+def gate_network(L, hot=False):
+    """Resistors (node, node, ohm) of every gate net: fingers, contacts, pads and stubs, Via1, the
+    Metal2 buses between their taps, Via2, the Metal3 trunks and Via3 to the pin bar ("pin": the
+    level above connects along the bar). A finger is a load node joined to each end by R_f / 6, which
+    gives the distributed R_f / 12 with both ends driven."""
+    k_sil = 1 + TC_SIL * 58 if hot else 1.0          # 85 C against 27 C
+    k_m = 1 + TC_M * 58 if hot else 1.0
+    r_f = R_SIL * k_sil * WF / 130                   # salicided poly over the 4 um finger
+    res, loads = [], {}
+    taps = {sid: set() for sid in L.gsegs}
+    for h in L.gheads:
+        f = ("f",) + h["finger"]
+        loads.setdefault(h["dev"], set()).add(f)
+        end = f + (h["sid"],)
+        res.append((f, end, r_f / 6))
+        res.append((end, ("b", h["sid"], h["x"]), h["r_end"]))
+        taps[h["sid"]].add(h["x"])
+    for k, sid, y, nv, rv in L.gvias:
+        tn, tx0, tx1, ty0, ty1 = L.gtrunks[k]
+        xc = (tx0 + tx1) // 2
+        if sid == "pin":
+            res.append((("t", k, y), "pin", rv / nv))
+        else:
+            res.append((("t", k, y), ("b", sid, xc), rv / nv))
+            taps[sid].add(xc)
+    for s1, (n1, a0, a1, b0, b1) in L.gsegs.items():              # overlapping buses of a net
+        for s2, (n2, c0, c1, d0, d1) in L.gsegs.items():
+            if s1 < s2 and n1 == n2 and a0 < c1 and c0 < a1 and b0 < d1 and d0 < b1:
+                xo = (max(a0, c0) + min(a1, c1)) // 2
+                taps[s1].add(xo)
+                taps[s2].add(xo)
+                res.append((("b", s1, xo), ("b", s2, xo), 1e-3))
+    for sid, xs in taps.items():
+        n, a0, a1, b0, b1 = L.gsegs[sid]
+        xs = sorted(xs)
+        for u, v in zip(xs, xs[1:]):
+            res.append((("b", sid, u), ("b", sid, v), R_MN * k_m * (v - u) / (b1 - b0)))
+    for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
+        ys = sorted({y for kk, _, y, _, _ in L.gvias if kk == k})
+        for u, v in zip(ys, ys[1:]):
+            res.append((("t", k, u), ("t", k, v), R_MN * k_m * (v - u) / (tx1 - tx0)))
+    return res, loads
+
+
+def gate_resistance(L=None, hot=False):
+    """Each device's gate path resistance in ohm, all its fingers in parallel: the power-weighted
+    mean potential of its fingers with a unit gate current shared equally among them."""
+    if L is None:
+        L = build()[0]
+    res, loads = gate_network(L, hot)
+    nodes = {"pin": -1}
+    for a, b, _ in res:
+        for n in (a, b):
+            if n not in nodes:
+                nodes[n] = len(nodes) - 1
+    nn = len(nodes) - 1
+    rows, cols, vals = [], [], []
+    for a, b, r in res:
+        i, j = nodes[a], nodes[b]
+        for p, q in ((i, j), (j, i)):
+            if p >= 0:
+                rows.append(p), cols.append(p), vals.append(1 / r)
+                if q >= 0:
+                    rows.append(p), cols.append(q), vals.append(-1 / r)
+    G = scipy.sparse.csc_matrix((vals, (rows, cols)), shape=(nn, nn))
+    out = {}
+    for dev in sorted(loads):
+        cur = np.zeros(nn)
+        for f in loads[dev]:
+            cur[nodes[f]] = 1 / len(loads[dev])
+        v = scipy.sparse.linalg.spsolve(G, cur)
+        out[dev] = float(v @ cur)
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
 # Pins, GDS and checks
 # ------------------------------------------------------------------------------------------------
 PORTS = ["inp", "inn", "outp", "outn", "gcgp", "gcgn", "gcsp", "gcsn", "vcas", "vss"]
@@ -463,7 +577,7 @@ def pins(L):
     """One label a port, in the schematic's order, on the pin bar of its net."""
     where = {}
     for lay, x0, y0, x1, y1, n in L.rects:
-        if n in PORTS and lay in (M4, TM1) and (y1 - y0) >= 800 and (x1 - x0) >= 8000:
+        if n in PORTS and lay in (M3, M4, TM1) and (y1 - y0) >= 800 and (x1 - x0) >= 8000:
             if n not in where or x0 < where[n][1]:
                 where[n] = (lay, x0, y0, x1, y1)
     for n in PORTS:
@@ -490,6 +604,13 @@ def main():
     ap.add_argument("-o", default=str(GDS), help="GDS to write")
     a = ap.parse_args()
     L, rows = build()
+    if a.gate_r:
+        cold, hot = gate_resistance(L), gate_resistance(L, hot=True)
+        print("device  fingers  gate path R (ohm) at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")
+        n = {d: len({h["finger"] for h in L.gheads if h["dev"] == d}) for d in cold}
+        for d in cold:
+            print(f"{d:6s}  {n[d]:7d}  {cold[d]:25.3f}  {hot[d]:7.3f}   {R_SIL * WF / 130 / 12 / n[d]:.3f}")
+        return
     pins(L)
     cell = write(L, pathlib.Path(a.o))
     (x0, y0), (x1, y1) = cell.bounding_box()

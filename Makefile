@@ -6,7 +6,8 @@
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
-#                 --only drawn`; `make gate-r` prints each device's gate path resistance from the drawing
+#                 --only drawn` (`python layout/sienca_core.py --gate-r` prints each device's gate resistance)
+#   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
 #   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
 #   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
 #                 and signoff/sienca.toml, whole (both run; either failing fails the target)
@@ -45,8 +46,9 @@ gds: venv
 layout: gds
 	signoff run signoff/sienca_core.toml --only drawn
 
-gate-r: venv
-	python layout/sienca_core.py --gate-r
+gate-r: gds
+	signoff extract signoff/sienca_core.toml sienca_core
+	python -m sienca.gate_r
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_core.py

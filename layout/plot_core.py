@@ -6,7 +6,10 @@ import os
 import pathlib
 import sys
 
-import klayout.lay as lay
+try:
+    import klayout.lay as lay          # $PYTHON_EXE
+except ImportError:
+    import pya as lay                  # klayout -zz -r layout/plot_core.py
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
@@ -15,7 +18,7 @@ LYP = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.te
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (126, 0), (14, 0)}   # no vias, no text
 
 
-def main(gds=GDS, png=PNG, width=1400):
+def main(gds=GDS, png=PNG, width=1200):
     if not pathlib.Path(gds).exists():
         sys.exit(f"plot_core: {gds} is missing (make gds)")
     view = lay.LayoutView()

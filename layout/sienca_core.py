@@ -4,7 +4,6 @@
 """Draws build/gds/sienca_core.gds; --gate-r prints each device's gate path resistance."""
 import argparse
 import pathlib
-import sys
 
 import gdstk
 import numpy as np
@@ -33,13 +32,12 @@ R_M1 = 0.110         # ohm/sq  Metal1 (section 2.13: RSMET1)
 R_MN = 0.088         # ohm/sq  Metal2-5 (RSMET2-5)
 R_CNT = 15.0         # ohm     Metal1 to silicided GatPoly, per contact (section 2.14: RCM1NPLY)
 R_VIA = 9.0          # ohm     Via1-4, per via (RVIA1-4)
-R_TV1 = 2.2          # ohm     TopVia1, per via (RTV1)
 TC_SIL, TC_M = 3100e-6, 3500e-6        # /K (TC1NRSIL, TC1RSMET2-5); contacts and vias: no TC given
-# Current limits (section 2.15, 11 years at 105 C, so they hold at 85 C): Metal1 1 mA/um above
-# 0.36 um and 0.36 mA below; Metal2-5 2 mA/um; TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA;
-# TopVia1 1.4 mA.
-J_M1, I_M1_NARROW, J_MN, J_TM1 = 1.0, 0.36, 2.0, 15.0
-I_CNT, I_VIA, I_TV1 = 0.3, 0.4, 1.4
+# Current limits (section 2.15, 11 years at 105 C, so they hold at 85 C): Metal1 0.36 mA up to
+# 0.36 um wide; Metal2-5 2 mA/um; TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA.
+# Currents at trim 1111 and 85 C: each CS pair side 7.2 mA (M3 0.051 mA a finger, M7 0.103), each
+# CG side 1.1 mA (M1 0.1 mA a finger, M5 0.033), each output 8.3 mA, vss 14.4 mA.
+I_M1_NARROW, I_CNT, I_VIA = 0.36, 0.3, 0.4
 
 # ------------------------------------------------------------------------------------------------
 # Device grid: every gate sits on one slot grid, 0.51 um apart, so facing rows line up
@@ -47,7 +45,6 @@ I_CNT, I_VIA, I_TV1 = 0.3, 0.4, 1.4
 P = 510              # gate pitch: 0.16 contact + 2 x 0.11 (Cnt.f) + 0.13 gate
 WF = 4000            # finger width (4 um fingers, as the schematic)
 XC2 = 141 * P        # twice the mirror axis: slot k mirrors to slot 141 - k
-DRAIN_MA = {"n3p": 7.2 / 140, "n1p": 1.1 / 11, "outp7": 7.2 / 70, "outp5": 1.1 / 33}
 SWAP = {"p": "n", "n": "p"}
 
 
@@ -112,7 +109,6 @@ class Layout:
 STRIP_Y = (90, 3910)                   # S/D Metal1 strips (0.18 um from the gate pads)
 CONT_Y = [220 + 340 * i for i in range(11)]
 PAD = (90, 380)                        # gate Metal1 pad: this far beyond the Activ edge, both ends
-NEAR = 400                             # a near track covers the pads: edge - 200 .. edge + 400
 
 
 def x_slot(k):
@@ -125,7 +121,7 @@ class Row:
     def __init__(self, name, y0, tracks):
         self.name, self.y0 = name, y0
         self.tracks = tracks             # [(y0, y1, [(x0, x1, net)])] in local y
-        self.regions = []                # (x, net, mA)
+        self.regions = []                # (x, net, mA): S/D strips and their current
         self.gates = []                  # (slot, net, device)
         self.islands = []                # (slot_first, slot_last)
         self.dummies = []                # (slot, outer_x, inner_x)
@@ -158,11 +154,15 @@ def draw_row(L, row, ring_x):
     for ty0, ty1, segs in row.tracks:
         for sx0, sx1, net in segs:
             L.rect(M2, sx0, y0 + ty0, sx1, y0 + ty1, net)
-    for x, net, _ in row.regions:
+    for x, net, ma in row.regions:
+        nv = 0
         for ty0, ty1, segs in row.tracks:
             for sx0, sx1, snet in segs:
                 if snet == net and sx0 <= x - 145 and x + 145 <= sx1:
-                    L.vias(VIA1, x - 105, y0 + ty0, x + 105, y0 + ty1, net, encx=10)
+                    nv += L.vias(VIA1, x - 105, y0 + ty0, x + 105, y0 + ty1, net, enc=10, encx=10)
+        # a strip: Metal1 0.21 um (0.36 mA), 11 contacts (3.3 mA), its Via1 (0.4 mA each)
+        if net != "vss" and nv == 0 or ma > min(I_M1_NARROW, 11 * I_CNT, max(nv, 1) * I_VIA):
+            raise ValueError(f"row {row.name}: strip of {net} at x = {x} nm: {nv} Via1 for {ma} mA")
     # dummies: gate pads tied to the outer strip; inner strip tied by Metal2; outer strip to the ring
     for slot, xo, xi in row.dummies:
         x = x_slot(slot)
@@ -239,8 +239,8 @@ H = ("ABBA" * 9)[:35]
 CS_SEQ = H + "".join("B" if c == "A" else "A" for c in reversed(H))   # mirror swaps A and B
 XL, XR = x_slot(-0.5) - 150, x_slot(141.5) + 150          # extent of the CS rows' tracks
 HL, HR = XC2 // 2 - 110, XC2 // 2 + 110                    # gate buses split at the axis (0.22 um)
-NEAR_W, FAR_W = 350, 700             # a near bus holds the pads' vias; a far one two vias a stub
-SP_GATE = 600                        # between buses of opposite phase (M2 sidewall 72 aF/um, not 198)
+NEAR_W, FAR_W = 350, 350             # a bus holds one via a head, on the pad or at a stub's end
+SP_GATE = 800                        # between buses of opposite phase (M2 sidewall 53 aF/um, not 198)
 # Boundaries: tracks from bottom to top and the spaces between them (nm)
 GCS_BAR = 1000                       # the CS gates' pins: Metal3 bars, one under the rows, one in B2
 B_SPACE = {"B0": [SP_GATE], "B1": [SP_GATE, SP_GATE], "B2": [SP_GATE, SP_GATE + GCS_BAR + SP_M],
@@ -283,11 +283,16 @@ def cs_row(name, y0, seq):
     return row
 
 
+C_SRC, C_DRN = (200, 1640), (2360, 3800)   # the cascodes' source and drain tracks, 0.72 um apart
+
+
 def cascode_row(y0):
     """M7 (slots 0-69) and M8 (72-141), 70 fingers each; separate dummy islands at -2 and 143."""
     src = (x_slot(-0.5) - 150, x_slot(69.5) + 150)
-    row = Row("C", y0, [(440, 1880, [(src[0], src[1], "n3p"), (XC2 - src[1], XC2 - src[0], "n3n")]),
-                        (2120, 3560, [(src[0], src[1], "outp"), (XC2 - src[1], XC2 - src[0], "outn")])])
+    # n3p 1.44 um (2.88 mA): at most 1.8 mA between two n3p trunks; outp 1.44 um: M7's drains right
+    # of the last outp trunk, 2.4 mA, flow left to it
+    row = Row("C", y0, [(*C_SRC, [(src[0], src[1], "n3p"), (XC2 - src[1], XC2 - src[0], "n3n")]),
+                        (*C_DRN, [(src[0], src[1], "outp"), (XC2 - src[1], XC2 - src[0], "outn")])])
     row.island(-2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
     row.island(0, ["vcas"] * 70, ["n3p" if j % 2 == 0 else "outp" for j in range(71)], ["M7"] * 70,
                [0.103 if j in (0, 70) else 0.206 for j in range(71)])
@@ -308,6 +313,7 @@ def cg_row(y0):
     m5 = (x_slot(19.5) - 150, x_slot(51.5) + 150)               # M5 drains (outp)
     n1p = (x_slot(20.5) - 150, x_slot(84.5) + 150)               # M5 sources to the last M1 drain
     inp = (x_slot(54.5) - 150, x_slot(85.5) + 150)               # M1 sources
+    # 0.6 um tracks (1.2 mA): outp (M5's 1.1 mA), n1p (M1's 1.1 mA into M5), inp (M1's 1.1 mA)
     row = Row("G", y0, [(440, 1040, [(m5[0], m5[1], "outp"), (inp[0], inp[1], "inp"),
                                       (XC2 - m5[1], XC2 - m5[0], "outn")]),
                         (1280, 1880, [(n1p[0], n1p[1], "n1p")]),
@@ -336,9 +342,11 @@ def cg_row(y0):
 # Metal3 trunks, Metal4 pin bars and TopMetal1 pin bars
 # ------------------------------------------------------------------------------------------------
 GATE_NETS = ("gcsp", "gcsn", "gcgp", "gcgn", "vcas")
-GROUPS = [550, 9550, 18550, 27550]    # left half; each group: gcsp, vss, n3p, gcsn trunks
-G_GCSP, G_VSS, G_N3, G_GCSN = (0, 1600), (2600, 3800), (4100, 5300), (6300, 7900)   # gate trunks 1 um off
-CG_TRUNKS = [(28000, "gcgp"), (29900, "inp"), (31800, "gcgn"), (33700, "inn")]   # 0.8 um each
+GROUPS = [1150, 10150, 19150, 28150]  # left half; each group: gcsp, vss, n3p, gcsn trunks
+G_GCSP, G_VSS, G_N3, G_GCSN = (0, 1000), (2000, 3200), (3500, 4700), (5700, 6700)   # gates 1 um off
+# CG pair's trunks: gates 0.8 um (AC only); inp, inn 1.2 um (2.4 mA; 3 Via2 to the sources' track,
+# 1.2 mA, two trunks a net for 1.1 mA)
+CG_TRUNKS = [(28000, 800, "gcgp"), (29700, 1200, "inp"), (31800, 800, "gcgn"), (33500, 1200, "inn")]
 # Pins. gcsp and gcsn: Metal3 bars joined to their trunks without vias, gcsp under the rows and gcsn
 # in B2; the others Metal4 bars 0.8 um, gate lines of opposite phase 1.4 um apart.
 BAR_M3 = {"gcsp": (RING[1], RING[1] + GCS_BAR),
@@ -357,17 +365,27 @@ def connect(L, layer, vlayer, x0, x1, y0, y1, net):
             cx0, cx1, cy0, cy1 = max(x0, a0), min(x1, a1), max(y0, b0), min(y1, b1)
             if any(cx0 < d1 and d0 < cx1 and cy0 < e1 and e0 < cy1 for d0, e0, d1, e1 in done):
                 continue                 # overlapping shapes of the net: one via array
-            if cx1 - cx0 >= VIA + 100 and cy1 - cy0 >= VIA + 100:
+            # the vertical line's ends (y) and the horizontal shape's ends (x) need 50 nm (endcaps,
+            # Vn.c1); their sides 5 nm (Vn.c): 10 nm is kept there
+            ex0, ex1 = (50 if cx0 == a0 else 10), (50 if cx1 == a1 else 10)
+            ey0, ey1 = (50 if cy0 == y0 else 10), (50 if cy1 == y1 else 10)
+            if cx1 - cx0 - ex0 - ex1 >= VIA and cy1 - cy0 - ey0 - ey1 >= VIA:
                 done.append((cx0, cy0, cx1, cy1))
-                hits.append(((cy0 + cy1) // 2, L.vias(vlayer, cx0, cy0, cx1, cy1, net), (a0, b0)))
+                nv = L.vias(vlayer, cx0 + ex0, cy0 + ey0, cx1 - ex1, cy1 - ey1, net, enc=0)
+                hits.append(((cy0 + cy1) // 2, nv, (a0, b0)))
     return hits
 
 
-def trunk(L, x0, x1, y0, y1, net, mirror=True):
-    """A Metal3 trunk and its Via2 to every same-net Metal2 shape it crosses (and the mirror image)."""
+def trunk(L, x0, x1, y0, y1, net, mirror=True, tab=0):
+    """A Metal3 trunk and its Via2 to every same-net Metal2 shape it crosses (and the mirror image);
+    a gate trunk grows TAB nm on each side over its own buses, for more Via2 where it feeds them."""
     for xa, xb, n in ((x0, x1, net), (XC2 - x1, XC2 - x0, mnet(net))) if mirror else ((x0, x1, net),):
         L.rect(M3, xa, y0, xb, y1, n)
-        hits = connect(L, M2, VIA2, xa, xb, y0, y1, n)
+        if tab:
+            for sn, a0, a1, b0, b1 in list(L.gsegs.values()):
+                if sn == n and a0 <= xa - tab and xb + tab <= a1 and y0 <= b0 and b1 <= y1:
+                    L.rect(M3, xa - tab, b0, xb + tab, b1, n)
+        hits = connect(L, M2, VIA2, xa - tab, xb + tab, y0, y1, n)
         if n in GATE_NETS:
             k = len(L.gtrunks)
             L.gtrunks.append((n, xa, xb, y0, y1))
@@ -429,35 +447,36 @@ def build():
             v = (rx0 if vert else ry0) + (RING_W - 160) // 2
             cx, cy = (v, u) if vert else (u, v)
             L.rect(CONT, cx, cy, cx + 160, cy + 160, "vss")
-    # Metal3 trunks over the CS rows, per group: gate trunks 1 um (AC only); vss and n3p 1.2 um:
-    # each vss trunk carries 14.4 mA / 8 = 1.8 mA down to its pin stack (2.4 mA allowed), each n3p
-    # trunk 7.2 mA / 4 = 1.8 mA up to M7's sources (2.4 mA allowed).
+    # Metal3 trunks over the CS rows, per group: gate trunks 1 um (AC only); vss and n3p 1.2 um
+    # (2.4 mA): each vss trunk takes 14.4 mA / 8 = 1.8 mA to its pin stack over R2 (R1's half,
+    # 0.9 mA, through 3 Via2 at 1.2 mA), each n3p trunk 7.2 mA / 4 = 1.8 mA up to M7's sources.
     for s in GROUPS:
         for (a0, a1), net in ((G_GCSP, "gcsp"), (G_GCSN, "gcsn")):
             for xa, xb, n in ((s + a0, s + a1, net), (XC2 - s - a1, XC2 - s - a0, mnet(net))):
                 lo = BAR_M3["gcsp"][0] if n == "gcsp" else b["B0"][0][0]
                 hi = BAR_M3["gcsn"][1] if n == "gcsn" else b["B2"][1][1]
-                trunk(L, xa, xb, lo, hi, n, mirror=False)
+                trunk(L, xa, xb, lo, hi, n, mirror=False, tab=600)   # 0.4 um from the S/D trunks
         trunk(L, s + G_VSS[0], s + G_VSS[1], TM1_VSS[0] - 200, Y_R1 + 2250, "vss")
         # n3p: Metal3 from R2 to the top of R1, Metal4 over B2 (the gcsn bar), Metal3 again on C's sources
         trunk(L, s + G_N3[0], s + G_N3[1], Y_R2 + 440, Y_R1 + 3560, "n3p")
-        trunk(L, s + G_N3[0], s + G_N3[1], Y_C + 440, Y_C + 1880, "n3p")
-        L.pair(M4, s + G_N3[0], Y_R1 + 2000, s + G_N3[1], Y_C + 1880, "n3p")
-        for ya, yb in ((Y_R1 + 2000, Y_R1 + 3560), (Y_C + 440, Y_C + 1880)):   # 1.8 mA: 6 Via3
+        trunk(L, s + G_N3[0], s + G_N3[1], Y_C + C_SRC[0], Y_C + C_SRC[1], "n3p")
+        L.pair(M4, s + G_N3[0], Y_R1 + 2000, s + G_N3[1], Y_C + C_SRC[1], "n3p")
+        for ya, yb in ((Y_R1 + 2000, Y_R1 + 3560), (Y_C + C_SRC[0], Y_C + C_SRC[1])):   # 1.8 mA: 10 Via3
             L.vias(VIA3, s + G_N3[0], ya, s + G_N3[1], yb, "n3p")
             L.vias(VIA3, XC2 - s - G_N3[1], ya, XC2 - s - G_N3[0], yb, "n3n")
     # cascode block: outp trunks 2.7 um (at most 3.3 mA each, 5.4 mA allowed), vcas trunks 1 um
     for i, s in enumerate(GROUPS[:3]):
         top = Y_G + 1040 if i else TM1_OUT[1]
-        trunk(L, s + G_VSS[0], s + G_N3[1], Y_C + 2120, top, "outp")
+        trunk(L, s + G_VSS[0], s + G_N3[1], Y_C + C_DRN[0], top, "outp")
         for a in (G_GCSP, G_GCSN):
             trunk(L, s + a[0], s + a[1], b["B2"][2][0], max(BAR_TOP["vcas"][1], b["B4"][1][1]), "vcas")
     span = {"gcgp": (b["B3"][2][0], b["B4"][0][1]), "gcgn": (b["B3"][1][0], b["B4"][1][1]),
             "inp": (Y_G + 440, Y_G + 1040), "inn": (Y_G + 2960, Y_G + 3560)}
-    for x, net in CG_TRUNKS:             # each trunk and its mirror image reach both nets' buses and pins
+    for x, w, net in CG_TRUNKS:          # each trunk and its mirror image reach both nets' buses and pins
         ys = [*span[net], *span[mnet(net)], *BAR_TOP[net], *BAR_TOP[mnet(net)]]
-        trunk(L, x, x + 800, min(ys), max(ys), net)
-    # pins: Metal4 bars for the gates, vcas and the inputs; TopMetal1 for vss and the outputs
+        trunk(L, x, x + w, min(ys), max(ys), net, tab=300 if net.startswith("gc") else 0)
+    # pins: Metal3 bars for the CS gates; Metal4 for the CG gates, vcas and the inputs (1.1 mA: 0.8 um
+    # carries 1.6 mA, 4 Via3 a trunk); TopMetal1 for vss and the outputs
     for net, (ya, yb) in BAR_M3.items():
         L.rect(M3, RING[0], ya, RING[2], yb, net)
         for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
@@ -474,19 +493,14 @@ def build():
                         L.gvias.append((k, "pin", (ya + yb) // 2, nv, R_VIA))
     for lay, a0, b0, a1, b1, n in list(L.rects):
         if lay == M3 and n == "vss":
-            # 1.8 mA: 6 Via3 and Via4 (2.4 mA), 2 TopVia1 on Metal4/5 grown 0.3 um (2.8 mA)
+            # 1.8 mA: 15 Via3, 16 Via4 (6 mA), 2 TopVia1 on Metal4/5 grown 0.3 um (2.8 mA)
             stack_to_tm1(L, a0, a1, TM1_VSS[0] - 200, TM1_VSS[1] + 200, TM1_VSS, "vss", grow=300)
-        if lay == M3 and n in ("outp", "outn") and b0 == Y_C + 2120:
-            # at most 3.3 mA: 18 Via3 and Via4 (7.2 mA), 3 TopVia1 (4.2 mA)
+        if lay == M3 and n in ("outp", "outn") and b0 == Y_C + C_DRN[0]:
+            # at most 3.3 mA: 12 Via3 and Via4 (4.8 mA), 3 TopVia1 (4.2 mA)
             stack_to_tm1(L, a0, a1, TM1_OUT[0], TM1_OUT[1], TM1_OUT, n)
     L.rect(TM1, RING[0], TM1_VSS[0], RING[2], TM1_VSS[1], "vss")
     L.pair(TM1, RING[0], TM1_OUT[0], XC2 // 2 - 820, TM1_OUT[1], "outp")
     return L, (r2, r1, c, g)
-
-
-def b_top(L, name, i):
-    """Top edge of the highest gate bus of boundary NAME in track I."""
-    return max(y1 for (n, t, j), (_, _, _, y0, y1) in L.gsegs.items() if n == name and t == i)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -586,6 +600,14 @@ def pins(L):
         L.labels.append(((lay[0], TEXT), x0 + 500 if n != "outn" else x1 - 500, (y0 + y1) // 2, n))
 
 
+def check_mirror(L):
+    """outp and outn must be drawn as mirror images, shape for shape (equal wiring on both sides)."""
+    shapes = {n: {(lay, x0, y0, x1, y1) for lay, x0, y0, x1, y1, m in L.rects if m == n} for n in ("outp", "outn")}
+    mirrored = {(lay, XC2 - x1, y0, XC2 - x0, y1) for lay, x0, y0, x1, y1 in shapes["outp"]}
+    if mirrored != shapes["outn"]:
+        raise ValueError(f"outp and outn differ: {len(mirrored ^ shapes['outn'])} shapes")
+
+
 def write(L, path):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell("sienca_core")
@@ -604,6 +626,7 @@ def main():
     ap.add_argument("-o", default=str(GDS), help="GDS to write")
     a = ap.parse_args()
     L, rows = build()
+    check_mirror(L)
     if a.gate_r:
         cold, hot = gate_resistance(L), gate_resistance(L, hot=True)
         print("device  fingers  gate path R (ohm) at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")

@@ -4,6 +4,7 @@
 """Draws build/gds/sienca_core.gds; --gate-r prints each device's gate path resistance."""
 import argparse
 import pathlib
+import warnings
 
 import gdstk
 import numpy as np
@@ -14,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
 
 # ------------------------------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype) and rules used here, in nm (SG13G2 layout rules, section 5)
+# Kit layers (GDS layer, datatype) and rules used here, in nm (SG13G2 Layout Rules, rev. 0.4, sect. 5)
 # ------------------------------------------------------------------------------------------------
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -25,7 +26,7 @@ TV, TV_SP = 420, 420                   # TopVia1: TV1.a, TV1.b; Metal5 100, TopM
 SP_M = 240                             # Metal2-5 space next to wide lines (Mn.e)
 
 # ------------------------------------------------------------------------------------------------
-# Sheet and contact resistances at 27 C and current limits (SG13G2 process specification)
+# Sheet and contact resistances at 27 C, current limits (SG13G2 Process Specification, rev. 1.2)
 # ------------------------------------------------------------------------------------------------
 R_SIL = 7.0          # ohm/sq  salicided n+ GatPoly (Rsil, section 2.7: RSNRSIL 6.2/7.0/7.8)
 R_M1 = 0.110         # ohm/sq  Metal1 (section 2.13: RSMET1)
@@ -227,7 +228,8 @@ def draw_boundary(L, name, lower, upper, tracks, y_low, spaces):
                 raise ValueError(f"{name}: stubs of {net} and {o_net} meet at slot {slot}")
         spans.setdefault(slot, []).append((net, stub[0], stub[1]))
         stub_len = max(0, abs(stub[1] - stub[0]) - (pad[1] - pad[0]))
-        L.gheads.append({"dev": dev, "finger": (row.name, slot), "x": x, "sid": (name, hit, seg),
+        L.gheads.append({"dev": dev, "finger": (row.name, slot), "end": "top" if side == "lo" else "bottom",
+                         "x": x, "sid": (name, hit, seg),
                          "r_end": R_CNT + R_M1 * (stub_len + 150) / 210 + R_VIA / nv})
     return [(a, b) for a, b, _ in ys]
 
@@ -506,22 +508,38 @@ def build():
 # ------------------------------------------------------------------------------------------------
 # Gate path resistance: a resistor network of the drawn gate wiring, solved per device
 # ------------------------------------------------------------------------------------------------
+FINGER_SEG = 20                      # a finger is a line of 20 segments, each loaded at its middle
+
+
+def finger(f, r_f, n=FINGER_SEG):
+    """Resistors of one finger of total R_f: ends (f, "bottom") and (f, "top"), and the middles of its
+    n segments, where its share of the gate current enters. Both ends driven give R_f / 12, one R_f / 3."""
+    node = lambda i: f + ("bottom",) if i == 0 else f + ("top",) if i == n else f + (i,)
+    res, mids = [], []
+    for i in range(n):
+        m = f + ("mid", i)
+        res += [(node(i), m, r_f / (2 * n)), (m, node(i + 1), r_f / (2 * n))]
+        mids.append(m)
+    return res, mids
+
+
 def gate_network(L, hot=False):
-    """Resistors (node, node, ohm) of every gate net: fingers, contacts, pads and stubs, Via1, the
-    Metal2 buses between their taps, Via2, the Metal3 trunks and Via3 to the pin bar ("pin": the
-    level above connects along the bar). A finger is a load node joined to each end by R_f / 6, which
-    gives the distributed R_f / 12 with both ends driven."""
+    """Resistors (node, node, ohm) of every gate net, and each device's load nodes: the fingers
+    (finger()), their contacts, pads and stubs, Via1, the Metal2 buses between their taps, Via2, the
+    Metal3 trunks and Via3 to the pin ("pin": the level above connects along the pin bar)."""
     k_sil = 1 + TC_SIL * 58 if hot else 1.0          # 85 C against 27 C
     k_m = 1 + TC_M * 58 if hot else 1.0
     r_f = R_SIL * k_sil * WF / 130                   # salicided poly over the 4 um finger
-    res, loads = [], {}
+    res, loads, done = [], {}, set()
     taps = {sid: set() for sid in L.gsegs}
     for h in L.gheads:
         f = ("f",) + h["finger"]
-        loads.setdefault(h["dev"], set()).add(f)
-        end = f + (h["sid"],)
-        res.append((f, end, r_f / 6))
-        res.append((end, ("b", h["sid"], h["x"]), h["r_end"]))
+        if f not in done:
+            done.add(f)
+            r, mids = finger(f, r_f)
+            res += r
+            loads.setdefault(h["dev"], []).extend(mids)
+        res.append((f + (h["end"],), ("b", h["sid"], h["x"]), h["r_end"]))
         taps[h["sid"]].add(h["x"])
     for k, sid, y, nv, rv in L.gvias:
         tn, tx0, tx1, ty0, ty1 = L.gtrunks[k]
@@ -550,17 +568,16 @@ def gate_network(L, hot=False):
     return res, loads
 
 
-def gate_resistance(L=None, hot=False):
-    """Each device's gate path resistance in ohm, all its fingers in parallel: the power-weighted
-    mean potential of its fingers with a unit gate current shared equally among them."""
-    if L is None:
-        L = build()[0]
-    res, loads = gate_network(L, hot)
+def solve(res, loads):
+    """{device: ohm}: the gate current shared equally among the device's load nodes, the resistance
+    is the power-weighted mean potential (sum of I V over I squared) with "pin" at 0 V. A load with
+    no path to the pin fails."""
     nodes = {"pin": -1}
-    for a, b, _ in res:
+    for a, b, r in res:
+        if not r > 0:
+            raise ValueError(f"resistor {a} - {b} of {r} ohm")
         for n in (a, b):
-            if n not in nodes:
-                nodes[n] = len(nodes) - 1
+            nodes.setdefault(n, len(nodes) - 1)
     nn = len(nodes) - 1
     rows, cols, vals = [], [], []
     for a, b, r in res:
@@ -572,13 +589,26 @@ def gate_resistance(L=None, hot=False):
                     rows.append(p), cols.append(q), vals.append(-1 / r)
     G = scipy.sparse.csc_matrix((vals, (rows, cols)), shape=(nn, nn))
     out = {}
-    for dev in sorted(loads):
+    for dev, mids in sorted(loads.items()):
         cur = np.zeros(nn)
-        for f in loads[dev]:
-            cur[nodes[f]] = 1 / len(loads[dev])
-        v = scipy.sparse.linalg.spsolve(G, cur)
+        for m in mids:
+            if m not in nodes:
+                raise ValueError(f"{dev}: load {m} is in no resistor")
+            cur[nodes[m]] += 1 / len(mids)
+        with np.errstate(all="ignore"), warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            v = scipy.sparse.linalg.spsolve(G, cur)
+        if not np.all(np.isfinite(v)) or not np.allclose(G @ v, cur, atol=1e-9):
+            raise ValueError(f"{dev}: some of its gate has no path to the pin")
         out[dev] = float(v @ cur)
     return out
+
+
+def gate_resistance(L=None, hot=False):
+    """Each device's gate path resistance in ohm, all its fingers in parallel, from the drawing."""
+    if L is None:
+        L = build()[0]
+    return solve(*gate_network(L, hot))
 
 
 # ------------------------------------------------------------------------------------------------

@@ -6,14 +6,22 @@
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md;
 #                 CORE=extracted takes build/extracted/sienca_core.spice in place of netlist/sienca_core.sp
 #   make unit     the unit tests of the product code (pytest)
-#   make test     what CI runs: tables, size and unit, then `signoff run signoff/sienca.toml`, whole
+#   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
+#   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
+#                 --only drawn` (`python layout/sienca_core.py --gate-r` prints each device's gate resistance)
+#   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
+#   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
+#   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
+#                 and signoff/sienca.toml, whole (both run; either failing fails the target)
 CORNER ?= typical
 CORE ?= schematic
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac stab enable supply off iip3 trim
 
-.PHONY: venv tables size sim trim crossings unit test clean
+PYTHON_EXE ?= python3
+
+.PHONY: venv tables size sim trim crossings unit gds layout gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -38,8 +46,24 @@ crossings: venv
 unit: venv
 	python -m pytest -q tests
 
-test: tables size unit
-	signoff run signoff/sienca.toml
+gds: venv
+	python layout/sienca_core.py
+
+layout: gds
+	signoff run signoff/sienca_core.toml --only drawn
+
+gate-r: gds
+	signoff extract signoff/sienca_core.toml sienca_core
+	python -m sienca.gate_r
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot_core.py
+
+test: tables size unit gds
+	status=0; \
+	signoff run signoff/sienca_core.toml || status=1; \
+	signoff run signoff/sienca.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,6 +9,8 @@
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
 #                 --only drawn` (`python layout/sienca_core.py --gate-r` prints each device's gate resistance)
+#   make extract  Magic's extraction of the core (`signoff extract`), its parallel fingers made one device
+#                 each (sienca/merge.py): build/extracted/sienca_core.merged.spice, the netlist signed off
 #   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
 #   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
 #   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
@@ -21,7 +23,7 @@ BENCHES := ac stab enable supply off iip3 trim
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings unit gds layout gate-r layout-png test clean
+.PHONY: venv tables size sim trim crossings unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -52,14 +54,17 @@ gds: venv
 layout: gds
 	signoff run signoff/sienca_core.toml --only drawn
 
-gate-r: gds
-	signoff extract signoff/sienca_core.toml sienca_core
+extract: gds
+	signoff extract -D merged= signoff/sienca_core.toml sienca_core
+	python -m sienca.merge build/extracted/sienca_core.spice build/extracted/sienca_core.merged.spice
+
+gate-r: extract
 	python -m sienca.gate_r
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_core.py
 
-test: tables size unit gds
+test: tables size unit extract
 	status=0; \
 	signoff run signoff/sienca_core.toml || status=1; \
 	signoff run signoff/sienca.toml || status=1; \

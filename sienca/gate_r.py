@@ -20,16 +20,16 @@ from sienca import devices, trim
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gate_r"
 DOC = ROOT / "doc" / "gate_resistance.md"
-CORNERS = ("typical", "fast")
+CORNERS = {"typical": False, "fast": True}   # corner: the gate resistance at 85 C
 CODE = trim.PICKED
 
 
-def layout_gate_resistance():
-    """{'M1': ohm, ...} from layout/sienca_core.py's gate_resistance()."""
+def layout_gate_resistance(hot=False):
+    """{'M1': ohm, ...} from layout/sienca_core.py's gate_resistance(), at 27 C or (hot) 85 C."""
     spec = importlib.util.spec_from_file_location("sienca_core_layout", ROOT / "layout" / "sienca_core.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.gate_resistance()
+    return module.gate_resistance(hot=hot)
 
 
 def with_gate_r(text, groups, r_group):
@@ -72,13 +72,13 @@ def main():
     if not core.exists():
         print(f"gate_r: {core.relative_to(ROOT)} is missing (make layout writes it)", file=sys.stderr)
         return 1
-    r_group = layout_gate_resistance()
+    r_at = {hot: layout_gate_resistance(hot) for hot in (False, True)}
     groups = devices.core_groups(core)
     OUT.mkdir(parents=True, exist_ok=True)
-    copy = OUT / "sienca_core_rg.spice"
-    copy.write_text(with_gate_r(core.read_text(), groups, r_group))
     rows = []
-    for corner in CORNERS:
+    for corner, hot in CORNERS.items():
+        copy = OUT / f"sienca_core_rg_{corner}.spice"
+        copy.write_text(with_gate_r(core.read_text(), groups, r_at[hot]))
         base = trim.measure(*trim.hand_inputs(corner, core, "_extracted"))[CODE]
         includes, _, folder, temp = trim.hand_inputs(corner, copy, "_gate_r")
         with_r = trim.measure(includes, core, folder, temp)[CODE]
@@ -93,15 +93,16 @@ def main():
         "The table below gives each device's gate path resistance, all its fingers in parallel, as",
         "layout/sienca_core.py computes it from its own geometry (`python layout/sienca_core.py --gate-r`).",
         "",
-        "| device | R_g (ohm) |",
-        "|---|---|",
-        *[f"| {d} | {r:.3g} |" for d, r in sorted(r_group.items())],
+        "| device | R_g at 27 C (ohm) | R_g at 85 C (ohm) |",
+        "|---|---|---|",
+        *[f"| {d} | {r:.3g} | {r_at[True][d]:.3g} |" for d, r in sorted(r_at[False].items())],
         "",
         "## 2. NF with the gate resistances in series",
         "",
-        f"The table below compares the trim deck on the extracted core (build/extracted/sienca_core.spice) with the",
-        f"same deck on a copy that has each R_g in series with its device's gates, at code {CODE}; NF in dB, worst",
-        "over 0.8-2.5 GHz and at three points, gain the least over the band.",
+        "The table below compares the trim deck on the extracted core (build/extracted/sienca_core.merged.spice)",
+        "with the same deck on a copy that has each R_g in series with its device's gates (27 C values at",
+        f"typical, 85 C at fast), at code {CODE}; NF in dB, worst over 0.8-2.5 GHz and at three points, gain the",
+        "least over the band.",
         "",
         "| corner | netlist | NF max | NF 0.8 GHz | NF 1.5 GHz | NF 2.5 GHz | gain min |",
         "|---|---|---|---|---|---|---|",

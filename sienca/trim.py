@@ -97,7 +97,7 @@ def measure(includes, core_netlist, folder, temp_c, params=None):
     return figures(folder, temp_c, groups)
 
 
-EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.spice"   # written by `signoff extract`
+EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.merged.spice"   # written by `make extract`
 
 
 def hand_inputs(corner, core=None, tag=""):

@@ -92,12 +92,12 @@ XMCS3 ncs  vbcs vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * ----------------------------------------------------------------------------------------------------------------
 * vcas: a diode at M7's density on a tap that follows vdd and falls with I R
 * ----------------------------------------------------------------------------------------------------------------
-* vcas = V_GS(XMV) + V_tap, so M3's V_DS (M7's source) is about V_tap = 0.40 vdd - I_net R_th, I_net R_th 0.15 V at
+* vcas = V_GS(XMV) + V_tap, so M3's V_DS (M7's source) is about V_tap = 0.42 vdd - I_net R_th, I_net R_th 0.15 V at
 * typical (15 uA, 10 kohm); I_net from the units and R_th of rppd follow I R_L (1/R_S^2 times R).
-* The stack's room (output level less both V_DSsat and 2 x 50 mV) is least at ff, 1.08 V, 85 C, bcs: about 50 mV
-* for M3/M7 and 70 mV for M1/M5 at 1000, with M5's and M7's V_GS 80 mV apart on the one vcas line. The tap puts M3's
-* V_DS at 0.245 V there (M3 and M5 then 54 and 59 mV over V_DSsat), 0.26 V at slow_hot, 0.32 V at typical and
-* 0.33 V at fast (more V_DS, more gm for M3: NF), where the old fixed vcas left M5 7 mV over at ff, 1.08 V.
+* The stack's room (output level less both V_DSsat and 2 x 50 mV) is least at ff, 1.08 V, 85 C, bcs. M5 runs near
+* M7's current density (sienca_core), so both cascodes' sources sit at one level and the tap sets M1's and M3's
+* V_DS together: at 0.42 vdd the least margin there is 70 mV (M1 71, M3 70, M5 79, M7 92 mV at 1000); 0.41 gave
+* 63 mV (M3), 0.43 71 mV (M5, the cascodes' side); schematic runs at commit 4172df4 with M5 at 52 um.
 * XMV: 5 units, 25 uA, 1.25 um: 20 uA/um, M7's density at 1000 (24 at 1111: M3's V_DS falls about 20 mV there).
 XSWV vdd  enb  spv vdd sg13_lv_pmos w=5u    l=0.13u ng=5
 XPV  vcas vbp  spv vdd sg13_lv_pmos w=20u   l=1u    ng=5
@@ -109,12 +109,12 @@ XSWK vdd  enb  spk vdd sg13_lv_pmos w=8u  l=0.13u ng=8
 XPK  nk   vbp  spk vdd sg13_lv_pmos w=32u l=1u    ng=8
 XMKD nk   nk   vss vss sg13_lv_nmos w=16u l=1u    ng=1
 XMK0 tap  nk   vss vss sg13_lv_nmos w=16u l=1u    ng=1
-* Divider: R2 / (R1 + R2) = 0.40, R1 || R2 = 10 kohm (rppd, 1 um wide, 35 uA); cut by XSWR in power-down.
+* Divider: R2 / (R1 + R2) = 0.42, R1 || R2 = 10 kohm (rppd, 1 um wide, 35 uA); cut by XSWR in power-down.
 XSWR vdd enb str vdd sg13_lv_pmos w=5u l=0.13u ng=5
-* 25.2 kohm
-XR1  str tap vss rppd w=1u l=97u b=0
-* 16.6 kohm
-XR2  tap vss vss rppd w=1u l=64u b=0
+* 23.8 kohm
+XR1  str tap vss rppd w=1u l=91.6u b=0
+* 17.2 kohm
+XR2  tap vss vss rppd w=1u l=66.3u b=0
 *
 * ----------------------------------------------------------------------------------------------------------------
 * Trim inverters: tbN = not trimN drives the DAC switches (pMOS, on with the gate at 0 V)

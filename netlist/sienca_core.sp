@@ -22,9 +22,11 @@ XM2 n1n gcgn inn vss sg13_lv_nmos w=44u l=0.13u ng=11
 * costs C_IN: 400 um gave NF 0.1 dB worse, 720 um pulled S11 at 2.5 GHz to -9 dB (ideal-bias sweep at tt).
 XM3 n3p gcsp vss vss sg13_lv_nmos w=560u l=0.13u ng=140
 XM4 n3n gcsn vss vss sg13_lv_nmos w=560u l=0.13u ng=140
-* CG cascodes: 3x M1 (gm about 1.4x M1 at 1.1 mA); their drain capacitance lands on the output node.
-XM5 outp vcas n1p vss sg13_lv_nmos w=132u l=0.13u ng=33
-XM6 outn vcas n1n vss sg13_lv_nmos w=132u l=0.13u ng=33
+* CG cascodes: 13 fingers, near M7's current density, so M5's and M7's sources sit at one level on the shared
+* vcas line and one tap serves both stacks (least headroom 70 mV at ff, 1.08 V, 85 C, bcs, against 54 mV with
+* 132 um); less drain capacitance on the output: NF 0.07 dB lower, gain 0.26 dB higher at fast; gm about 1.1x M1's.
+XM5 outp vcas n1p vss sg13_lv_nmos w=52u l=0.13u ng=13
+XM6 outn vcas n1n vss sg13_lv_nmos w=52u l=0.13u ng=13
 * CS cascodes: half the CS device (gm/ID about 11): source-node pole above 10 GHz while their drain
 * capacitance, the largest share of the output node, stays small; 200 um cost 0.5 dB of gain (M3's V_DS).
 XM7 outp vcas n3p vss sg13_lv_nmos w=280u l=0.13u ng=70

@@ -3,8 +3,9 @@
 #   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
 #   make sim      every bench once at CORNER (default typical) through `signoff sim`
 #   make trim     the trim bench by hand at CORNER: every code's transistor NF, the picked code's figures
-#   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md;
-#                 CORE=extracted takes build/extracted/sienca_core.spice in place of netlist/sienca_core.sp
+#   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
+#                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
+#   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
@@ -16,14 +17,14 @@
 #   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
 #                 and signoff/sienca.toml, whole (both run; either failing fails the target)
 CORNER ?= typical
-CORE ?= schematic
+CORE ?= extracted
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac stab enable supply off iip3 trim
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings unit gds layout extract gate-r layout-png test clean
+.PHONY: venv tables size sim trim crossings board unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -42,8 +43,11 @@ sim: venv
 trim: venv
 	python -m sienca.trim $(CORNER)
 
-crossings: venv
+crossings: extract
 	python -m sienca.crossings --core $(CORE)
+
+board: extract
+	python -m sienca.board --core $(CORE)
 
 unit: venv
 	python -m pytest -q tests

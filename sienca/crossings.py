@@ -16,7 +16,7 @@ from pathlib import Path
 from sienca import devices, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "sienca_core.spice"
+EXTRACTED_CORE = trim.EXTRACTED
 
 # ---------------------------------------------------------------------------------------------------------------
 # Crossings and limits
@@ -246,7 +246,7 @@ def _one(args):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--core", choices=("schematic", "extracted"), default="schematic",
+    ap.add_argument("--core", choices=("schematic", "extracted"), default="extracted",
                     help=f"the core's netlist: netlist/sienca_core.sp, or {EXTRACTED_CORE.relative_to(ROOT)}")
     ap.add_argument("--only", default="", help="crossings to run, with commas between them (default: all)")
     ap.add_argument("-j", "--jobs", type=int, default=2, help="crossings run at once (default 2)")
@@ -265,7 +265,7 @@ def main(argv=None):
     base = ROOT / "build" / "crossings"
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(_one, [(n, base / n, core) for n in names]))
-    write_doc(results, a.out, commit, "extracted (build/extracted/sienca_core.spice)" if core else
+    write_doc(results, a.out, commit, "extracted (build/extracted/sienca_core.merged.spice)" if core else
               "schematic (netlist/sienca_core.sp)")
     bad = 0
     for r in results:

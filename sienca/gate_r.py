@@ -11,11 +11,10 @@ deck runs by hand on the copy at typical and fast; the table compares it with th
 Writes doc/gate_resistance.md.
 """
 import importlib.util
-import subprocess
 import sys
 from pathlib import Path
 
-from sienca import devices, trim
+from sienca import crossings, devices, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gate_r"
@@ -60,13 +59,6 @@ def with_gate_r(text, groups, r_group):
     return "\n".join(out) + "\n"
 
 
-def commit():
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return rev.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def main():
     core = trim.EXTRACTED
     if not core.exists():
@@ -108,7 +100,7 @@ def main():
         "|---|---|---|---|---|---|---|",
         *[f"| {c} | {l} | {a:.3f} | {b:.3f} | {d:.3f} | {e:.3f} | {g:.2f} |" for c, l, a, b, d, e, g in rows],
         "",
-        f"Made by `make gate-r` at commit {commit()}.",
+        f"Made by `make gate-r` at commit {crossings.commit_label()}.",
     ]
     DOC.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

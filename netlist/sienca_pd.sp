@@ -3,8 +3,9 @@
 * (gcgp gcgn gcsp gcsn), the cascode line and the bias lines (vbcg vbcs vbn) to 0 V, and a pMOS takes the
 * reference's pMOS gate line vbp to vdd; sienca_bias's source switches and start-up are off (enb, ena), so
 * nothing opposes the pull-downs. With every gate at 0 V the outputs rise to vdd through the loads and the
-* supply current is leakage (0.66 uA at fast, 10-12 us after en falls, trim 1000 as benches/off.sp runs it;
-* 0.651 uA at 0000 and 0.668 uA at 1111, runs of the off bench at fast by hand).
+* supply current is leakage: 0.70, 0.71 and 0.72 uA at codes 0000, 1000 and 1111, fast, 10-12 us after en falls
+* (benches/off.sp by hand with the fast corner's sections and the schematic core, commit cf22d35; signoff runs the
+* off bench at 1000).
 * On: the pull-downs are off and load each line with only a small drain.
 *
 * Ports: vdd vss en ena enb gcgp gcgn gcsp gcsn vcas vbcg vbcs vbp vbn

@@ -105,23 +105,8 @@ def test_table_peak_bounds_the_gm_id_lookup():
     assert tables.at_gm_id(t, 18.0, "id_w") == pytest.approx(10.0)
 
 
-NETLIST = """* a cell
-.subckt other a b
-XM1 a b a a sg13_lv_nmos w=1u l=1u ng=1
-.ends other
-.subckt cell inp out vss
-* CG device
-XM1 n1 g inp vss sg13_lv_nmos w=44u l=0.13u ng=11 $ trailing comment
-XM3 out g
-+ vss vss sg13_lv_nmos
-+ w=560u l=0.13u ng=140
-XCX g inp cap_cmim w=20u l=20u
-.ends cell
-"""
-
-
 def test_cmim_capacitance_of_a_parsed_instance():
-    devs = size.parse_instances(NETLIST, "cell")
+    devs = size.parse_instances(".subckt cell g inp\nXCX g inp cap_cmim w=20u l=20u\n.ends cell\n", "cell")
     assert size.cmim_capacitance(devs["XCX"]) == pytest.approx(1.5e-15 * 400 + 40e-18 * 80)
 
 

@@ -21,9 +21,12 @@ ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 VIA1, VIA2, VIA3, VIA4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 PIN, TEXT = 2, 25                      # datatypes of pin shapes and labels
-VIA, VIA_SP, VIA_ENC = 190, 290, 50    # Via1-4: V1.a, V1.b1 (arrays), endcap enclosure
+VIA, VIA_SP, VIA_SP1 = 190, 220, 290   # Via1-4: V1.a, V1.b, V1.b1 (arrays over 3 x 3)
+VIA_ENC = 50                           # endcap enclosure (M1.c1, V2.c1 ...), kept on every side
+CNT, CNT_SP = 160, 180                 # Cnt.a, Cnt.b (arrays of at most 4 rows: no Cnt.b1)
 TV, TV_SP = 420, 420                   # TopVia1: TV1.a, TV1.b; Metal5 100, TopMetal1 420 around
 SP_M = 240                             # Metal2-5 space next to wide lines (Mn.e)
+SP_GP = 180                            # GatPoly space (Gat.b)
 
 # ------------------------------------------------------------------------------------------------
 # Sheet and contact resistances at 27 C, current limits (SG13G2 Process Specification, rev. 1.2)
@@ -37,8 +40,8 @@ TC_SIL, TC_M = 3100e-6, 3500e-6        # /K (TC1NRSIL, TC1RSMET2-5); contacts an
 # Current limits (section 2.15, 11 years at 105 C, so they hold at 85 C): Metal1 0.36 mA up to
 # 0.36 um wide; Metal2-5 2 mA/um; TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA.
 # Currents at trim 1111 and 85 C: each CS pair side 7.2 mA (M3 0.051 mA a finger, M7 0.103), each
-# CG side 1.1 mA (M1 0.1 mA a finger, M5 0.033), each output 8.3 mA, vss 14.4 mA.
-I_M1_NARROW, I_CNT, I_VIA = 0.36, 0.3, 0.4
+# CG side 1.1 mA (M1 0.1 mA a finger, M5 0.085), each output 8.3 mA, vss 14.4 mA.
+I_M1_NARROW, I_CNT, I_VIA, I_MN = 0.36, 0.3, 0.4, 2.0
 
 # ------------------------------------------------------------------------------------------------
 # Device grid: every gate sits on one slot grid, 0.51 um apart, so facing rows line up
@@ -47,6 +50,8 @@ P = 510              # gate pitch: 0.16 contact + 2 x 0.11 (Cnt.f) + 0.13 gate
 WF = 4000            # finger width (4 um fingers, as the schematic)
 XC2 = 141 * P        # twice the mirror axis: slot k mirrors to slot 141 - k
 SWAP = {"p": "n", "n": "p"}
+GATE_NETS = ("gcsp", "gcsn", "gcgp", "gcgn", "vcas")
+CHUNK = 1500         # a via array is modelled as parallel links, one per 1.5 um of its length
 
 
 def mnet(net):
@@ -56,76 +61,149 @@ def mnet(net):
     return net
 
 
+def x_slot(k):
+    return int(round(k * P))
+
+
+def hh(rows):
+    """Height of a gate bar's GatPoly that holds ROWS rows of contacts (0.07 um around them)."""
+    return 300 + 340 * (rows - 1)
+
+
 class Layout:
-    """Rectangles with their nets, drawn into one gdstk cell at the end."""
+    """Rectangles with their nets, drawn into one gdstk cell at the end, and the gate wiring's
+    resistor network: lines (registered rectangles of a gate net) and links between their points."""
 
     def __init__(self):
         self.rects = []          # (layer, x0, y0, x1, y1, net)
         self.labels = []         # (layer, x, y, text)
-        self.gsegs = {}          # gate buses: id -> (net, x0, x1, y0, y1)
-        self.gheads = []         # finger ends: device, finger, x, bus id, series R of the end
-        self.gtrunks = []        # gate trunks (Metal3): (net, x0, x1, y0, y1)
-        self.gvias = []          # (trunk index, bus id or "pin", y, number of vias, ohm per via)
+        self.lines = []          # gate wiring: {net, layer, box, pin}
+        self.links = []          # (node, node, kind, value): kind "r" ohm, "head" (rows, w, nc)
+        self.fingers = []        # (finger id, device)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((int(round(x0)), int(round(x1))))
         y0, y1 = sorted((int(round(y0)), int(round(y1))))
         self.rects.append((layer, x0, y0, x1, y1, net))
+        return (x0, y0, x1, y1)
 
     def pair(self, layer, x0, y0, x1, y1, net=None):
         """A rectangle left of the axis and its mirror image (net mirrored)."""
         self.rect(layer, x0, y0, x1, y1, net)
         self.rect(layer, XC2 - x1, y0, XC2 - x0, y1, mnet(net))
 
-    def vias(self, layer, x0, y0, x1, y1, net=None, size=VIA, space=VIA_SP, enc=VIA_ENC, encx=None):
-        """Fill a crossing with a via array; returns the number of vias."""
+    def via_array(self, layer, x0, y0, x1, y1, net=None, size=VIA, enc=VIA_ENC, encx=None, space=None):
+        """Fill a crossing with a via array (V1.b, or V1.b1 beyond 3 x 3); returns the via boxes."""
         ex = enc if encx is None else encx
-        nx = max(0, (x1 - x0 - 2 * ex + space) // (size + space))
-        ny = max(0, (y1 - y0 - 2 * enc + space) // (size + space))
-        if size == VIA and (nx <= 3 or ny <= 3):   # V1.b 0.22 um unless larger than 3 x 3 (V1.b1)
-            space = 220
-            nx = max(0, (x1 - x0 - 2 * ex + space) // (size + space))
-            ny = max(0, (y1 - y0 - 2 * enc + space) // (size + space))
-            if nx > 3 and ny > 3:
-                nx = 3
+        fit = lambda length, e, sp: max(0, (length - 2 * e + sp) // (size + sp))
+        if space is None:
+            nx, ny, sp = fit(x1 - x0, ex, VIA_SP), fit(y1 - y0, enc, VIA_SP), VIA_SP
+            if nx > 3 and ny > 3:           # larger than 3 x 3: 0.29 um, or cap one side at 3
+                wx, wy = fit(x1 - x0, ex, VIA_SP1), fit(y1 - y0, enc, VIA_SP1)
+                if wx * wy >= 3 * max(nx, ny):
+                    nx, ny, sp = wx, wy, VIA_SP1
+                elif nx >= ny:
+                    ny = 3
+                else:
+                    nx = 3
+        else:
+            sp = space
+            nx, ny = fit(x1 - x0, ex, sp), fit(y1 - y0, enc, sp)
         if nx == 0 or ny == 0:
             raise ValueError(f"no room for a via {layer} in {x0},{y0},{x1},{y1}")
-        wx = nx * size + (nx - 1) * space
-        wy = ny * size + (ny - 1) * space
+        wx = nx * size + (nx - 1) * sp
+        wy = ny * size + (ny - 1) * sp
         ox = x0 + (x1 - x0 - wx) // 2
         oy = y0 + (y1 - y0 - wy) // 2
         ox -= ox % 5
         oy -= oy % 5
+        out = []
         for i in range(nx):
             for j in range(ny):
-                xa = ox + i * (size + space)
-                ya = oy + j * (size + space)
-                self.rect(layer, xa, ya, xa + size, ya + size, net)
-        return nx * ny
+                xa, ya = ox + i * (size + sp), oy + j * (size + sp)
+                out.append(self.rect(layer, xa, ya, xa + size, ya + size, net))
+        return out
+
+    def vias(self, layer, x0, y0, x1, y1, net=None, **kw):
+        return len(self.via_array(layer, x0, y0, x1, y1, net, **kw))
+
+    # -- gate wiring ---------------------------------------------------------------------------
+    def line(self, layer, x0, y0, x1, y1, net, pin=False):
+        """Draw a rectangle; on a gate net also register it as a line of the resistor network."""
+        box = self.rect(layer, x0, y0, x1, y1, net)
+        if net not in GATE_NETS:
+            return None
+        self.lines.append({"net": net, "layer": layer, "box": box, "pin": pin})
+        return len(self.lines) - 1
+
+    def node(self, i, x, y):
+        """The point of line I nearest (x, y), as a position along its axis."""
+        x0, y0, x1, y1 = self.lines[i]["box"]
+        if x1 - x0 >= y1 - y0:
+            return ("L", i, min(max(int(x), x0), x1))
+        return ("L", i, min(max(int(y), y0), y1))
+
+    def stitch(self, vlayer, a, b, box=None, enc=VIA_ENC, encx=None):
+        """Vias of VLAYER over the overlap of lines A and B (or BOX); linked in chunks of CHUNK."""
+        ba, bb = self.lines[a]["box"], self.lines[b]["box"]
+        o = box or (max(ba[0], bb[0]), max(ba[1], bb[1]), min(ba[2], bb[2]), min(ba[3], bb[3]))
+        if o[2] <= o[0] or o[3] <= o[1]:
+            raise ValueError(f"lines {a} and {b} ({self.lines[a]['net']}) do not overlap")
+        vs = self.via_array(vlayer, *o, self.lines[a]["net"], enc=enc, encx=encx)
+        self._chunks(a, b, vs, R_VIA)
+        return len(vs)
+
+    def join(self, a, b):
+        """Two lines of one net and layer that overlap or touch: joined along the overlap."""
+        ba, bb = self.lines[a]["box"], self.lines[b]["box"]
+        o = (max(ba[0], bb[0]), max(ba[1], bb[1]), min(ba[2], bb[2]), min(ba[3], bb[3]))
+        if o[2] < o[0] or o[3] < o[1]:
+            raise ValueError(f"lines {a} and {b} do not meet")
+        pts = [((o[0] + o[2]) // 2, (o[1] + o[3]) // 2)]
+        if max(o[2] - o[0], o[3] - o[1]) > CHUNK:
+            horiz = o[2] - o[0] >= o[3] - o[1]
+            lo, hi = (o[0], o[2]) if horiz else (o[1], o[3])
+            n = (hi - lo) // CHUNK + 1
+            pts = [(lo + (k + 0.5) * (hi - lo) / n, pts[0][1]) if horiz else
+                   (pts[0][0], lo + (k + 0.5) * (hi - lo) / n) for k in range(n)]
+        for x, y in pts:
+            self.links.append((self.node(a, x, y), self.node(b, x, y), "r", 1e-3 * len(pts)))
+
+    def _chunks(self, a, b, vs, r_each):
+        xs = [(v[0] + v[2]) / 2 for v in vs]
+        ys = [(v[1] + v[3]) / 2 for v in vs]
+        horiz = max(xs) - min(xs) >= max(ys) - min(ys)
+        key = xs if horiz else ys
+        groups = {}
+        for k, x, y in zip(key, xs, ys):
+            groups.setdefault(int((k - min(key)) // CHUNK), []).append((x, y))
+        for pts in groups.values():
+            x = sum(p[0] for p in pts) / len(pts)
+            y = sum(p[1] for p in pts) / len(pts)
+            self.links.append((self.node(a, x, y), self.node(b, x, y), "r", r_each / len(pts)))
 
 
 # ------------------------------------------------------------------------------------------------
 # Rows: islands of fingers with shared diffusion; local y from 0 (bottom of Activ) to WF
 # ------------------------------------------------------------------------------------------------
-STRIP_Y = (90, 3910)                   # S/D Metal1 strips (0.18 um from the gate pads)
-CONT_Y = [220 + 340 * i for i in range(11)]
-PAD = (90, 380)                        # gate Metal1 pad: this far beyond the Activ edge, both ends
-
-
-def x_slot(k):
-    return int(round(k * P))
+STRIP_Y = (510, 3490)                  # S/D Metal1 strips: 0.6 um from the gate bars (less C to them)
+CONT_Y = [220 + 340 * i for i in range(1, 10)]
+PAD = (90, 380)                        # a dummy's gate pad: this far beyond the Activ edge, both ends
+EXT_MAX = 420                          # a gate bar reaches this far past its outer fingers, at most
 
 
 class Row:
-    """One row: islands, strap tracks and the heads that the boundaries above and below connect."""
+    """One row: islands, strap tracks (Metal2), and the contact rows of its gate bars at each end."""
 
-    def __init__(self, name, y0, tracks):
+    def __init__(self, name, y0, tracks, rows_bottom, rows_top):
         self.name, self.y0 = name, y0
         self.tracks = tracks             # [(y0, y1, [(x0, x1, net)])] in local y
+        self.nr = {"bottom": rows_bottom, "top": rows_top}
         self.regions = []                # (x, net, mA): S/D strips and their current
         self.gates = []                  # (slot, net, device)
         self.islands = []                # (slot_first, slot_last)
         self.dummies = []                # (slot, outer_x, inner_x)
+        self.bars = {"bottom": [], "top": []}
 
     def island(self, first, gate_nets, region_nets, devices, currents):
         self.islands.append((first, first + len(gate_nets) - 1))
@@ -134,19 +212,82 @@ class Row:
         for j, (r, ma) in enumerate(zip(region_nets, currents)):
             self.regions.append((x_slot(first + j - 0.5), r, ma))
 
+    def runs(self):
+        """Gates of one net side by side in an island: (net, device, first, last)."""
+        out = []
+        for a, b in self.islands:
+            gs = sorted(g for g in self.gates if a <= g[0] <= b)
+            for s, net, dev in gs:
+                if net == "vss":
+                    continue
+                if out and out[-1][0] == net and out[-1][3] == s - 1 and out[-1][2] >= a:
+                    out[-1] = (net, dev, out[-1][2], s)
+                else:
+                    out.append((net, dev, s, s))
+        return out
+
+
+def head_r(rows, w, nc, k=1.0):
+    """A finger end's resistance to its gate bar's Metal1: 0.07 um of the 0.13 um finger past the
+    Activ edge, 0.15 um into the bar to the first contact row (at the mean of 0.13 um and the bar's
+    share W), then a ladder of ROWS contact rows 0.34 um apart, NC contacts a row in the share."""
+    rs = R_SIL * k
+    step = rs * 340 / w
+    z = R_CNT / nc
+    for _ in range(rows - 1):
+        z = 1 / (1 / (R_CNT / nc) + 1 / (step + z))
+    return rs * 70 / 130 + rs * 150 / ((130 + w) / 2) + z
+
 
 def draw_row(L, row, ring_x):
     y0 = row.y0
     for a, b in row.islands:
         L.rect(ACTIV, x_slot(a) - 405, y0, x_slot(b) + 405, y0 + WF)
+    hb, ht = hh(row.nr["bottom"]), hh(row.nr["top"])
     for slot, net, dev in row.gates:
         x = x_slot(slot)
-        L.rect(GATPOLY, x - 65, y0 - 370, x + 65, y0 + WF + 370, net)
-        for yb in (y0 + WF + 70, y0 - 370):          # heads at both ends (Gat.d, Cnt.e, Cnt.d)
-            L.rect(GATPOLY, x - 150, yb, x + 150, yb + 300, net)
-            L.rect(CONT, x - 80, yb + 70, x + 80, yb + 230, net)
-        L.rect(M1, x - 165, y0 + WF + PAD[0], x + 165, y0 + WF + PAD[1], net)    # 0.33 x 0.29: M1.d
-        L.rect(M1, x - 165, y0 - PAD[1], x + 165, y0 - PAD[0], net)
+        if net == "vss":                 # dummy: a 0.3 um head with one contact at each end
+            L.rect(GATPOLY, x - 65, y0 - 370, x + 65, y0 + WF + 370, net)
+            for yb in (y0 + WF + 70, y0 - 370):
+                L.rect(GATPOLY, x - 150, yb, x + 150, yb + 300, net)
+                L.rect(CONT, x - 80, yb + 70, x + 80, yb + 230, net)
+            L.rect(M1, x - 165, y0 + WF + PAD[0], x + 165, y0 + WF + PAD[1], net)    # 0.33 x 0.29: M1.d
+            L.rect(M1, x - 165, y0 - PAD[1], x + 165, y0 - PAD[0], net)
+        else:
+            L.rect(GATPOLY, x - 65, y0 - 70 - hb, x + 65, y0 + WF + 70 + ht, net)
+            L.fingers.append((("f", row.name, slot), dev))
+    # gate bars: each run of one net gets a GatPoly bar with rows of contacts and a Metal1 bar at
+    # both ends; a bar reaches past its outer fingers up to halfway to the next gate less Gat.b/2
+    slots = sorted(s for s, _, _ in row.gates)
+    for net, dev, a, b in row.runs():
+        left = [s for s in slots if s < a]
+        right = [s for s in slots if s > b]
+        ext_l = min(EXT_MAX, (x_slot(a) - x_slot(left[-1]) - SP_GP) // 2) if left else EXT_MAX
+        ext_r = min(EXT_MAX, (x_slot(right[0]) - x_slot(b) - SP_GP) // 2) if right else EXT_MAX
+        px0, px1 = x_slot(a) - ext_l, x_slot(b) + ext_r
+        px0 += -px0 % 5
+        px1 -= px1 % 5
+        w = px1 - px0
+        m = (w - 140 + CNT_SP) // (CNT + CNT_SP)
+        cx0 = px0 + (w - (m * (CNT + CNT_SP) - CNT_SP)) // 2
+        cx0 -= cx0 % 5
+        nf = b - a + 1
+        for side in ("bottom", "top"):
+            rows = row.nr[side]
+            e, s = (y0, -1) if side == "bottom" else (y0 + WF, 1)
+            H = hh(rows)
+            L.rect(GATPOLY, px0, e + s * 70, px1, e + s * (70 + H), net)
+            for i in range(rows):
+                u = 140 + 340 * i
+                for j in range(m):
+                    xc = cx0 + j * (CNT + CNT_SP)
+                    L.rect(CONT, xc, e + s * u, xc + CNT, e + s * (u + CNT), net)
+            bar = L.line(M1, cx0 - 50, e + s * 90, cx0 + m * (CNT + CNT_SP) - CNT_SP + 50, e + s * (H + 50), net)
+            box = L.lines[bar]["box"]
+            row.bars[side].append({"net": net, "dev": dev, "line": bar, "box": box, "poly": (px0, px1)})
+            for k in range(a, b + 1):
+                f = ("f", row.name, k)
+                L.links.append((f + (side,), L.node(bar, x_slot(k), 0), "head", (rows, w / nf, m / nf)))
     for x, net, _ in row.regions:
         L.rect(M1, x - 105, y0 + STRIP_Y[0], x + 105, y0 + STRIP_Y[1], net)
         for yc in CONT_Y:
@@ -160,9 +301,10 @@ def draw_row(L, row, ring_x):
         for ty0, ty1, segs in row.tracks:
             for sx0, sx1, snet in segs:
                 if snet == net and sx0 <= x - 145 and x + 145 <= sx1:
-                    nv += L.vias(VIA1, x - 105, y0 + ty0, x + 105, y0 + ty1, net, enc=10, encx=10)
-        # a strip: Metal1 0.21 um (0.36 mA), 11 contacts (3.3 mA), its Via1 (0.4 mA each)
-        if net != "vss" and nv == 0 or ma > min(I_M1_NARROW, 11 * I_CNT, max(nv, 1) * I_VIA):
+                    va, vb = max(ty0, STRIP_Y[0] + 40), min(ty1, STRIP_Y[1] - 40)
+                    nv += L.vias(VIA1, x - 105, y0 + va, x + 105, y0 + vb, net, enc=10, encx=10)
+        # a strip: Metal1 0.21 um (0.36 mA), 9 contacts (2.7 mA), its Via1 (0.4 mA each)
+        if net != "vss" and nv == 0 or ma > min(I_M1_NARROW, len(CONT_Y) * I_CNT, max(nv, 1) * I_VIA):
             raise ValueError(f"row {row.name}: strip of {net} at x = {x} nm: {nv} Via1 for {ma} mA")
     # dummies: gate pads tied to the outer strip; inner strip tied by Metal2; outer strip to the ring
     for slot, xo, xi in row.dummies:
@@ -178,109 +320,103 @@ def draw_row(L, row, ring_x):
         L.rect(M1, min(rx, xo), y0 + 1500, max(rx, xo), y0 + 2500, "vss")
 
 
-# ------------------------------------------------------------------------------------------------
-# Boundaries between rows: Metal2 gate buses ("tracks") and the Metal1 stubs from each gate head
-# ------------------------------------------------------------------------------------------------
-def draw_boundary(L, name, lower, upper, tracks, y_low, spaces):
-    """TRACKS from bottom to top: (width, [(x0, x1, net)]), SPACES between them. Each gate head takes
-    the nearest track that carries its net: on its pad (one via) or at the end of a Metal1 stub."""
-    ys, y = [], y_low
-    for i, (w, segs) in enumerate(tracks):
-        for j, (sx0, sx1, net) in enumerate(segs):
-            sid = (name, i, j)
-            L.rect(M2, sx0, y, sx1, y + w, net)
-            L.gsegs[sid] = (net, sx0, sx1, y, y + w)
-        ys.append((y, y + w, segs))
-        y += w + (spaces[i] if i < len(spaces) else 0)
-    heads = []
-    if lower is not None:
-        heads += [(lower, s, n, d, "lo") for s, n, d in lower.gates]
-    if upper is not None:
-        heads += [(upper, s, n, d, "up") for s, n, d in upper.gates]
-    spans = {}
-    for row, slot, net, dev, side in heads:
-        if net == "vss":                 # dummies are tied in their row
-            continue
-        x = x_slot(slot)
-        if side == "lo":
-            pad = (row.y0 + WF + PAD[0], row.y0 + WF + PAD[1])
-            order = range(len(ys))
-        else:
-            pad = (row.y0 - PAD[1], row.y0 - PAD[0])
-            order = range(len(ys) - 1, -1, -1)
-        hit = next((i for i in order for j, (sx0, sx1, sn) in enumerate(ys[i][2])
-                    if sn == net and sx0 <= x - 145 and x + 145 <= sx1), None)
-        if hit is None:
-            raise ValueError(f"{name}: no bus for {net} at slot {slot}")
-        seg = next(j for j, (sx0, sx1, sn) in enumerate(ys[hit][2])
-                   if sn == net and sx0 <= x - 145 and x + 145 <= sx1)
-        ty0, ty1, _ = ys[hit]
-        vy = pad[0] + 50 if side == "lo" else pad[1] - 50 - VIA
-        if ty0 + 5 <= vy and vy + VIA <= ty1 - 5:          # the track covers the pad: one via
-            L.rect(VIA1, x - 95, vy, x + 95, vy + VIA, net)
-            stub, nv = pad, 1
-        else:                                              # a far track: stub and two vias
-            stub = (min(pad[0], ty0), max(pad[1], ty1))
-            nv = L.vias(VIA1, x - 105, ty0, x + 105, ty1, net, encx=10)
-        L.rect(M1, x - 105, stub[0], x + 105, stub[1], net)
-        for o_net, o0, o1 in spans.get(slot, []):
-            if o_net != net and not (stub[1] + 180 <= o0 or o1 + 180 <= stub[0]):
-                raise ValueError(f"{name}: stubs of {net} and {o_net} meet at slot {slot}")
-        spans.setdefault(slot, []).append((net, stub[0], stub[1]))
-        stub_len = max(0, abs(stub[1] - stub[0]) - (pad[1] - pad[0]))
-        L.gheads.append({"dev": dev, "finger": (row.name, slot), "end": "top" if side == "lo" else "bottom",
-                         "x": x, "sid": (name, hit, seg),
-                         "r_end": R_CNT + R_M1 * (stub_len + 150) / 210 + R_VIA / nv})
-    return [(a, b) for a, b, _ in ys]
+def cover(L, bar, layer, vlayer, net=None, box=None):
+    """A line of LAYER over a gate bar's line (or BOX), stitched to it with VLAYER."""
+    b = box or L.lines[bar]["box"]
+    top = L.line(layer, *b, net or L.lines[bar]["net"])
+    L.stitch(vlayer, bar, top)
+    return top
 
 
 # ------------------------------------------------------------------------------------------------
-# Floorplan, bottom to top: R2, R1 (CS pair M3/M4), C (cascodes M7 | M8), G (M5 | CG pair M1/M2 | M6)
+# Floorplan, bottom to top: gcsp pin, B0, R2, B1, R1 (CS pair), B2 (gcsn pin), C (cascodes M7 | M8),
+# B3 (gcgn pin), G (M5 | CG pair M1/M2 | M6, the inputs' and vcas pins over it), B4 (gcgp pin)
 # ------------------------------------------------------------------------------------------------
-H = ("ABBA" * 9)[:35]
-CS_SEQ = H + "".join("B" if c == "A" else "A" for c in reversed(H))   # mirror swaps A and B
+NR = {"cs": 3, "c": 2, "g": 3}       # contact rows in the gate bars of each kind of row
+# CS pair, common-centroid by columns: A (M3: gcsp, n3p) holds the outer columns and B (M4: gcsn,
+# n3n) the middle one, in both rows. A column of 35 fingers would end on a drain, so R2 has A 36 | B 70
+# | A 34 and R1, its mirror image, A 34 | B 70 | A 36: each device's centroid is on the axis in x
+# (slot 70.5) and halfway between the rows in y. No gate line of one device runs beside the other's.
+R2_RUNS = [("A", 1, 36), ("B", 37, 106), ("A", 107, 140)]
+R1_RUNS = [(d, 141 - b, 141 - a) for d, a, b in reversed(R2_RUNS)]
 XL, XR = x_slot(-0.5) - 150, x_slot(141.5) + 150          # extent of the CS rows' tracks
-HL, HR = XC2 // 2 - 110, XC2 // 2 + 110                    # gate buses split at the axis (0.22 um)
-NEAR_W, FAR_W = 350, 350             # a bus holds one via a head, on the pad or at a stub's end
-SP_GATE = 800                        # between buses of opposite phase (M2 sidewall 53 aF/um, not 198)
-# Boundaries: tracks from bottom to top and the spaces between them (nm)
-GCS_BAR = 1000                       # the CS gates' pins: Metal3 bars, one under the rows, one in B2
-B_SPACE = {"B0": [SP_GATE], "B1": [SP_GATE, SP_GATE], "B2": [SP_GATE, SP_GATE + GCS_BAR + SP_M],
-           "B3": [SP_M, SP_GATE],
-           "B4": [SP_GATE]}
-B_WIDTH = {"B0": [FAR_W, NEAR_W], "B1": [NEAR_W, FAR_W, NEAR_W], "B2": [NEAR_W, FAR_W, NEAR_W],
-           "B3": [NEAR_W, FAR_W, NEAR_W], "B4": [NEAR_W, FAR_W]}
-B_H = {k: sum(B_WIDTH[k]) + sum(B_SPACE[k]) for k in B_WIDTH}   # 50 nm beyond each Activ edge too
+HL, HR = XC2 // 2 - 120, XC2 // 2 + 120                    # buses split at the axis (0.24 um)
+FAR_W = 800                          # the CG pair's far buses (Metal2) and its pins (Metal3)
+SP_B2 = 600                          # R1's top bars to the cascodes' vcas bus (less C to vcas)
+PIN_W = 1000                         # the gcsp pin bar (Metal3) under B0
+H_CS, H_C, H_G = hh(NR["cs"]), hh(NR["c"]), hh(NR["g"])
 Y_R2 = 0
-Y_R1 = Y_R2 + WF + B_H["B1"] + 100
-Y_C = Y_R1 + WF + B_H["B2"] + 100
-Y_G = Y_C + WF + B_H["B3"] + 100
+Y_PIN = (Y_R2 - H_CS - 50 - 600 - PIN_W, Y_R2 - H_CS - 50 - 600)   # 0.6 um under B's bar in B0
+Y_R1 = Y_R2 + WF + 2 * (70 + H_CS) + SP_GP                         # B1: two bars, Gat.b between
+Y_C = Y_R1 + WF + (H_CS + 50) + SP_B2 + (H_C + 50)                 # B2: R1's bars, C's vcas bus
+GCSN_PIN = (Y_R1 + WF + 90, Y_R1 + WF + H_CS + 50)   # B's Metal3 over R1's top bar
+# B3, bottom to top: the cascodes' vcas bus, the gcgn pin, gcgp's far bus, gcgn's near bus on G's bars;
+# B4 the same turned over: gcgp's near bus on G's bars, gcgn's far bus, the gcgp pin
+_b3 = Y_C + WF + H_C + 50 + SP_M
+B3_PIN, B3_FAR = (_b3, _b3 + FAR_W), (_b3 + FAR_W + SP_M, _b3 + 2 * FAR_W + SP_M)
+Y_G = B3_FAR[1] + SP_M + H_G + 50
+_b4 = Y_G + WF + H_G + 50 + SP_M
+B4_FAR, B4_PIN = (_b4, _b4 + FAR_W), (_b4 + FAR_W + SP_M, _b4 + 2 * FAR_W + SP_M)
 RING_W = 600
 X_RING = x_slot(-2) - 405 - 615 - RING_W                   # 0.21 um Activ space, 0.18 pSD
-Y_B0 = Y_R2 - 50 - B_H["B0"]                               # bottom of the lowest gate bus
-RING = (X_RING, Y_B0 - SP_M - GCS_BAR, XC2 - X_RING, Y_G + WF + 50 + B_H["B4"] + 220 + RING_W)
+RING = (X_RING, Y_PIN[0], XC2 - X_RING, B4_PIN[1])
+
+# Metal3 lanes over the CS rows (left half; the right half is the mirror image): gate lanes of the
+# column's device, vss stacks to TopMetal1 (9 um apart: at most 0.9 mA along the 0.5 um vss track),
+# and n3 lanes (1.8 um, 3.6 mA each) that carry a device's drain current up to its cascode. A's n3p
+# lanes rise in the left A quarter (under M7), B's n3n lanes in the right B quarter (under M8); the
+# quarters without them give that room to the gate. Gate lanes keep 1 um from n3 lanes (Miller).
+Q_A, Q_B = 360, 18720                # left edges of the left A and B quarters
+QUARTER = {"g1": (200, 3000), "v1": (3400, 4600), "n1": (5000, 6800), "g2": (7800, 9200),
+           "n2": (10200, 12000), "v2": (12400, 13600), "g3": (14000, 16900)}
+G2_WIDE = (5000, 12000)              # g2 where a quarter has no n3 lanes
 
 
-def cs_row(name, y0, seq):
-    """CS row: dummies at slots 0 and 141 share the vss diffusion; units of two fingers around a
-    drain, A = M3 (gcsp, n3p), B = M4 (gcsn, n3n), in the order SEQ."""
-    # n3p 1.07 um (2.14 mA): the A drains right of the last n3p trunk, 1.95 mA, flow left to it;
-    # vss 0.5 um (1.0 mA): at most 0.9 mA between two vss trunks 9 um apart; n3n as n3p (mirror)
+def quarter_lanes(q0, with_n):
+    out = []
+    for k, (a, b) in QUARTER.items():
+        if k.startswith("n") and not with_n:
+            continue
+        if k == "g2" and not with_n:
+            a, b = G2_WIDE
+        out.append((k[0], q0 + a, q0 + b))
+    return out
+
+
+def mirror_lanes(lanes):
+    return [(k, XC2 - b, XC2 - a) for k, a, b in lanes]
+
+
+# gcsp on A's lanes, gcsn on B's; n3p lanes in the left A quarter, n3n in the right B quarter
+CS_LANES = {"A": quarter_lanes(Q_A, True) + mirror_lanes(quarter_lanes(Q_A, False)),
+            "B": quarter_lanes(Q_B, False) + mirror_lanes(quarter_lanes(Q_B, True))}
+
+
+def cs_row(name, y0, runs):
+    """CS row: dummies at slots 0 and 141 share the vss diffusion; each run of fingers starts and
+    ends on a source, drains between pairs of fingers (A: n3p, B: n3n)."""
+    b_lo = min(a for d, a, b in runs if d == "B")
+    b_hi = max(b for d, a, b in runs if d == "B")
+    # n3p 1.07 um (2.14 mA): the right A column's 1.85 mA crosses to the left column's n3p lanes;
+    # vss 0.5 um (1.0 mA): at most 0.9 mA between two vss stacks 9 um apart; n3n 1.07 um over B
     row = Row(name, y0, [(440, 1510, [(XL, XR, "n3p")]),
                          (1750, 2250, [(XL, XR, "vss")]),
-                         (2490, 3560, [(XL, XR, "n3n")])])
-    gates, devs, regions, ma = ["vss"], ["dummy"], ["vss", "vss"], [0, 0.103]
-    for u, c in enumerate(seq):
-        g, d, dr = ("gcsp", "M3", "n3p") if c == "A" else ("gcsn", "M4", "n3n")
-        gates += [g, g]
-        devs += [d, d]
-        regions += [dr, "vss"]
-        ma += [0.103, 0.103]
+                         (2490, 3560, [(x_slot(b_lo - 0.5) - 150, x_slot(b_hi + 0.5) + 150, "n3n")])],
+              NR["cs"], NR["cs"])
+    gates, devs = ["vss"], ["dummy"]
+    reg, cur = ["vss", "vss"], [0, 0.103]          # regions -0.5 (outer) and 0.5, then one a gate
+    for d, a, b in runs:
+        g, dev, dr = ("gcsp", "M3", "n3p") if d == "A" else ("gcsn", "M4", "n3n")
+        for k in range(a, b + 1):
+            gates.append(g)
+            devs.append(dev)
+            reg.append(dr if (k - a) % 2 == 0 else "vss")
+            cur.append(0.103)
     gates.append("vss")
     devs.append("dummy")
-    regions.append("vss")
-    ma.append(0)
-    row.island(0, gates, regions, devs, ma)
+    reg.append("vss")
+    cur.append(0)
+    row.island(0, gates, reg, devs, cur)
     row.dummies = [(0, x_slot(-0.5), None), (141, x_slot(141.5), None)]
     return row
 
@@ -291,10 +427,11 @@ C_SRC, C_DRN = (200, 1640), (2360, 3800)   # the cascodes' source and drain trac
 def cascode_row(y0):
     """M7 (slots 0-69) and M8 (72-141), 70 fingers each; separate dummy islands at -2 and 143."""
     src = (x_slot(-0.5) - 150, x_slot(69.5) + 150)
-    # n3p 1.44 um (2.88 mA): at most 1.8 mA between two n3p trunks; outp 1.44 um: M7's drains right
+    # n3p 1.44 um (2.88 mA): at most 1.8 mA between two n3p lanes; outp 1.44 um: M7's drains right
     # of the last outp trunk, 2.4 mA, flow left to it
     row = Row("C", y0, [(*C_SRC, [(src[0], src[1], "n3p"), (XC2 - src[1], XC2 - src[0], "n3n")]),
-                        (*C_DRN, [(src[0], src[1], "outp"), (XC2 - src[1], XC2 - src[0], "outn")])])
+                        (*C_DRN, [(src[0], src[1], "outp"), (XC2 - src[1], XC2 - src[0], "outn")])],
+              NR["c"], NR["c"])
     row.island(-2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
     row.island(0, ["vcas"] * 70, ["n3p" if j % 2 == 0 else "outp" for j in range(71)], ["M7"] * 70,
                [0.103 if j in (0, 70) else 0.206 for j in range(71)])
@@ -308,22 +445,26 @@ def cascode_row(y0):
 # CG group, slots 54-87: A BB AA BB AA BB | AA BB AA BB AA B (A = M1, B = M2), two empty slots at the axis
 CG_LEFT = [("A", 54, 1), ("B", 56, 2), ("A", 59, 2), ("B", 62, 2), ("A", 65, 2), ("B", 68, 2)]
 CG = CG_LEFT + [("B" if d == "A" else "A", 141 - s - n + 1, n) for d, s, n in reversed(CG_LEFT)]
+M5_SLOTS = (40, 52)                  # 13 fingers beside the CG pair; M6 at 89-101 (mirror)
 
 
 def cg_row(y0):
-    """M5 (20-52) | CG pair (54-87) | M6 (89-121); dummy islands at 18 and 123."""
-    m5 = (x_slot(19.5) - 150, x_slot(51.5) + 150)               # M5 drains (outp)
-    n1p = (x_slot(20.5) - 150, x_slot(84.5) + 150)               # M5 sources to the last M1 drain
+    """M5 (40-52) | CG pair (54-87) | M6 (89-101); dummy islands at 38 and 103."""
+    a5, b5 = M5_SLOTS
+    m5 = (x_slot(a5 - 0.5) - 150, x_slot(b5 - 0.5) + 150)       # M5 drains (outp)
+    n1p = (x_slot(a5 + 0.5) - 150, x_slot(84.5) + 150)           # M5 sources to the last M1 drain
     inp = (x_slot(54.5) - 150, x_slot(85.5) + 150)               # M1 sources
     # 0.6 um tracks (1.2 mA): outp (M5's 1.1 mA), n1p (M1's 1.1 mA into M5), inp (M1's 1.1 mA)
     row = Row("G", y0, [(440, 1040, [(m5[0], m5[1], "outp"), (inp[0], inp[1], "inp"),
                                       (XC2 - m5[1], XC2 - m5[0], "outn")]),
                         (1280, 1880, [(n1p[0], n1p[1], "n1p")]),
                         (2120, 2720, [(XC2 - n1p[1], XC2 - n1p[0], "n1n")]),
-                        (2960, 3560, [(XC2 - inp[1], XC2 - inp[0], "inn")])])
-    row.island(18, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
-    row.island(20, ["vcas"] * 33, ["outp" if j % 2 == 0 else "n1p" for j in range(34)], ["M5"] * 33,
-               [0.033 if j in (0, 33) else 0.067 for j in range(34)])
+                        (2960, 3560, [(XC2 - inp[1], XC2 - inp[0], "inn")])],
+              NR["g"], NR["g"])
+    n5 = b5 - a5 + 1
+    row.island(a5 - 2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
+    row.island(a5, ["vcas"] * n5, ["outp" if j % 2 == 0 else "n1p" for j in range(n5 + 1)], ["M5"] * n5,
+               [0.085 if j in (0, n5) else 0.17 for j in range(n5 + 1)])
     for dev, first, n in CG:
         g, d, sn, dn = ("gcgp", "M1", "inp", "n1p") if dev == "A" else ("gcgn", "M2", "inn", "n1n")
         if n == 2:
@@ -333,108 +474,316 @@ def cg_row(y0):
         else:
             regions, ma = [sn, dn], [0.1, 0.1]
         row.island(first, [g] * n, regions, [d] * n, ma)
-    row.island(89, ["vcas"] * 33, ["n1n" if j % 2 == 0 else "outn" for j in range(34)], ["M6"] * 33,
-               [0.033 if j in (0, 33) else 0.067 for j in range(34)])
-    row.island(123, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
-    row.dummies = [(18, x_slot(17.5), x_slot(18.5)), (123, x_slot(123.5), x_slot(122.5))]
+    a6 = 141 - b5
+    row.island(a6, ["vcas"] * n5, ["n1n" if j % 2 == 0 else "outn" for j in range(n5 + 1)], ["M6"] * n5,
+               [0.085 if j in (0, n5) else 0.17 for j in range(n5 + 1)])
+    row.island(141 - a5 + 2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
+    row.dummies = [(a5 - 2, x_slot(a5 - 2.5), x_slot(a5 - 1.5)),
+                   (141 - a5 + 2, x_slot(141 - a5 + 2.5), x_slot(141 - a5 + 1.5))]
     return row
 
 
 # ------------------------------------------------------------------------------------------------
-# Metal3 trunks, Metal4 pin bars and TopMetal1 pin bars
+# Cascode and CG block: Metal3 trunks and lanes, Metal4 and TopMetal1 pin bars
 # ------------------------------------------------------------------------------------------------
-GATE_NETS = ("gcsp", "gcsn", "gcgp", "gcgn", "vcas")
-GROUPS = [1150, 10150, 19150, 28150]  # left half; each group: gcsp, vss, n3p, gcsn trunks
-G_GCSP, G_VSS, G_N3, G_GCSN = (0, 1000), (2000, 3200), (3500, 4700), (5700, 6700)   # gates 1 um off
-# CG pair's trunks: gates 0.8 um (AC only); inp, inn 1.2 um (2.4 mA; 3 Via2 to the sources' track,
-# 1.2 mA, two trunks a net for 1.1 mA)
-CG_TRUNKS = [(28000, 800, "gcgp"), (29700, 1200, "inp"), (31800, 800, "gcgn"), (33500, 1200, "inn")]
-# Pins. gcsp and gcsn: Metal3 bars joined to their trunks without vias, gcsp under the rows and gcsn
-# in B2; the others Metal4 bars 0.8 um, gate lines of opposite phase 1.4 um apart.
-BAR_M3 = {"gcsp": (RING[1], RING[1] + GCS_BAR),
-          "gcsn": (Y_R1 + WF + 50 + B_H["B2"] - NEAR_W - SP_M - GCS_BAR, Y_R1 + WF + 50 + B_H["B2"] - NEAR_W - SP_M)}
-_t = Y_G + 1040 - 720                 # the top bars start under the inputs' Metal2 tracks
-BAR_TOP = {n: (_t + i * 1400, _t + i * 1400 + 800) for i, n in enumerate(["inp", "gcgn", "vcas", "gcgp", "inn"])}
-TM1_VSS = (Y_R2 + 1200, Y_R2 + 2840)  # vss pin over R2: 14.4 mA, TopMetal1 1.64 um carries 24.6 mA
+# Cascode block, left half: outp trunks 2.7 um from the drain track (the last up to M5's drains);
+# vcas trunks 1 um to the vcas pin, from B2's vcas bus at the row's end (the cascodes' source tracks
+# carry Metal3 straps across the rest), from B3's elsewhere (the last 2 um, over M5, to M5's top bus)
+OUT_TRUNKS = [(3150, 5850), (12150, 14850), (21150, 23850)]
+VCAS_TRUNKS = [(1150, 2150, "B2"), (8300, 9300, "B3"), (16000, 17000, "B3"), (24350, 26350, "B3")]
+# CG pair's lanes (left half; the right half is the mirror image, nets swapped): gates 1.5 um from
+# their pin to the far bus of the other boundary (AC only); inp, inn 1.2 um from their source track
+# to their pin bar (2.4 mA; 3 Via2 to the track, 1.2 mA, two lanes a net for 1.1 mA)
+CG_LANES = [(27100, 28600, "gcgp"), (29000, 30200, "inp"), (30600, 32100, "gcgn"), (32500, 33700, "inn"),
+            (34100, 35600, "gcgp")]
+# Metal4 pin bars over the G row: inp over its source track, vcas (full width), inn over its track
+BAR_TOP = {"inp": (Y_G + 320, Y_G + 1120), "vcas": (Y_G + 1720, Y_G + 2520), "inn": (Y_G + 2800, Y_G + 3800)}
+TM1_VSS = (1200, 2840)                # vss pins over R2 and R1 (local y): 7.2 mA each, 1.64 um carries 24.6 mA
 TM1_OUT = (Y_C + WF + 50, Y_C + WF + 1690)        # outp/outn pins: 8.3 mA each, 1.64 um carries 24.6 mA
 
 
-def connect(L, layer, vlayer, x0, x1, y0, y1, net):
-    """Vias of VLAYER wherever the rectangle crosses a same-net shape of LAYER; returns crossings."""
+def cross_vias(L, layer, vlayer, x0, x1, y0, y1, net):
+    """Vias of VLAYER wherever the rectangle crosses a same-net shape of LAYER; returns via counts."""
     hits, done = [], []
     for lay, a0, b0, a1, b1, n in list(L.rects):
         if lay == layer and n == net:
             cx0, cx1, cy0, cy1 = max(x0, a0), min(x1, a1), max(y0, b0), min(y1, b1)
             if any(cx0 < d1 and d0 < cx1 and cy0 < e1 and e0 < cy1 for d0, e0, d1, e1 in done):
                 continue                 # overlapping shapes of the net: one via array
-            # the vertical line's ends (y) and the horizontal shape's ends (x) need 50 nm (endcaps,
-            # Vn.c1); their sides 5 nm (Vn.c): 10 nm is kept there
-            ex0, ex1 = (50 if cx0 == a0 else 10), (50 if cx1 == a1 else 10)
-            ey0, ey1 = (50 if cy0 == y0 else 10), (50 if cy1 == y1 else 10)
-            if cx1 - cx0 - ex0 - ex1 >= VIA and cy1 - cy0 - ey0 - ey1 >= VIA:
+            if cx1 - cx0 - 100 >= VIA and cy1 - cy0 - 100 >= VIA:
                 done.append((cx0, cy0, cx1, cy1))
-                nv = L.vias(vlayer, cx0 + ex0, cy0 + ey0, cx1 - ex1, cy1 - ey1, net, enc=0)
-                hits.append(((cy0 + cy1) // 2, nv, (a0, b0)))
+                hits.append(L.vias(vlayer, cx0, cy0, cx1, cy1, net))
     return hits
 
 
-def trunk(L, x0, x1, y0, y1, net, mirror=True, tab=0):
-    """A Metal3 trunk and its Via2 to every same-net Metal2 shape it crosses (and the mirror image);
-    a gate trunk grows TAB nm on each side over its own buses, for more Via2 where it feeds them."""
-    for xa, xb, n in ((x0, x1, net), (XC2 - x1, XC2 - x0, mnet(net))) if mirror else ((x0, x1, net),):
-        L.rect(M3, xa, y0, xb, y1, n)
-        if tab:
-            for sn, a0, a1, b0, b1 in list(L.gsegs.values()):
-                if sn == n and a0 <= xa - tab and xb + tab <= a1 and y0 <= b0 and b1 <= y1:
-                    L.rect(M3, xa - tab, b0, xb + tab, b1, n)
-        hits = connect(L, M2, VIA2, xa - tab, xb + tab, y0, y1, n)
-        if n in GATE_NETS:
-            k = len(L.gtrunks)
-            L.gtrunks.append((n, xa, xb, y0, y1))
-            for yc, nv, corner in hits:
-                sid = next((s for s, (sn, a0, a1, b0, b1) in L.gsegs.items()
-                            if sn == n and (a0, b0) == corner), None)
-                if sid is not None:
-                    L.gvias.append((k, sid, yc, nv, R_VIA))
-
-
-def stack_to_tm1(L, x0, x1, y0, y1, bar, net, grow=0):
-    """Via3, Via4 and TopVia1 from a Metal3 trunk to a TopMetal1 bar (TopVia1 420 nm inside it);
-    Metal4/5 may GROW beyond the trunk to hold more TopVia1."""
-    L.rect(M4, x0 - grow, y0, x1 + grow, y1, net)
-    L.rect(M5, x0 - grow, y0, x1 + grow, y1, net)
-    n = L.vias(VIA3, x0, y0, x1, y1, net), L.vias(VIA4, x0 - grow, y0, x1 + grow, y1, net)
+def stack_to_tm1(L, x0, x1, y0, y1, bar, net):
+    """Via3, Via4 and TopVia1 from a Metal3 trunk to a TopMetal1 bar (TopVia1 420 nm inside it)."""
+    L.rect(M4, x0, y0, x1, y1, net)
+    L.rect(M5, x0, y0, x1, y1, net)
+    n = L.vias(VIA3, x0, y0, x1, y1, net), L.vias(VIA4, x0, y0, x1, y1, net)
     ta, tb = max(y0 + 100, bar[0] + 420), min(y1 - 100, bar[1] - 420)
-    return n + (L.vias(TV1, x0 - grow, ta, x1 + grow, tb, net, size=TV, space=TV_SP, enc=0, encx=100),)
+    return n + (L.vias(TV1, x0, ta, x1, tb, net, size=TV, space=TV_SP, enc=0, encx=100),)
 
 
 def build():
     L = Layout()
-    r2 = cs_row("R2", Y_R2, "".join("B" if c == "A" else "A" for c in CS_SEQ))
-    r1, c, g = cs_row("R1", Y_R1, CS_SEQ), cascode_row(Y_C), cg_row(Y_G)
+    r2 = cs_row("R2", Y_R2, R2_RUNS)
+    r1 = cs_row("R1", Y_R1, R1_RUNS)
+    c, g = cascode_row(Y_C), cg_row(Y_G)
     ring_in = (RING[0] + RING_W, RING[2] - RING_W)
     for row in (r2, r1, c, g):
         draw_row(L, row, ring_in)
-    # gate buses (Metal2); A = gcsp on the left half, gcsn on the right (mirror)
-    near, far = [(XL, HL, "gcsp"), (HR, XR, "gcsn")], [(XL, HL, "gcsn"), (HR, XR, "gcsp")]
-    full = [(XL, XR, "vcas")]
-    m5 = (x_slot(20) - 150, x_slot(52) + 150)
-    cgl, cgr = (x_slot(54) - 150, HL), (HR, x_slot(87) + 150)
-    top_near = [(m5[0], m5[1], "vcas"), (cgl[0], cgl[1], "gcgp"), (cgr[0], cgr[1], "gcgn"),
-                (XC2 - m5[1], XC2 - m5[0], "vcas")]
-    top_far = [(cgl[0], cgl[1], "gcgn"), (cgr[0], cgr[1], "gcgp")]
-    spec = {"B0": (None, r2, [far, near], Y_R2 - 50 - B_H["B0"]),
-            "B1": (r2, r1, [near, far, near], Y_R2 + WF + 50),
-            "B2": (r1, c, [near, far, full], Y_R1 + WF + 50),
-            "B3": (c, g, [full, top_far, top_near], Y_C + WF + 50),
-            "B4": (g, None, [top_near, top_far], Y_G + WF + 50)}
-    b = {k: draw_boundary(L, k, lo, up, list(zip(B_WIDTH[k], segs)), y, B_SPACE[k])
-         for k, (lo, up, segs, y) in spec.items()}
-    for k, ((ya, _), (_, yb)) in enumerate(((b["B3"][0], b["B3"][2]), (b["B4"][0], b["B4"][1]))):
-        L.pair(M2, m5[0], ya, m5[1], yb, "vcas")                          # vcas over M5 and M6
-        L.gsegs[("V", k, 0)] = ("vcas", m5[0], m5[1], ya, yb)
-        L.gsegs[("V", k, 1)] = ("vcas", XC2 - m5[1], XC2 - m5[0], ya, yb)
-    # ptap ring (the substrate's only tie) with its Metal1
+    cs_gates(L, r2, r1)
+    cs_drains(L, r2, r1)
+    cascode_block(L, c, g)
+    ring(L)
+    return L, (r2, r1, c, g)
+
+
+def n3_cuts():
+    """Where the n3 lanes' Metal3 runs (x0, x1, y0, y1), widened by SP_M: gate Metal3 stays out."""
+    out = []
+    for dev, lo in (("A", Y_R2 + 440), ("B", Y_R2 + 2490)):
+        hi = Y_C + C_SRC[1] if dev == "A" else GCSN_PIN[0] - SP_M
+        out += [(x0 - SP_M, x1 + SP_M, lo, hi) for k, x0, x1 in CS_LANES[dev] if k == "n"]
+    return out
+
+
+def pieces(x0, x1, y0, y1, cuts, least=600):
+    """The parts of [x0, x1] that no cut crossing [y0, y1] covers, each at least LEAST long."""
+    segs = [(x0, x1)]
+    for a, b, c, d in cuts:
+        if c < y1 and y0 < d:
+            segs = [s for g in segs for s in ((g[0], min(g[1], a)), (max(g[0], b), g[1])) if s[1] - s[0] >= least]
+    return segs
+
+
+def cs_gates(L, r2, r1):
+    """The CS pair's gate wiring: Metal2 and Metal3 over every bar, the two bars in B1 joined where
+    they are one device, gate lanes over the columns, the gcsp pin under B0, the gcsn pin in B2.
+    Gate Metal3 leaves room for the n3 lanes that cross B1 and B2."""
+    cuts = n3_cuts()
+    covers = {}                          # boundary -> [(bar, Metal2 line, [Metal3 lines])]
+    for key, bars in (("B0", r2.bars["bottom"]), ("B1lo", r2.bars["top"]),
+                      ("B1hi", r1.bars["bottom"]), ("B2", r1.bars["top"])):
+        for bar in bars:
+            m2 = cover(L, bar["line"], M2, VIA1)
+            x0, y0, x1, y1 = bar["box"]
+            m3 = []
+            for a, b in pieces(x0, x1, y0, y1, cuts):
+                m3.append(L.line(M3, a, y0, b, y1, bar["net"]))
+                L.stitch(VIA2, m2, m3[-1])
+            covers.setdefault(key, []).append((bar, m2, m3))
+    # B1: where both bars are one device, Metal1, Metal2 and Metal3 fill the gap between them
+    for lo, lo2, lo3 in covers["B1lo"]:
+        for hi, hi2, hi3 in covers["B1hi"]:
+            if lo["net"] != hi["net"]:
+                continue
+            x0 = max(lo["box"][0], hi["box"][0])
+            x1 = min(lo["box"][2], hi["box"][2])
+            if x1 - x0 < 1000:
+                continue
+            ya, yb = lo["box"][3] - 10, hi["box"][1] + 10
+            for layer, a, b in ((M1, lo["line"], hi["line"]), (M2, lo2, hi2)):
+                f = L.line(layer, x0, ya, x1, yb, lo["net"])
+                L.join(a, f)
+                L.join(f, b)
+            for a, b in pieces(x0, x1, ya, yb, cuts):
+                f = L.line(M3, a, ya, b, yb, lo["net"])
+                for i in lo3 + hi3:
+                    bx = L.lines[i]["box"]
+                    if bx[0] < b and a < bx[2]:
+                        L.join(i, f)
+    # gcsp pin (Metal3, full width, under B0); A's covers in B0 reach down to it
+    pin = L.line(M3, RING[0], Y_PIN[0], RING[2], Y_PIN[1], "gcsp", pin=True)
+    for bar, m2, m3 in covers["B0"]:
+        if bar["net"] == "gcsp":
+            for i in m3:
+                b = L.lines[i]["box"]
+                down = L.line(M3, b[0], Y_PIN[1] - 10, b[2], b[1] + 10, "gcsp")
+                L.join(pin, down)
+                L.join(down, i)
+    # gcsn pin: the Metal3 over B's bar in B2 (a straight bar 35 um long, which the n3n lanes hop)
+    for bar, m2, m3 in covers["B2"]:
+        if bar["net"] == "gcsn":
+            if len(m3) != 1 or L.lines[m3[0]]["box"][1::2] != GCSN_PIN:
+                raise ValueError(f"gcsn pin: {[L.lines[i]['box'] for i in m3]}")
+            L.lines[m3[0]]["pin"] = True
+    # gate lanes: from the pin (gcsp) or B0's cover (gcsn) to the top of B2's covers, joined to every
+    # cover and B1 fill of their net that they cross
+    top = GCSN_PIN[1]
+    for dev, net in (("A", "gcsp"), ("B", "gcsn")):
+        lo = Y_PIN[0] if net == "gcsp" else Y_R2 - H_CS - 50
+        same = [i for i, ln in enumerate(L.lines) if ln["net"] == net and ln["layer"] == M3]
+        for kind, x0, x1 in CS_LANES[dev]:
+            if kind != "g":
+                continue
+            lane = L.line(M3, x0, lo, x1, top, net)
+            for i in same:
+                b = L.lines[i]["box"]
+                if b[0] < x1 and x0 < b[2] and b[1] <= top and lo <= b[3]:
+                    L.join(lane, i)
+    L.cs_covers = covers
+
+
+def cs_drains(L, r2, r1):
+    """n3 lanes from the CS rows' drain tracks to the cascodes' source tracks (n3n hops the gcsn pin
+    on Metal4), vss stacks from each row's vss track to its TopMetal1 bar."""
+    c_src = (Y_C + C_SRC[0], Y_C + C_SRC[1])
+    for dev, net in (("A", "n3p"), ("B", "n3n")):
+        for kind, x0, x1 in CS_LANES[dev]:
+            if kind != "n":
+                continue
+            if net == "n3p":             # straight up through B1 and B2 (gaps in A's covers there)
+                L.rect(M3, x0, Y_R2 + 440, x1, c_src[1], net)
+                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + 440, Y_C, net)
+            else:                        # up to R1's top, Metal4 over the gcsn pin, Metal3 into C
+                lo_top, hi_bot = GCSN_PIN[0] - SP_M, GCSN_PIN[1] + SP_M
+                L.rect(M3, x0, Y_R2 + 2490, x1, lo_top, net)
+                L.rect(M3, x0, hi_bot, x1, c_src[1], net)
+                L.rect(M4, x0, lo_top - 1400, x1, hi_bot + 1400, net)
+                nv = (L.vias(VIA3, x0, lo_top - 1400, x1, lo_top, net),
+                      L.vias(VIA3, x0, hi_bot, x1, hi_bot + 1400, net))
+                if min(nv) * I_VIA < 3.6:
+                    raise ValueError(f"n3n hop: {nv} Via3 for 3.6 mA")
+                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + 2490, Y_C, net)
+            # each lane: half its device's 7.2 mA; each row's track gives it 1.8 mA
+            if len(hits) != 2 or min(hits) * I_VIA < 1.8 or (x1 - x0) * I_MN / 1000 < 3.6:
+                raise ValueError(f"{net} lane at {x0}: Via2 {hits}")
+    # a Metal3 strap over each cascode's source track, from its n3 lanes across the cascode: the
+    # track (2.88 mA) and the strap (2.88 mA) carry the 4.8 mA that reaches the sources beyond them
+    for net, (x0, x1) in (("n3p", (CS_LANES["A"][2][1], x_slot(69.5) + 150)),
+                          ("n3n", (x_slot(71.5) - 150, XC2 - VCAS_TRUNKS[0][1] - SP_M))):
+        L.rect(M3, x0, c_src[0], x1, c_src[1], net)
+        L.vias(VIA2, x0, c_src[0], x1, c_src[1], net)
+    for row in (r2, r1):
+        for dev in ("A", "B"):
+            for kind, x0, x1 in CS_LANES[dev]:
+                if kind != "v":
+                    continue
+                L.rect(M3, x0, row.y0 + 1000, x1, row.y0 + 3040, "vss")
+                n = L.vias(VIA2, x0, row.y0 + 1750, x1, row.y0 + 2250, "vss")
+                # 0.9 mA: 3 Via2 (1.2 mA); 15 Via3 and Via4, 1 TopVia1 (1.4 mA)
+                nv = stack_to_tm1(L, x0, x1, row.y0 + TM1_VSS[0] - 200, row.y0 + TM1_VSS[1] + 200,
+                                  (row.y0 + TM1_VSS[0], row.y0 + TM1_VSS[1]), "vss")
+                if n * I_VIA < 0.9 or min(nv[:2]) * I_VIA < 0.9 or nv[2] * 1.4 < 0.9:
+                    raise ValueError(f"vss stack at {x0}: {n} Via2, {nv}")
+        L.rect(TM1, RING[0], row.y0 + TM1_VSS[0], RING[2], row.y0 + TM1_VSS[1], "vss")
+    for x0 in (RING[0], RING[2] - 1640):     # the two vss bars joined at both sides
+        L.rect(TM1, x0, Y_R2 + TM1_VSS[0], x0 + 1640, Y_R1 + TM1_VSS[1], "vss")
+
+
+def cascode_block(L, c, g):
+    """Gate buses of the cascodes and the CG pair, the outputs, the inputs and their pin bars."""
+    # B2: the cascodes' bottom bars under one vcas bus; B3: their top bars under another
+    vb2 = L.line(M2, XL, Y_C - H_C - 50, XR, Y_C - 90, "vcas")
+    vb3 = L.line(M2, XL, Y_C + WF + 90, XR, Y_C + WF + H_C + 50, "vcas")
+    for bar in c.bars["bottom"]:
+        L.stitch(VIA1, bar["line"], vb2)
+    for bar in c.bars["top"]:
+        L.stitch(VIA1, bar["line"], vb3)
+    # the G row's bars: vcas buses over M5's and M6's; the CG pair's near bus over its bars (gcgn in
+    # B3, gcgp in B4), the far bus beyond (the other net, reached by Metal1 stubs), then the pin bar
+    # (Metal3) of the near bus's net: every lane of a net runs from its pin to the far bus across the
+    # row, so no lane crosses the other net's pin; Metal3 over each bus, cut where the other's lanes pass
+    cg_bars = [b for b in g.bars["bottom"] if b["net"] in ("gcgp", "gcgn")]
+    cx = (min(b["box"][0] for b in cg_bars) + 100, max(b["box"][2] for b in cg_bars) - 100)
+    lanes = {n: [] for n in ("gcgp", "gcgn")}
+    for x0, x1, net in CG_LANES:
+        for xa, xb, n in ((x0, x1, net), (XC2 - x1, XC2 - x0, mnet(net))):
+            if n in lanes:
+                lanes[n].append((xa, xb))
+    buses, fills = {}, set()
+    for side, near_net, far_y, pin_y in (("bottom", "gcgn", B3_FAR, B3_PIN), ("top", "gcgp", B4_FAR, B4_PIN)):
+        far_net = mnet(near_net)
+        bars = g.bars[side]
+        ny = (bars[0]["box"][1], bars[0]["box"][3])
+        near = L.line(M2, cx[0], ny[0], cx[1], ny[1], near_net)
+        far = L.line(M2, cx[0], far_y[0], cx[1], far_y[1], far_net)
+        pin = L.line(M3, cx[0], pin_y[0], cx[1], pin_y[1], near_net, pin=True)
+        for bar in bars:
+            b = bar["box"]
+            if bar["net"] == "vcas":     # M5 and M6: a vcas bus over their bar, to the C row's in B3
+                v = cover(L, bar["line"], M2, VIA1)
+                buses.setdefault("vcas", []).append(v)
+                if side == "bottom":
+                    f = L.line(M2, b[0], L.lines[vb3]["box"][3] - 10, b[2], b[1] + 10, "vcas")
+                    L.join(vb3, f)
+                    L.join(f, v)
+                    fills.add(f)
+                continue
+            if bar["net"] == near_net:
+                L.stitch(VIA1, bar["line"], near, box=b)
+            else:                        # far bus: a Metal1 stub from the bar across the gap
+                fy = far_y
+                y0, y1 = (fy[0], b[1]) if side == "bottom" else (b[3], fy[1])
+                st = L.line(M1, b[0], y0, b[2], y1, bar["net"])
+                L.join(bar["line"], st)
+                L.stitch(VIA1, st, far, box=(b[0], fy[0], b[2], fy[1]))
+        covers = {}
+        for bus, net, y in ((near, near_net, ny), (far, far_net, far_y)):
+            cuts = [(a - SP_M, b + SP_M, -10 ** 9, 10 ** 9) for a, b in lanes[mnet(net)]]
+            covers[net] = []
+            for a, b in pieces(cx[0], cx[1], y[0], y[1], cuts, least=1000):
+                m3 = L.line(M3, a, y[0], b, y[1], net)
+                L.stitch(VIA2, bus, m3)
+                covers[net].append(m3)
+        buses[side] = {"near": near, "far": far, "pin": pin, "covers": covers}
+    # the CG lanes: each from its net's pin to its far bus, joined to every Metal3 of its net it meets
+    for n, (pin_side, far_side) in (("gcgp", ("top", "bottom")), ("gcgn", ("bottom", "top"))):
+        pin_box = L.lines[buses[pin_side]["pin"]]["box"]
+        far_box = L.lines[buses[far_side]["far"]]["box"]
+        lo, hi = min(pin_box[1], far_box[1]), max(pin_box[3], far_box[3])
+        for xa, xb in lanes[n]:
+            t = L.line(M3, xa, lo, xb, hi, n)
+            L.join(t, buses[pin_side]["pin"])
+            for side in ("bottom", "top"):
+                for i in buses[side]["covers"].get(n, []):
+                    bx = L.lines[i]["box"]
+                    if bx[0] < xb and xa < bx[2]:
+                        L.join(t, i)
+    L.g_buses = buses
+    # outputs: drain tracks to the TopMetal1 bars (the last trunk also up to M5's drains)
+    for i, (x0, x1) in enumerate(OUT_TRUNKS):
+        top = Y_G + 1040 if i == len(OUT_TRUNKS) - 1 else TM1_OUT[1]
+        for xa, xb, n in ((x0, x1, "outp"), (XC2 - x1, XC2 - x0, "outn")):
+            L.rect(M3, xa, Y_C + C_DRN[0], xb, top, n)
+        for xa, xb, n, sgn in ((x0, x1, "outp", 1), (XC2 - x1, XC2 - x0, "outn", -1)):
+            cross_vias(L, M2, VIA2, xa, xb, Y_C + C_DRN[0], top, n)
+            # at most 3.3 mA: 12 Via3 and Via4 (4.8 mA), 3 TopVia1 (4.2 mA)
+            stack_to_tm1(L, xa, xb, TM1_OUT[0], TM1_OUT[1], TM1_OUT, n)
+    L.pair(TM1, RING[0], TM1_OUT[0], XC2 // 2 - 820, TM1_OUT[1], "outp")
+    # vcas trunks: from the vcas bus in B2 (or B3) to the vcas pin bar, stitched to every vcas bus
+    vpin = L.line(M4, RING[0], BAR_TOP["vcas"][0], RING[2], BAR_TOP["vcas"][1], "vcas", pin=True)
+    vbuses = [i for i, ln in enumerate(L.lines) if ln["net"] == "vcas" and ln["layer"] == M2 and i not in fills]
+    for x0, x1, frm in VCAS_TRUNKS:
+        lo = L.lines[vb2 if frm == "B2" else vb3]["box"][1]
+        hi = BAR_TOP["vcas"][1] if frm == "B2" else max(L.lines[i]["box"][3] for i in buses["vcas"])
+        for xa, xb in ((x0, x1), (XC2 - x1, XC2 - x0)):
+            t = L.line(M3, xa, lo, xb, hi, "vcas")
+            for i in vbuses:
+                b = L.lines[i]["box"]
+                if b[0] <= xa - 50 and xb + 50 <= b[2] and lo <= b[1] and b[3] <= hi:
+                    L.stitch(VIA2, t, i)
+            L.stitch(VIA3, t, vpin)
+    # the inputs: lanes from the source tracks to their Metal4 pin bars over the CG pair
+    span = {"inp": (Y_G + 440, Y_G + 1040), "inn": (Y_G + 2960, Y_G + 3560)}
+    for n in ("inp", "inn"):
+        L.rect(M4, x_slot(54) - 600, BAR_TOP[n][0], x_slot(87) + 600, BAR_TOP[n][1], n)
+    for x0, x1, net in CG_LANES:
+        for xa, xb, n in ((x0, x1, net), (XC2 - x1, XC2 - x0, mnet(net))):
+            if n not in ("inp", "inn"):
+                continue
+            ys = [*span[n], *BAR_TOP[n]]
+            L.rect(M3, xa, min(ys), xb, max(ys), n)
+            hits = cross_vias(L, M2, VIA2, xa, xb, min(ys), max(ys), n)
+            nv = L.vias(VIA3, xa, BAR_TOP[n][0], xb, BAR_TOP[n][1], n)
+            if min(hits) * I_VIA < 0.55 or nv * I_VIA < 0.55:
+                raise ValueError(f"{n} lane at {xa}: Via2 {hits}, Via3 {nv}")
+
+
+def ring(L):
+    """ptap ring (the substrate's only tie) with its Metal1."""
     x0, y0, x1, y1 = RING
     for rx0, ry0, rx1, ry1, vert in ((x0, y0, x1, y0 + RING_W, 0), (x0, y1 - RING_W, x1, y1, 0),
                                      (x0, y0, x0 + RING_W, y1, 1), (x1 - RING_W, y0, x1, y1, 1)):
@@ -449,60 +798,6 @@ def build():
             v = (rx0 if vert else ry0) + (RING_W - 160) // 2
             cx, cy = (v, u) if vert else (u, v)
             L.rect(CONT, cx, cy, cx + 160, cy + 160, "vss")
-    # Metal3 trunks over the CS rows, per group: gate trunks 1 um (AC only); vss and n3p 1.2 um
-    # (2.4 mA): each vss trunk takes 14.4 mA / 8 = 1.8 mA to its pin stack over R2 (R1's half,
-    # 0.9 mA, through 3 Via2 at 1.2 mA), each n3p trunk 7.2 mA / 4 = 1.8 mA up to M7's sources.
-    for s in GROUPS:
-        for (a0, a1), net in ((G_GCSP, "gcsp"), (G_GCSN, "gcsn")):
-            for xa, xb, n in ((s + a0, s + a1, net), (XC2 - s - a1, XC2 - s - a0, mnet(net))):
-                lo = BAR_M3["gcsp"][0] if n == "gcsp" else b["B0"][0][0]
-                hi = BAR_M3["gcsn"][1] if n == "gcsn" else b["B2"][1][1]
-                trunk(L, xa, xb, lo, hi, n, mirror=False, tab=600)   # 0.4 um from the S/D trunks
-        trunk(L, s + G_VSS[0], s + G_VSS[1], TM1_VSS[0] - 200, Y_R1 + 2250, "vss")
-        # n3p: Metal3 from R2 to the top of R1, Metal4 over B2 (the gcsn bar), Metal3 again on C's sources
-        trunk(L, s + G_N3[0], s + G_N3[1], Y_R2 + 440, Y_R1 + 3560, "n3p")
-        trunk(L, s + G_N3[0], s + G_N3[1], Y_C + C_SRC[0], Y_C + C_SRC[1], "n3p")
-        L.pair(M4, s + G_N3[0], Y_R1 + 2000, s + G_N3[1], Y_C + C_SRC[1], "n3p")
-        for ya, yb in ((Y_R1 + 2000, Y_R1 + 3560), (Y_C + C_SRC[0], Y_C + C_SRC[1])):   # 1.8 mA: 10 Via3
-            L.vias(VIA3, s + G_N3[0], ya, s + G_N3[1], yb, "n3p")
-            L.vias(VIA3, XC2 - s - G_N3[1], ya, XC2 - s - G_N3[0], yb, "n3n")
-    # cascode block: outp trunks 2.7 um (at most 3.3 mA each, 5.4 mA allowed), vcas trunks 1 um
-    for i, s in enumerate(GROUPS[:3]):
-        top = Y_G + 1040 if i else TM1_OUT[1]
-        trunk(L, s + G_VSS[0], s + G_N3[1], Y_C + C_DRN[0], top, "outp")
-        for a in (G_GCSP, G_GCSN):
-            trunk(L, s + a[0], s + a[1], b["B2"][2][0], max(BAR_TOP["vcas"][1], b["B4"][1][1]), "vcas")
-    span = {"gcgp": (b["B3"][2][0], b["B4"][0][1]), "gcgn": (b["B3"][1][0], b["B4"][1][1]),
-            "inp": (Y_G + 440, Y_G + 1040), "inn": (Y_G + 2960, Y_G + 3560)}
-    for x, w, net in CG_TRUNKS:          # each trunk and its mirror image reach both nets' buses and pins
-        ys = [*span[net], *span[mnet(net)], *BAR_TOP[net], *BAR_TOP[mnet(net)]]
-        trunk(L, x, x + w, min(ys), max(ys), net, tab=300 if net.startswith("gc") else 0)
-    # pins: Metal3 bars for the CS gates; Metal4 for the CG gates, vcas and the inputs (1.1 mA: 0.8 um
-    # carries 1.6 mA, 4 Via3 a trunk); TopMetal1 for vss and the outputs
-    for net, (ya, yb) in BAR_M3.items():
-        L.rect(M3, RING[0], ya, RING[2], yb, net)
-        for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
-            if tn == net and ty0 <= yb and ya <= ty1:
-                L.gvias.append((k, "pin", (ya + yb) // 2, 1, 1e-3))
-    for net, (ya, yb) in BAR_TOP.items():
-        xa, xb = (RING[0], RING[2]) if net == "vcas" else (x_slot(54) - 150, x_slot(87) + 150)
-        L.rect(M4, xa, ya, xb, yb, net)
-        for lay, a0, b0, a1, b1, n in list(L.rects):
-            if lay == M3 and n == net and b0 <= ya and yb <= b1:
-                nv = L.vias(VIA3, a0, ya, a1, yb, net)
-                for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
-                    if (tn, tx0, ty0) == (net, a0, b0):
-                        L.gvias.append((k, "pin", (ya + yb) // 2, nv, R_VIA))
-    for lay, a0, b0, a1, b1, n in list(L.rects):
-        if lay == M3 and n == "vss":
-            # 1.8 mA: 15 Via3, 16 Via4 (6 mA), 2 TopVia1 on Metal4/5 grown 0.3 um (2.8 mA)
-            stack_to_tm1(L, a0, a1, TM1_VSS[0] - 200, TM1_VSS[1] + 200, TM1_VSS, "vss", grow=300)
-        if lay == M3 and n in ("outp", "outn") and b0 == Y_C + C_DRN[0]:
-            # at most 3.3 mA: 12 Via3 and Via4 (4.8 mA), 3 TopVia1 (4.2 mA)
-            stack_to_tm1(L, a0, a1, TM1_OUT[0], TM1_OUT[1], TM1_OUT, n)
-    L.rect(TM1, RING[0], TM1_VSS[0], RING[2], TM1_VSS[1], "vss")
-    L.pair(TM1, RING[0], TM1_OUT[0], XC2 // 2 - 820, TM1_OUT[1], "outp")
-    return L, (r2, r1, c, g)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -525,46 +820,38 @@ def finger(f, r_f, n=FINGER_SEG):
 
 def gate_network(L, hot=False):
     """Resistors (node, node, ohm) of every gate net, and each device's load nodes: the fingers
-    (finger()), their contacts, pads and stubs, Via1, the Metal2 buses between their taps, Via2, the
-    Metal3 trunks and Via3 to the pin ("pin": the level above connects along the pin bar)."""
+    (finger()), each finger end's head (head_r()) to its Metal1 bar, and the lines (bars, buses,
+    lanes, trunks) between their taps, with the via arrays between lines as links. A pin line is
+    one node, "pin": the level above connects along the pin bar."""
     k_sil = 1 + TC_SIL * 58 if hot else 1.0          # 85 C against 27 C
     k_m = 1 + TC_M * 58 if hot else 1.0
     r_f = R_SIL * k_sil * WF / 130                   # salicided poly over the 4 um finger
-    res, loads, done = [], {}, set()
-    taps = {sid: set() for sid in L.gsegs}
-    for h in L.gheads:
-        f = ("f",) + h["finger"]
-        if f not in done:
-            done.add(f)
-            r, mids = finger(f, r_f)
-            res += r
-            loads.setdefault(h["dev"], []).extend(mids)
-        res.append((f + (h["end"],), ("b", h["sid"], h["x"]), h["r_end"]))
-        taps[h["sid"]].add(h["x"])
-    for k, sid, y, nv, rv in L.gvias:
-        tn, tx0, tx1, ty0, ty1 = L.gtrunks[k]
-        xc = (tx0 + tx1) // 2
-        if sid == "pin":
-            res.append((("t", k, y), "pin", rv / nv))
-        else:
-            res.append((("t", k, y), ("b", sid, xc), rv / nv))
-            taps[sid].add(xc)
-    for s1, (n1, a0, a1, b0, b1) in L.gsegs.items():              # overlapping buses of a net
-        for s2, (n2, c0, c1, d0, d1) in L.gsegs.items():
-            if s1 < s2 and n1 == n2 and a0 < c1 and c0 < a1 and b0 < d1 and d0 < b1:
-                xo = (max(a0, c0) + min(a1, c1)) // 2
-                taps[s1].add(xo)
-                taps[s2].add(xo)
-                res.append((("b", s1, xo), ("b", s2, xo), 1e-3))
-    for sid, xs in taps.items():
-        n, a0, a1, b0, b1 = L.gsegs[sid]
-        xs = sorted(xs)
-        for u, v in zip(xs, xs[1:]):
-            res.append((("b", sid, u), ("b", sid, v), R_MN * k_m * (v - u) / (b1 - b0)))
-    for k, (tn, tx0, tx1, ty0, ty1) in enumerate(L.gtrunks):
-        ys = sorted({y for kk, _, y, _, _ in L.gvias if kk == k})
-        for u, v in zip(ys, ys[1:]):
-            res.append((("t", k, u), ("t", k, v), R_MN * k_m * (v - u) / (tx1 - tx0)))
+    res, loads = [], {}
+    taps = {i: set() for i in range(len(L.lines))}
+
+    def at(n):
+        if n[0] == "L":
+            if L.lines[n[1]]["pin"]:
+                return "pin"
+            taps[n[1]].add(n[2])
+        return n
+
+    for f, dev in L.fingers:
+        r, mids = finger(f, r_f)
+        res += r
+        loads.setdefault(dev, []).extend(mids)
+    for a, b, kind, v in L.links:
+        r = v if kind == "r" else head_r(*v, k=k_sil)
+        res.append((at(a), at(b), r))
+    for i, ln in enumerate(L.lines):
+        if ln["pin"]:
+            continue
+        x0, y0, x1, y1 = ln["box"]
+        width = min(x1 - x0, y1 - y0)
+        rsq = (R_M1 if ln["layer"] == M1 else R_MN) * k_m
+        ps = sorted(taps[i])
+        for u, v in zip(ps, ps[1:]):
+            res.append((("L", i, u), ("L", i, v), rsq * (v - u) / width))
     return res, loads
 
 
@@ -620,9 +907,12 @@ PORTS = ["inp", "inn", "outp", "outn", "gcgp", "gcgn", "gcsp", "gcsn", "vcas", "
 def pins(L):
     """One label a port, in the schematic's order, on the pin bar of its net."""
     where = {}
+    for ln in L.lines:
+        if ln["pin"] and ln["net"] not in where:
+            where[ln["net"]] = (ln["layer"], *ln["box"])
     for lay, x0, y0, x1, y1, n in L.rects:
         if n in PORTS and lay in (M3, M4, TM1) and (y1 - y0) >= 800 and (x1 - x0) >= 8000:
-            if n not in where or x0 < where[n][1]:
+            if n not in where or (n not in GATE_NETS and x0 < where[n][1]):
                 where[n] = (lay, x0, y0, x1, y1)
     for n in PORTS:
         lay, x0, y0, x1, y1 = where[n]
@@ -660,7 +950,7 @@ def main():
     if a.gate_r:
         cold, hot = gate_resistance(L), gate_resistance(L, hot=True)
         print("device  fingers  gate path R (ohm) at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")
-        n = {d: len({h["finger"] for h in L.gheads if h["dev"] == d}) for d in cold}
+        n = {d: sum(1 for _, dv in L.fingers if dv == d) for d in cold}
         for d in cold:
             print(f"{d:6s}  {n[d]:7d}  {cold[d]:25.3f}  {hot[d]:7.3f}   {R_SIL * WF / 130 / 12 / n[d]:.3f}")
         return

@@ -63,14 +63,40 @@ def drawing():
     return core.build()[0]
 
 
+def test_head_known_answer():
+    # one row of one contact in a 0.51 um share: neck 7 * 0.07 / 0.13, entry 7 * 0.15 / 0.32, contact 15
+    assert core.head_r(1, 510, 1) == pytest.approx(3.769 + 3.281 + 15.0, rel=1e-3)
+    # a second row 0.34 um further (4.67 ohm of bar) adds a contact in parallel: 15 || 19.67
+    assert core.head_r(2, 510, 1) == pytest.approx(3.769 + 3.281 + 1 / (1 / 15 + 1 / 19.667), rel=1e-3)
+    assert core.head_r(3, 510, 1) < core.head_r(2, 510, 1) < core.head_r(2, 300, 1)
+    assert core.head_r(1, 510, 1, k=1.2) > core.head_r(1, 510, 1)
+
+
 def test_drawn_gate_resistances(drawing):
     cold, hot = core.gate_resistance(drawing), core.gate_resistance(drawing, hot=True)
     assert sorted(cold) == ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"]
-    # M3 (140 fingers) above its poly alone (R_f/12/140 = 0.128 ohm), below the 0.4 ohm the plan allows
-    assert 0.128 < cold["M3"] < 0.4
-    assert cold["M3"] < cold["M7"] < cold["M5"] < cold["M1"]      # more fingers, less resistance
-    assert cold["M3"] == pytest.approx(cold["M4"], rel=0.05)      # the pair drawn alike
+    # M3 (140 fingers): its poly alone is R_f/12/140 = 0.128 ohm; heads, vias and lanes bring 0.220
+    assert 0.20 < cold["M3"] < 0.24
+    # M1 (11 fingers): poly alone 1.63 ohm, 2.42 drawn; M5 (13 fingers) 2.82; M7 (70 fingers) 1.29
+    assert 2.2 < cold["M1"] < 2.6
+    assert 2.6 < cold["M5"] < 3.1
+    assert 1.1 < cold["M7"] < 1.5
+    for a, b in (("M3", "M4"), ("M1", "M2"), ("M5", "M6"), ("M7", "M8")):
+        assert cold[a] == pytest.approx(cold[b], rel=0.05)     # each pair drawn alike
     assert all(hot[d] > cold[d] for d in cold)
+
+
+def test_cs_pair_common_centroid(drawing):
+    # M3 and M4 fingers: equal counts, each device's centroid on the mirror axis and between the rows
+    fingers = {}
+    rows = {r.name: r for r in core.build()[1]}
+    for (_, row, slot), dev in drawing.fingers:
+        if dev in ("M3", "M4"):
+            fingers.setdefault(dev, []).append((core.x_slot(slot), rows[row].y0))
+    assert len(fingers["M3"]) == len(fingers["M4"]) == 140
+    for dev, pts in fingers.items():
+        assert sum(x for x, _ in pts) / len(pts) == pytest.approx(core.XC2 / 2, abs=1)
+        assert sum(y for _, y in pts) / len(pts) == pytest.approx((core.Y_R1 + core.Y_R2) / 2, abs=1)
 
 
 def test_outputs_mirror(drawing):

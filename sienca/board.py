@@ -42,7 +42,7 @@ def write_doc(results, path, commit, core_label):
     for corner, lin, out in results:
         for code in CODES:
             o = out[code]
-            lines.append(f"| {corner} | {lin}H | {code} | {o['nf_max']:.3f} | " + " | ".join(f"{v:.3f}" for v in o["nf"])
+            lines.append(f"| {corner} | {lin.removesuffix('n')} nH | {code} | {o['nf_max']:.3f} | " + " | ".join(f"{v:.3f}" for v in o["nf"])
                          + f" | {o['s11_max']:.2f} | {o['gain_min']:.2f} |")
     Path(path).write_text("\n".join(lines) + "\n")
 

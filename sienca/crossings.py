@@ -208,17 +208,21 @@ def write_doc(results, path, commit, core_label):
              f"Made by `make crossings` (sienca/crossings.py) at commit {commit}, core netlist: {core_label}.",
              "Each crossing runs the trim command's deck once (all 16 codes: headroom, NF, gain, S11), and the supply",
              "and off benches at trim 1000 and 1111, with the kit's MOS, res, cap and hbt corner sections named.",
-             "Outside CI; the figures are the schematic's unless the core line above says extracted.", "",
+             "Outside CI; the core is the one the line above names, the other blocks are their schematics.", "",
              "## 1. Summary", "",
-             "Each crossing with the rows it misses (none: every row met), and the trim codes left with less than",
-             f"{HEADROOM_MIN_MV:g} mV of headroom (judged at 1000 only; a trim that picks by headroom must skip the others).",
-             "", "| crossing | process, vdd, temp, passives | misses | codes under the headroom |", "|---|---|---|---|"]
+             "Each crossing with the rows it misses (none: every row met), the trim codes left with less than",
+             f"{HEADROOM_MIN_MV:g} mV of headroom (judged at 1000 only; a trim that picks by headroom must skip the others),",
+             "and the power at 1111, a record: the power row holds at typical with typical passives, while the",
+             "constant-gm bias's current follows 1/R_S^2, so bcs passives (rppd 10 % low) raise it.",
+             "", "| crossing | process, vdd, temp, passives | misses | codes under the headroom | power at 1111 |",
+             "|---|---|---|---|---|"]
     for r in results:
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         m = misses(r)
         short = [c for c, v in sorted(r["headroom_codes"].items()) if v[0] < HEADROOM_MIN_MV]
         lines.append(f"| {r['crossing']} | {process}, {vdd:g} V, {temp:g} C, {passives} | "
-                     f"{'; '.join(m) if m else 'none'} | {', '.join(short) if short else 'none'} |")
+                     f"{'; '.join(m) if m else 'none'} | {', '.join(short) if short else 'none'} | "
+                     f"{cell(r['codes']['1111'], 'power_mw', '{:.2f} mW')} |")
     for i, r in enumerate(results, start=2):
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         lines += ["", f"## {i}. {r['crossing']}: {process}, {vdd:g} V, {temp:g} C, {passives} passives", "",

@@ -6,10 +6,11 @@ SIENCA design review table
 ========
 
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19) and
-of this release's runs (R20 onward): the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. Severity: *high* where the case fails or would hide the failure of a binding row; *medium*
+of the drawn core's runs (R20 onward): the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. Severity: *high* where the case fails, or would hide the failure of, a binding row; *medium*
 where it costs margin or leaves a check blind; *low* where it is a record or a wrong comment. "signoff run X" is
-`signoff run signoff/sienca.toml` at commit X; the figures of a run are in its build/signoff/sienca/spec/values.csv.
+`signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on; its figures are in its
+build/signoff/sienca/spec/values.csv.
 
 2. Cases
 ========
@@ -26,67 +27,142 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - fix, or reason for none
      - shown by
    * - R1
-     - start-up row passes on a dead bias
+     - The start-up row passes on a dead bias: run 1 over run 2 is about 1.00 when both stay at zero current.
      - high
      - Reference is the operating point found with the ac bench's .nodeset on the bias core; start_ratio printed for run 1 and run 2 over it, both judged; power from run 2.
-     - supply bench: reference is the operating point with the ac bench's .nodeset; start_ratio printed for run 1 (100 us ramp, read 1 us after it) and run 2 (read 1 us after the en edge), both judged: 0.9988-1.000 at the four corners; power from run 2 (19.19 mW). Fault 2 (tests/faults/startup_tied_off.patch) turns startup to fail: 8.0e-08 to 3.2e-04 at all four corners (signoff run 5e1d339, faults)
+     - supply bench: start_ratio 0.9988-1.000 at the four corners (signoff run 2995e5b). Fault 2 (tests/faults/startup_tied_off.patch) turns startup from pass to fail: 0.0016 at slow_hot, 6 of 7 values outside (signoff run 2995e5b, faults); at fast the 100 us ramp starts the bias with the fault in (doc/failures.md, F11) and run 2 catches it.
    * - R2
-     - enable row passes if the bias never starts
+     - The enable row passes if the bias never starts (sign guard; a dead .op reads 0 dB).
      - high
-     - settle_db = abs(G(1 us) - G_ac), with G_ac the AC gain at the started operating point (C1); the window gains and the 3-4 us drift printed.
-     - enable bench: settle_db = abs(G(1 us) - G_ac), G_ac the AC gain at the started operating point; the window gains (1, 3, 4 us), the 3-4 us drift and final_db = abs(G(4 us) - G_ac) printed; final_db is a row of the project's own (enable_final, at most 0.5 dB): 0.020-0.025 dB. Tone-amplitude tests in tests/test_rf.py (a stepped synthetic tone, both window orders). Fault 2 turns enable to fail: 83-112 dB at all four corners
+     - settle_db = abs(G(1 us) - G_ac), G_ac the AC gain at the started operating point (C1); the window gains and the 3-4 us drift printed.
+     - enable bench: 0.013-0.022 dB at the four corners, enable_final 0.013-0.017 dB (signoff run 2995e5b); fault 2 turns enable to fail: 53.3-53.8 dB at all four corners (signoff run 2995e5b, faults); tone-amplitude tests in tests/test_rf.py.
    * - R3
-     - k_c missing from G
+     - The CS coupling ratio k_c was missing from G, gain and noise.
      - high
-     - G = gm_CG (1 + k) + k_c gm_CS in gain, noise table and model; Cc >= 9x C_g,CS with Miller (k_c >= 0.9), outside the core: Cc 9.1 pF.
-     - `make size` prints k and k_c from the operating point and the AC run: k_c 0.902 with Cc 9.1 pF (5.1 pF gave 0.837: doc/attempts/nf.md, attempt 1); G = gm_CG (1 + k) + k_c gm_CS = 83.8 mS. The model bench's agreement waits for the model
+     - G = gm_CG (1 + k) + k_c gm_CS in gain, noise table and plan; Cc 9.1 pF, outside the core: k_c >= 0.9.
+     - `make size`: k_c 0.902 by capacitances and by the .ac run, G 83.1 mS (make size at commit 2995e5b). The model bench's agreement waits for the model (signoff/pending `model`).
    * - R4
-     - differential cancellation condition; model from a nodal analysis
+     - The reference paper's half-circuit cancellation condition is not the differential one (k_c gm_CS Z_s = 1).
      - medium
-     - Waits: model.py from a nodal analysis of the differential half-circuit, complex Z_s and Z_IN; the reference paper's equations (2)-(5) as its starting point.
-     - the model (sienca/model.py) is not built: signoff/pending `model`, `sienca:spec:model_nf`
+     - Waits: sienca/model.py from a nodal analysis of the differential half-circuit, complex Z_s and Z_IN, the reference paper's equations (2)-(5) as its starting point.
+     - not built: signoff/pending `model`, `sienca:spec:model_nf`.
    * - R5
-     - Rin moves with the inductor's series R and the replica's V_DS
+     - Rin moved with the inductor's series R and the replica's V_DS; S11 missed -7 dB at wcs.
      - high
-     - Cascoded replicas; L_IN with series R_s = 0.0606 w1 L and shunt R_p = w1 L / 0.0303 in benches/fixture.inc; CG pair at 0.84 mA.
-     - cascoded replicas in sienca_bias (the CG replica's ratio counts M1's source sitting a few mV up); L_IN with R_s and R_p in benches/fixture.inc; ac bench prints Rin at 1.5 GHz: 102.4 ohm differential at typical, 112.2 slow, 93.2 fast, 113.7 slow_hot; the s11 row is met at every corner (-8.40 to -9.15 dB, signoff run 5e1d339)
+     - Cascoded replicas; L_IN with series R_s and shunt R_p (benches/fixture.inc); CG pair at 0.81 mA.
+     - row s11 on the extracted core: -9.85 to -8.84 dB over the corners, worst at slow (signoff run 2995e5b); the ac bench prints Rin at 1.5 GHz.
    * - R6
-     - trim always picks 1111; headroom at 1111, hot
+     - The trim picks 1111 while headroom was budgeted at 1000 and cold.
      - high
-     - Headroom budgeted at trim 1111, 85 C, 1.08 V; R_L 65 ohm; DAC (24 + code)/32; the trim prints headroom_mv; the rejection of a code without headroom comes with the model's pick.
-     - ac and trim benches print headroom_mv (least V_DS - V_DSsat of M1-M8): at code 1000 108 mV typical, 86 mV slow_hot; bias block runs at trim 1111 slow_hot (with the CG pair at 1.09 mA): least 56 mV (M3). The trim's rejection of a code without headroom comes with the model's pick (pending `trim_pick_model`); the crossing ss/85 C/1.08 V/bcs is not run (pending `crossings`)
+     - Headroom budgeted at 1111, 85 C, 1.08 V; the trim prints each code's least headroom; the rejection of a code without headroom comes with the model's pick.
+     - rows headroom (106-170 mV at code 1000, worst slow_hot) and headroom_low_supply (70 mV at ff, 1.08 V, 85 C, bcs), signoff run 2995e5b; at 1111, doc/crossings.md lists the codes under 50 mV at the two 1.08 V, 85 C, bcs crossings (1011-1111 at ff, 1110-1111 at ss): the pick must skip them (signoff/pending `trim_pick_model`).
    * - R7
-     - noise budget only at 1.5 GHz typical
+     - The noise budget closed only at 1.5 GHz typical.
      - high
-     - Noise table at 0.8, 1.5 and 2.5 GHz at typical, slow_hot and fast with gamma from make tables; the NF levers recorded in doc/attempts/nf.md.
-     - `make size` prints the noise table at 0.8, 1.5 and 2.5 GHz at typical, slow_hot and fast from .noise on the whole macro, with gamma from `make tables` (about 0.8 for M1 and M3); the trim bench prints NF at 0.8, 1.5 and 2.5 GHz at every corner. The row nf is met at every corner on the schematic, worst 3.449 dB at fast (doc/attempts/nf.md)
+     - Noise table at 0.8, 1.5 and 2.5 GHz at typical, slow_hot and fast with gamma from make tables; levers in doc/attempts/nf.md.
+     - `make size` prints the table; row nf on the extracted core: 3.327 dB at fast, the worst corner (signoff run 2995e5b).
    * - R8
-     - C_IN ceiling
+     - C_IN ceiling for S11 contradicted the L_IN loss line.
      - medium
      - Waits: C_IN <= 0.8 pF for noise with L_IN 16 nH; the model bench prints C_IN.
-     - the model bench prints C_IN; not built (pending `model`)
+     - not built: signoff/pending `model`.
    * - R9
-     - extracted rows ran on the schematic
+     - Under kind models the 'extracted' rows ran on the schematic, and nothing could fail a layout fault.
      - high
-     - sienca_core gets its layout key in signoff/sienca.toml once drawn; signoff/sienca_core.toml (kind analog) runs DRC, LVS, extraction and one row on the core; fault 3 lives there.
-     - the core is not drawn (pending `layout_core`, `fault_3`); signoff's note in every run says the cells are simulated from their SPICE netlists
+     - sienca_core's [[cell]] in signoff/sienca.toml has its layout and extracted keys; signoff/sienca_core.toml (kind analog) runs DRC, LVS, extraction and the row core_gm, and holds fault 3.
+     - signoff run 2995e5b: no 'simulated from the SPICE netlist' note for sienca_core, its netlist 'extracted by the project'; signoff run signoff/sienca_core.toml at 2995e5b: SIGNOFF PASS, DRC clean, LVS match (8 devices, 10 ports), core_gm 76.8-91 mS.
    * - R10
-     - CS cascodes at 2x gm impossible
+     - CS cascodes at 2x their device's gm need millimetre widths; CG cascodes at 2x M1's gm.
      - medium
-     - None for two targets: CS cascodes at gm/ID 10.3 (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um: the targets conflict at 5.6 mA); CG cascodes 1.37x M1's gm against 2x (2x needs 484 um on the output node). Source-node poles >= 10 GHz kept.
-     - `make size` checks each cascode: CS cascodes' source-node pole 15.6 GHz (>= 10 GHz, met), W 280 um <= 1.3 W_CS (met), gm/ID 10.3 against 15-20 (missed: gm/ID 15 needs 925 um > 728 um, the targets conflict); CG cascodes 1.37x M1's gm against 2x (missed). Pending `review_R10_cs_cascode`, `review_R10_cg_cascode`
+     - None for two targets: CS cascodes at gm/ID 10.5 (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um); CG cascodes now 1.05x M1's gm (52 um at M7's density, R26; 2x needs 484 um). Source-node poles >= 10 GHz kept.
+     - `make size` (commit 2995e5b): CS cascode source-node pole 15.6 GHz, CG 18.8 GHz; pending `review_R10_cs_cascode`, `review_R10_cg_cascode`.
    * - R11
-     - start-up fights the pull-downs when off
+     - The start-up fights the pull-downs when off.
      - high
      - Start-up gated by ena; the off bench measures 10-12 us after en falls.
-     - start-up gated by ena in sienca_bias; off bench (en falls at 1 us, average 11-13 us): 0.656 uA at fast (limit 10 uA)
+     - row pd_current: 0.707 uA at fast (signoff run 2995e5b).
    * - R12
-     - trim draws different mismatch per deck
+     - A trim command with several decks per sample draws different mismatch for each.
      - medium
-     - One ngspice run per sample, codes swept by alterparam and reset (one parameter each).
-     - sienca/trim.py runs one ngspice deck per sample, codes by alterparam and reset; the same seed repeats to the last digit (typical sample 1 of signoff run b767ed9 run twice by hand with that run's header and netlist: equal to signoff's output, nf_max_db 3.097), and seeds differ (sample 2: 3.056; in signoff run 5e1d339 the 20 seeds spread 2.863-3.239 dB)
+     - One ngspice run per sample, codes by alterparam and reset (one parameter each).
+     - rows nf_mismatch, gain_mismatch and dac_monotonic differ across the 20 seeds (signoff run 2995e5b); a seed repeats to the last digit (signoff run 5e1d339's check, doc/failures.md F6).
    * - C1
-     - enable row passes when the amplifier is still off at both windows
+     - The enable row passes when the amplifier is still off at both windows.
      - high
      - settle_db = abs(G(1 us) - G_ac) with G_ac the AC gain at the .nodeset operating point, same corner and trim; the supply bench's runs read 1 us after the ramp's end and after the en edge; the tone against .ac kept as the project's row enable_final.
-     - case held for the plan: with fault 2 the plan's figure abs(G(1 us) - G(4 us)) reads 0.33 dB at typical, 0.00 at slow and 0.28 at slow_hot (gains -93 to -98 dB, off-state feedthrough), so the row would pass at three corners; the startup row's run 2 had no reading time. Fix: settle_db = abs(G(1 us) - G_ac) (AC gain at the .nodeset operating point, same corner and trim): 83-112 dB with fault 2, 0.020-0.029 dB on the design; run 1 and run 2 of the supply bench read 1 us after the ramp's end and after the en edge. Shown by signoff run 5e1d339 (fault startup_tied_off_enable, its post.log at each corner)
+     - fault 2: enable 53.3-53.8 dB; design 0.013-0.022 dB (signoff run 2995e5b).
+   * - R13
+     - Gate resistance is in no NF figure: the kit's MOS (rfmode 0) has none, a capacitance-only extraction adds none; about 0.4 ohm on M3's gate took the whole margin at fast.
+     - high
+     - Every finger contacted at both ends, GatPoly gate bars with three rows of contacts and Metal1-3 over them; layout/sienca_core.py solves each device's gate path as a network of the drawn wiring: M3/M4 0.220/0.216 ohm (0.355 in the first drawing), M1/M2 2.42 ohm (4.8). Extraction stays "c": "rc" splits every net into pieces (6,252 resistors, a substrate network at Magic's well figure), the fingers can no longer be merged (R20) and the core's row ran 42 s against 6 s; the gate resistance is recorded instead.
+     - `make gate-r` (doc/gate_resistance.md, commit 7b788cc): NF at fast 3.327 dB without and 3.370 dB with the drawn gate resistances (85 C) in series; typical 2.866 and 2.898 dB. M3/M4's 0.22 ohm misses the drawing's own 0.20 ohm aim: 0.07 um of finger poly past the Activ edge and the bar poly to the contacts are fixed by the kit's rules (pending `gate_r_m3`).
+   * - R14
+     - Device probes by instance name vanish with the layout key; the ac bench and trim would fail at every corner.
+     - high
+     - Device figures only in the trim command: sienca/devices.py groups the devices of the simulated netlist by gate and diffusion nets (either order), sums gm, currents and capacitances, takes the least headroom; an empty group or a width more than 1 % off fails the run. No probes in the ac deck.
+     - tests/test_devices.py (a small extraction with swapped fingers, net pieces, a dummy, a missing and an extra finger); the trim rows on the extracted core at every corner and seed (signoff run 2995e5b).
+   * - R15
+     - Fault 3 would be no catch: a make layout that runs LVS fails the build, and with no build the copy keeps the clean GDS.
+     - medium
+     - `make gds` only draws; `make layout` adds signoff's drawn checks; fault 3 (tests/faults/cascode_gate_open.patch) builds with `make gds`.
+     - signoff run signoff/sienca_core.toml at 2995e5b: fault cascode_gate_open caught by lvs (port vcas lacks a gate).
+   * - R16
+     - Fault 1 moves no figure of a model that reads only operating points.
+     - high
+     - Waits: the model takes k and k_c per side from the AC run and prints its Rin per side; a project row holds it.
+     - not built: signoff/pending `model`, `fault_1`.
+   * - R17
+     - model_nf compares only at 1.5 GHz, near the input resonance.
+     - medium
+     - Waits: project rows at 0.8 and 2.5 GHz; C_IN printed beside the AC run's.
+     - not built: signoff/pending `model`.
+   * - R18
+     - Cascodes in triode at ff, 1.08 V, 85 C, bcs: M5/M6 6.6 mV over V_DSsat at 1000, 76 mV under at 1111.
+     - high
+     - vcas = V_GS of a diode at M7's density on a tap at 0.42 vdd less a current through rppd that follows I R_L (sienca_bias); M5/M6 at M7's density so one line serves both stacks (R26). Row headroom_low_supply (fast, vdd 1.08) and headroom.
+     - headroom_low_supply 70 mV, headroom 106-170 mV (signoff run 2995e5b); doc/crossings.md: every crossing keeps 50 mV at 1000 on the extracted core (least 70 mV at ff, 1.08 V, 85 C, bcs); 1111 keeps none there (-7 mV), listed.
+   * - R19
+     - 100 seeds at typical: seed 9 gain 11.71 dB; supply 9.3-17.3 mA, the reference's V_GS difference carrying 90 % of it.
+     - high
+     - Reference at K = 16 with XMNA one 4 um finger at M1's density and XMNB 16 separate fingers; replicas as repeated 4 um instances (the kit draws W and L once an instance). Rows gain_mismatch and dac_monotonic.
+     - 20 seeds on the extracted core (signoff run 2995e5b): gain 13.58-14.42 dB, NF 2.812-2.955 dB, least DAC step 0.305 mA (at least 0.17); 100 seeds on the schematic (doc/attempts/bias.md): supply 13.73 +- 0.80 mA, gain worst 12.77 dB. The 100-seed record on the extracted core is a datasheet record (pending `montecarlo`).
+   * - R20
+     - Magic writes one device a finger (508 in the core); the kit's model counts an outer fringe per instance (cfrw = 2e-16/ng), so the per-finger netlist read 1.5x the gate-drain capacitance of the same device as one ng instance, NF 3.577 against 3.433 dB at fast, and ran 18x slower.
+     - high
+     - The signed-off netlist is Magic's with its parallel fingers made one ng device each, junction areas summed on their own nets, every capacitor kept (sienca/merge.py, `make extract`), through signoff's extracted key; signoff checks it against the schematic (a copy with M5 at 40 um failed pex).
+     - tests/test_merge.py; a 140-finger deck at typical (doc/failures.md F12); signoff's pex item: 624 fF of wiring, 'extracted by the project' (signoff run signoff/sienca_core.toml at 2995e5b).
+   * - R21
+     - Metal for the current at 85 C: each CS source about 7.2 mA and each output 8.3 mA at 1111.
+     - medium
+     - Every supply, source and output wire sized for the kit's current-density rules (the process specification's section 2.15, rated at 105 C); the current and limit beside each wire; the build stops on an over-limit strip.
+     - `make gds` (its current checks); tests/test_layout.py.
+   * - R22
+     - A comment credited the power-down current to trim 1111; the off bench runs 1000.
+     - low
+     - sienca_pd's comment gives 0000, 1000 and 1111 from runs at the present bias.
+     - off bench by hand at fast, commit cf22d35: 0.70, 0.71, 0.72 uA; row pd_current 0.707 uA at 1000 (signoff run 2995e5b).
+   * - R23
+     - Board inductor 10 % low raised NF at fast to 3.506 dB at 1000 (a record: L_IN is nominal in the specification).
+     - low
+     - Recorded as a sensitivity: `make board` (doc/board_inductor.md) at 14.4, 16 and 17.6 nH, codes 1000 and 1111, typical, fast and slow, on the extracted core.
+     - doc/board_inductor.md: NF at fast 3.386 dB at 14.4 nH, code 1000 (3.327 at 16 nH).
+   * - R24
+     - Power at tt with bcs passives: 22.2 mW at 1111 (a record; the power row holds typical passives).
+     - low
+     - None: the constant-gm bias holds gm_CG, hence Rin, to 1/R_S, so its current follows 1/R_S^2; the headroom fix did not change that sensitivity.
+     - doc/crossings.md: 22.16 mW at tt, bcs, 1111 on the extracted core; row power 19.35 mW (signoff run 2995e5b).
+   * - R25
+     - The trim command's operating-point write held 5,588 vectors on the extracted core; ngspice printed 'write: too many args', wrote nothing and exited 0.
+     - high
+     - Writes of 400 vectors; 'too many args' is an error line that fails the run (sienca/ngspice.py).
+     - tests/test_ngspice.py (a write of 1,000 vectors fails).
+   * - R26
+     - M5/M6 at a third of M7's current density: on the one vcas line their sources sat 80 mV apart, and the room both stacks share at ff, 1.08 V was 8-13 mV.
+     - medium
+     - M5/M6 52 um (13 fingers), near M7's density; vcas tap 0.42 vdd. NF at fast 0.07 dB lower and gain 0.26 dB higher on the schematic, S11 at slow 0.27 dB worse.
+     - headroom_low_supply 70 mV (54 before); rows nf, gain, s11 (signoff run 2995e5b); schematic runs by hand at commit 4172df4 (doc/attempts/bias.md, A4).
+   * - R27
+     - The reference's and replicas' own cascodes (XMCA, XMCB, XMCGC, XMCSC) are in triode at fast, and XPV and XMCB near it at the 1.08 V corners.
+     - medium
+     - None yet: the rows hold at every corner and crossing; the V_DS they copy into the reference and replicas is then a little low. Listed.
+     - pending `review_bias_cascodes`.

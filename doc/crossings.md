@@ -1,25 +1,27 @@
 # SIENCA: corner crossings
 
-Made by `make crossings` (sienca/crossings.py) at commit 2995e5b, core netlist: extracted (build/extracted/sienca_core.merged.spice).
+Made by `make crossings` (sienca/crossings.py) at commit 7459614, core netlist: extracted (build/extracted/sienca_core.merged.spice).
 Each crossing runs the trim command's deck once (all 16 codes: headroom, NF, gain, S11), and the supply
 and off benches at trim 1000 and 1111, with the kit's MOS, res, cap and hbt corner sections named.
-Outside CI; the figures are the schematic's unless the core line above says extracted.
+Outside CI; the core is the one the line above names, the other blocks are their schematics.
 
 ## 1. Summary
 
-Each crossing with the rows it misses (none: every row met), and the trim codes left with less than
-50 mV of headroom (judged at 1000 only; a trim that picks by headroom must skip the others).
+Each crossing with the rows it misses (none: every row met), the trim codes left with less than
+50 mV of headroom (judged at 1000 only; a trim that picks by headroom must skip the others),
+and the power at 1111, a record: the power row holds at typical with typical passives, while the
+constant-gm bias's current follows 1/R_S^2, so bcs passives (rppd 10 % low) raise it.
 
-| crossing | process, vdd, temp, passives | misses | codes under the headroom |
-|---|---|---|---|
-| ss_1v08_85c_bcs | ss, 1.08 V, 85 C, bcs | none | 1110, 1111 |
-| ff_1v08_85c_bcs | ff, 1.08 V, 85 C, bcs | none | 1011, 1100, 1101, 1110, 1111 |
-| ff_1v32_m40c_bcs | ff, 1.32 V, -40 C, bcs | none | none |
-| ss_1v32_m40c_wcs | ss, 1.32 V, -40 C, wcs | none | none |
-| tt_1v2_27c_wcs | tt, 1.2 V, 27 C, wcs | none | none |
-| tt_1v2_27c_bcs | tt, 1.2 V, 27 C, bcs | none | none |
-| sf_1v2_27c_typ | sf, 1.2 V, 27 C, typ | none | none |
-| fs_1v2_27c_typ | fs, 1.2 V, 27 C, typ | none | none |
+| crossing | process, vdd, temp, passives | misses | codes under the headroom | power at 1111 |
+|---|---|---|---|---|
+| ss_1v08_85c_bcs | ss, 1.08 V, 85 C, bcs | none | 1110, 1111 | 20.01 mW |
+| ff_1v08_85c_bcs | ff, 1.08 V, 85 C, bcs | none | 1011, 1100, 1101, 1110, 1111 | 21.44 mW |
+| ff_1v32_m40c_bcs | ff, 1.32 V, -40 C, bcs | none | none | 23.50 mW |
+| ss_1v32_m40c_wcs | ss, 1.32 V, -40 C, wcs | none | none | 16.53 mW |
+| tt_1v2_27c_wcs | tt, 1.2 V, 27 C, wcs | none | none | 17.12 mW |
+| tt_1v2_27c_bcs | tt, 1.2 V, 27 C, bcs | none | none | 22.16 mW |
+| sf_1v2_27c_typ | sf, 1.2 V, 27 C, typ | none | none | 19.02 mW |
+| fs_1v2_27c_typ | fs, 1.2 V, 27 C, typ | none | none | 19.36 mW |
 
 ## 2. ss_1v08_85c_bcs: ss, 1.08 V, 85 C, bcs passives
 

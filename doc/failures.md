@@ -63,6 +63,9 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   54 mV, M3, at ff, 1.08 V; `make crossings` at commit 3e3a13e). Code 1111 keeps none at the two 1.08 V, 85 C, bcs
   crossings (-25 and 29 mV): less room than two V_DSsat and 100 mV. A wider margin needs M5/M6 on a gate line of
   their own or at M7's density (the core).
+- Second fix: M5/M6 at 52 um, near M7's density, so both cascodes' sources sit at one level, and the tap at 0.42
+  vdd: least headroom at 1000 at ff, 1.08 V, 85 C, bcs 70 mV on the extracted core (signoff run 2995e5b, row
+  headroom_low_supply; doc/crossings.md); 1111 there still -7 mV.
 
 ## F9. The bias's current spread 11 % (1 sigma) under mismatch
 - Seen: 100 seeds of the trim bench at typical (commit 17fd3b8): seed 9 gain 11.71 dB; supply current 9.3-17.3 mA.
@@ -93,3 +96,35 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
 - Fix: none needed for the product (it starts either way, and XMSU starts it at every corner); a bleed of 2 or 4
   uA did not keep it dead (the bleed's gate is the missing ena). Recorded so that the fault's run 1 at fast is not
   read as a start-up the fault failed to stop.
+
+## F12. The extracted core, one device a finger, read 0.15 dB more NF than the same devices as ng instances
+- Seen: the trim deck by hand at fast on the first drawn core (commit 4172df4's extraction, code 1000): Magic's
+  netlist (508 single-finger devices) NF 3.577 dB, gain 12.58 dB, S11 -7.58 dB, 159 s; the same netlist with each
+  set of parallel fingers as one device with ng fingers and the summed junction areas: NF 3.433 dB, gain 13.61 dB,
+  S11 -9.93 dB, 13.5 s; the schematic 3.426 dB, 13.24 dB, -9.09 dB.
+- Cause: the kit's model gives every instance an outer fringe (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib: one per
+  instance, whatever its fingers). A deck of 140 single-finger 4 um devices against one of w = 560 um, ng = 140
+  with the same summed areas (typical, V_GS 0.55 V, V_DS 0.4 V) gave the same current and gm, but 324 fF against
+  210 fF of gate-drain capacitance from the drain's AC current at 2.5 GHz. The drawn fingers share their
+  diffusions, so the ng instance is the device the layout holds.
+- Fix: sienca/merge.py makes each set of parallel fingers one ng device (`make extract`), keeps every capacitor,
+  and signoff signs off on it through the extracted key; signoff checks it against the schematic (a copy with
+  M5 narrowed to 40 um failed pex: 'not an extraction of this cell').
+
+## F13. The trim command wrote no operating point on the extracted core, and ngspice exited 0
+- Seen: `signoff sim signoff/sienca.toml trim --corner fast` on the first drawn core: every trim row 'not
+  measured'; the log held 'write: too many args.' 16 times.
+- Cause: one write of 5,588 vectors (508 devices, 11 parameters); ngspice 45 takes 600 and refuses 1,000, and
+  prints the refusal without an error word that sienca/ngspice.py knew.
+- Fix: writes of 400 vectors; 'too many args' is an error line (tests/test_ngspice.py).
+
+## F14. The first drawn core lost 0.1 dB of NF to its CS gate wiring and 0.07 dB to its gate resistance
+- Seen: fast, code 1000, merged extraction of the first drawing: NF 3.433 dB (schematic 3.426 dB at that bias);
+  `make gate-r` read 3.504 dB with the drawn gate resistances in series (85 C), over the 3.5 dB limit. Taking the
+  gcsp/gcsn wiring out of the extraction one pair at a time gave back about 0.14 dB (per-finger netlist).
+- Cause: the CS pair was ABBA in each row, so gcsp and gcsn ran side by side (48 fF between them, in opposite
+  phase) and over the drains (32 fF of Miller capacitance a side); M3/M4's gate path was 0.355 ohm, only 0.128 of
+  it finger poly.
+- Fix: the CS pair common-centroid by columns (M3 outer, M4 middle, both rows), gate bars with three rows of
+  contacts and Metal1-3 over them, and M5/M6 at 13 fingers: gcsp-gcsn 7 fF, M3/M4 0.22 ohm, wiring 624 fF in all
+  (748); NF at fast 3.327 dB, 3.370 dB with the gate resistances in series (doc/gate_resistance.md, 7b788cc).

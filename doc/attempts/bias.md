@@ -66,6 +66,27 @@ stack has less room than two V_DSsat and 100 mV. At ff, 1.08 V the margin at 100
 window itself is 13 mV wide, because M5 and M7 share one gate line with V_GS 80 mV apart. A wider margin needs the
 core: M5/M6 on a gate line of their own, or M5/M6 at M7's current density.
 
+### 1.4 A4: M5/M6 at M7's current density (the core), tap at 0.42 vdd
+- Analysis: with M5 at 132 um and 0.81 mA (6 uA/um) and M7 at 20 uA/um, the cascodes' sources sit 80 mV apart on
+  the one vcas line; at M7's density they sit together, and the tap then sets M1's and M3's V_DS as one.
+- Runs: the trim deck by hand (sienca/trim.py's measure with crossings' corner sections, schematic core, commit
+  4172df4 plus the change), code 1000, least margin at ff, 1.08 V, 85 C, bcs and NF at fast:
+
+| M5/M6 | tap | least headroom at ff, 1.08 V (device) | NF at fast | gain at fast | S11 at slow |
+|---|---|---|---|---|---|
+| 132 um | 0.40 vdd | 54 mV (M3; M1 117, M5 59) | 3.426 dB | 13.24 dB | -8.38 dB |
+| 40 um | 0.40 vdd | 34 mV (M1) | 3.329 dB | 13.53 dB | -7.99 dB |
+| 48 um | 0.40 vdd | 49 mV (M1) | 3.348 dB | 13.50 dB | |
+| 56 um | 0.40 vdd | 54 mV (M3; M1 61) | 3.362 dB | 13.46 dB | |
+| 52 um | 0.41 vdd | 63 mV (M3) | 3.357 dB | 13.49 dB | -8.10 dB |
+| 52 um | 0.42 vdd | 70 mV (M3; M1 71, M5 79, M7 92) | 3.359 dB | 13.50 dB | -8.11 dB |
+| 52 um | 0.43 vdd | 71 mV (M5) | 3.362 dB | 13.52 dB | -8.12 dB |
+
+- Kept: 52 um (13 fingers) and 0.42 vdd. Less cascode drain capacitance on the output also lowers NF (0.07 dB at
+  fast) and raises gain; S11 at slow loses 0.27 dB on the schematic. On the extracted core (signoff run 2995e5b):
+  headroom_low_supply 70 mV, NF at fast 3.327 dB, S11 at slow -8.84 dB. Code 1111 keeps none at ff, 1.08 V
+  (-7 mV, M6) and 43 mV at ss, 1.08 V (doc/crossings.md): the trim's pick must skip those codes.
+
 ## 2. Mismatch
 
 ### 2.1 Analysis

@@ -40,8 +40,10 @@ Figures are from `python -m sienca.trim CORNER` (the trim command bench run by h
 - Kept: the row nf is met at all four corners on the schematic.
 
 ## Where it stands
-The row nf is met on the schematic at every corner, worst 3.449 dB at fast, 0.05 dB from its limit: the margin for
-the extracted core, its wire capacitance and the layout's gate resistance is thin. The levers left are the trim's
-model-based pick (code 1111 reads about 0.11 dB lower at 1.5 GHz wherever headroom allows: not built yet), R_L
-against headroom (M3 and M5 about 56 mV over V_DSsat at slow_hot, trim 1111), and the gate resistors (0.02-0.04 of
-F - 1).
+On the schematic the row nf was met at every corner after attempt 3, worst 3.449 dB at fast. The bias's changes
+(doc/attempts/bias.md) took it to 3.426 dB, and M5/M6 at M7's density (bias A4) to 3.359 dB. The row is now judged
+on the extracted core (signoff run 2995e5b): 3.327 dB at fast, 3.253 dB at slow_hot, 2.866 dB at typical and
+2.323 dB at slow; the 20 seeds at typical 2.812-2.955 dB. The drawn gate resistance (not in the device model) adds
+0.043 dB at fast (3.370 dB, doc/gate_resistance.md), the board inductor 10 % low 0.059 dB (3.386 dB,
+doc/board_inductor.md). The lever left is the trim's model-based pick: code 1111 reads 0.12-0.14 dB lower at
+1.5 GHz wherever headroom allows (every corner; not at the 1.08 V, 85 C, bcs crossings).

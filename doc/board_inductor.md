@@ -1,6 +1,6 @@
 # SIENCA: board inductor spread
 
-Made by `make board` (sienca/board.py) at commit 7459614 + uncommitted changes; core netlist: extracted (build/extracted/sienca_core.merged.spice).
+Made by `make board` (sienca/board.py) at commit bf7baa2; core netlist: extracted (build/extracted/sienca_core.merged.spice).
 The input inductors L_IN are board parts (benches/fixture.inc, Q = 10 at 0.8 and 2.5 GHz); the
 specification's L_IN is nominal, so these runs are a record, not a row. Each line is one run of the trim
 deck by hand with L_IN set by alterparam; NF in dB (source at 290 K), worst over 0.8-2.5 GHz and at

@@ -37,10 +37,10 @@ which stands in for the model's pick.
 | s11 over 0.8-2.5 GHz | <= -7 dB | -9.47 dB | -8.84 dB (slow) | extracted core | met |
 | power at trim 1111 | <= 20 mW | 19.35 mW | | extracted core | met |
 | pd_current, 10-12 us after en falls | <= 10 uA | | 0.707 uA (fast) | extracted core | met |
-| enable: abs(G(1 us) - G_ac) | <= 1 dB | 0.013 dB | 0.022 dB (slow) | extracted core | met |
-| startup: supply current over the operating point's | 0.95-1.05 | 1.000 | 0.9988 (slow) | extracted core | met |
+| enable: abs(G(1 us) - G_ac) | <= 1 dB | 0.015 dB | 0.022 dB (slow) | extracted core | met |
+| startup: supply current over the operating point's | 0.95-1.05 | 1.000, 0.9999 | 0.9988 (slow) | extracted core | met |
 | stability: Edwards-Sinsky mu, 10 MHz-20 GHz | >= 1 | 1.331 | 1.301 (slow) | extracted core | met |
-| trim_pick: NF gap of code 1000 to the best of 16 | <= 0.2 dB | 0.126 dB | 0.139 dB (slow_hot) | extracted core | met for code 1000; the model's pick is pending |
+| trim_pick: NF gap of code 1000 to the best of 16 | <= 0.2 dB | 0.136 dB | 0.139 dB (slow_hot) | extracted core | met for code 1000; the model's pick is pending |
 | model_nf: model against transistors | <= 0.3 dB | | | model | not built (pending) |
 | nf_typical (stretch) | <= 2.8 dB | 2.866 dB | | extracted core | missed (stretch) |
 | iip3 (stretch), two tones at -25 dBm | >= -10 dBm | +3.81 dBm | | extracted core | met (stretch) |

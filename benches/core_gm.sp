@@ -3,7 +3,7 @@
 * ==============================================================================================
 * The core's G = gm_CG (1 + k) + k_c gm_CS with k = k_c = 1: each gate is driven from the opposite input
 * through 100 pF, biased through 100 kohm from bench replicas of sienca_bias's (ideal currents at trim
-* 1000, typical: CG 0.84 mA, CS 5.6 mA); the drains feed 65 ohm loads from vdd (R_L of sienca_load).
+* 1000, typical: CG 0.79 mA, CS 5.6 mA); the drains feed 65 ohm loads from vdd (R_L of sienca_load).
 * Prints gm_ms = |v(outp, outn)| / (R_L |v(inp, inn)|) in mS (row core_gm in signoff/sienca_core.toml).
 VDD vdd 0 {vdd}
 *
@@ -12,16 +12,16 @@ VIP inp 0 dc 0 ac 0.5
 VIN inn 0 dc 0 ac 0.5 180
 *
 * --- bias: replicas as in sienca_bias, diode through its cascode --------------------------------------
-* CG: one 4 um finger of M1 at 1/11 of 0.84 mA; CS: 16 um of M3's 560 at 1/35 of 5.6 mA
-IBCG vdd vbcg 76.4u
+* CG: one 4 um finger of M1 at 1/11 of 0.79 mA; CS: 16 um of M3's 560 at 1/35 of 5.6 mA
+IBCG vdd vbcg 71.5u
 XRCGC vbcg vcas rcg 0 sg13_lv_nmos w=12u l=0.13u ng=3
 XRCG rcg vbcg 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 IBCS vdd vbcs 160u
 XRCSC vbcs vcas rcs 0 sg13_lv_nmos w=8u l=0.13u ng=2
 XRCS rcs vbcs 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
-* vcas: a diode at M7's density (25 uA/um) plus 0.27 V, as sienca_bias's I R_V
+* vcas: a diode near M7's density (25 uA/um) plus 0.33 V: M3's V_DS as sienca_bias's tap sets it at typical
 IBV vdd vcas 100u
-RBV vcas rv 2.7k
+RBV vcas rv 3.3k
 XRV rv rv 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 *
 * --- gates: bias through 100 kohm, signal from the opposite input through 100 pF ------------------------

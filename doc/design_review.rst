@@ -70,11 +70,11 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - Under kind models the 'extracted' rows ran on the schematic, and nothing could fail a layout fault.
      - high
      - sienca_core's [[cell]] in signoff/sienca.toml has its layout and extracted keys; signoff/sienca_core.toml (kind analog) runs DRC, LVS, extraction and the row core_gm, and holds fault 3.
-     - signoff run 2995e5b: no 'simulated from the SPICE netlist' note for sienca_core, its netlist 'extracted by the project'; signoff run signoff/sienca_core.toml at 2995e5b: SIGNOFF PASS, DRC clean, LVS match (8 devices, 10 ports), core_gm 76.8-91 mS.
+     - signoff run 2995e5b: no 'simulated from the SPICE netlist' note for sienca_core, its netlist 'extracted by the project'; signoff run signoff/sienca_core.toml at 2995e5b: SIGNOFF PASS, DRC clean, LVS match (8 devices, 10 ports), core_gm 77.0-90.9 mS.
    * - R10
      - CS cascodes at 2x their device's gm need millimetre widths; CG cascodes at 2x M1's gm.
      - medium
-     - None for two targets: CS cascodes at gm/ID 10.5 (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um); CG cascodes now 1.05x M1's gm (52 um at M7's density, R26; 2x needs 484 um). Source-node poles >= 10 GHz kept.
+     - None for two targets: CS cascodes at gm/ID 10.5 (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um); CG cascodes now 1.04x M1's gm (52 um at M7's density, R26; 2x needs 484 um). Source-node poles >= 10 GHz kept.
      - `make size` (commit 2995e5b): CS cascode source-node pole 15.6 GHz, CG 18.8 GHz; pending `review_R10_cs_cascode`, `review_R10_cg_cascode`.
    * - R11
      - The start-up fights the pull-downs when off.
@@ -85,7 +85,7 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - A trim command with several decks per sample draws different mismatch for each.
      - medium
      - One ngspice run per sample, codes by alterparam and reset (one parameter each).
-     - rows nf_mismatch, gain_mismatch and dac_monotonic differ across the 20 seeds (signoff run 2995e5b); a seed repeats to the last digit (signoff run 5e1d339's check, doc/failures.md F6).
+     - rows nf_mismatch, gain_mismatch and dac_monotonic differ across the 20 seeds (signoff run 2995e5b); one seed repeats to the last digit (sample 1 of signoff run b767ed9 rerun by hand with its header and netlist).
    * - C1
      - The enable row passes when the amplifier is still off at both windows.
      - high

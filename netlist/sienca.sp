@@ -13,7 +13,8 @@ xcouple inp inn gcgp gcgn gcsp gcsn vbcg vbcs vss sienca_couple
 xload vdd outp outn vss sienca_load
 xbias vdd vss ena enb trim0 trim1 trim2 trim3 vbcg vbcs vcas vbp vbn sienca_bias
 xpd vdd vss en ena enb gcgp gcgn gcsp gcsn vcas vbcg vbcs vbp vbn sienca_pd
-* Wire loads (estimates, until the macro is drawn; cap_cmim's model has no plate parasitic):
+* Wire loads of the routes outside the drawn core (estimates until the macro is drawn; the core's own wiring comes
+* from its extraction; cap_cmim's model has no plate parasitic):
 * inputs: bottom plates of Cx and Cc (about 6,500 um2 of Metal5 at about 0.015 fF/um2, 97 fF) and the route
 * from the pads' side to the core and the capacitors (about 200 um, 20 fF).
 CWINP inp vss 117f

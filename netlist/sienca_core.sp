@@ -12,9 +12,9 @@
 *        gcsp gcsn gates of M3/M4 (from Cc and the vbcs gate resistors in sienca_couple)
 *        vcas      cascode gate line (sienca_bias); vss ground and substrate
 .subckt sienca_core inp inn outp outn gcgp gcgn gcsp gcsn vcas vss
-* CG pair: gm 9 mS each at 0.84 mA (gm/ID about 10.7, fT about 25 GHz): Rin about 51 ohm at typical (47-57
-* over the corners; 1/(gm (1 + k)) with the AC-effective k of 0.8). The plan's 11 mS at 1.1 mA (Rin 45 ohm) cost
-* 0.2 dB of NF at the hot corners in CG channel noise (doc/attempts/nf.md); 11 fingers of 4 um.
+* CG pair: gm 8.6 mS each at 0.79 mA (gm/ID about 10.9, make size at typical): Rin about 57 ohm a side at
+* typical (52-64 over the corners, ac bench; 1/(gm (1 + k)) with the AC-effective k of 0.8). The plan's 11 mS at
+* 1.1 mA (Rin 45 ohm) cost 0.2 dB of NF at the hot corners in CG channel noise (doc/attempts/nf.md); 11 fingers.
 XM1 n1p gcgp inp vss sg13_lv_nmos w=44u l=0.13u ng=11
 XM2 n1n gcgn inn vss sg13_lv_nmos w=44u l=0.13u ng=11
 * CS pair: 5.6 mA each at trim 1000 (the power budget at trim 1111 caps it), 560 um: gm/ID about 13,

@@ -57,7 +57,7 @@ The project's own rows, in the same run:
 | dac_monotonic: least supply-current step between codes, 20 seeds | >= 0.17 mA | 0.305 mA | met |
 
 The drawn core (signoff run signoff/sienca_core.toml at 2995e5b, kind analog, SIGNOFF PASS): DRC clean, LVS match,
-624 fF of wiring, its own row core_gm (the core's transconductance at 1.5 GHz, at least 62 mS) 76.8-91.3 mS at
+624 fF of wiring, its own row core_gm (the core's transconductance at 1.5 GHz, at least 62 mS) 77.0-90.9 mS at
 typical, slow and fast; fault 3 caught by LVS. Layout: doc/sienca_core.png.
 
 Also printed by the same run: Rin at 1.5 GHz 113.9 ohm differential at typical (104.8 fast, 128.0 slow_hot); NF at

@@ -8,13 +8,13 @@
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
-#   make layout   make gds, then DRC, LVS and extraction of the core: `signoff run signoff/sienca_core.toml
+#   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
 #                 --only drawn` (`python layout/sienca_core.py --gate-r` prints each device's gate resistance)
 #   make extract  Magic's extraction of the core (`signoff extract`), its parallel fingers made one device
 #                 each (sienca/merge.py): build/extracted/sienca_core.merged.spice, the netlist signed off
 #   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
 #   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
-#   make test     what CI runs: tables, size, unit and gds, then `signoff run` on signoff/sienca_core.toml
+#   make test     what CI runs: tables, size, unit and extract, then `signoff run` on signoff/sienca_core.toml
 #                 and signoff/sienca.toml, whole (both run; either failing fails the target)
 CORNER ?= typical
 CORE ?= extracted
@@ -55,7 +55,7 @@ unit: venv
 gds: venv
 	python layout/sienca_core.py
 
-layout: gds
+layout: extract
 	signoff run signoff/sienca_core.toml --only drawn
 
 extract: gds

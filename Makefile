@@ -2,7 +2,8 @@
 #   make tables   gm/ID, fT and gamma tables of sg13_lv at typical (build/tables/)
 #   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
 #   make sim      every bench once at CORNER (default typical) through `signoff sim`
-#   make trim     the trim bench by hand at CORNER: every code's transistor NF, the picked code's figures
+#   make trim     the trim bench by hand at CORNER on the extracted core (CORE=schematic: the schematic): every
+#                 code's transistor NF, the picked code's figures
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
 #                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
@@ -40,8 +41,8 @@ size: tables
 sim: venv
 	for b in $(BENCHES); do signoff sim signoff/sienca.toml $$b --corner $(CORNER) || exit 1; done
 
-trim: venv
-	python -m sienca.trim $(CORNER)
+trim: extract
+	python -m sienca.trim $(CORNER) $(if $(filter extracted,$(CORE)),--extracted)
 
 crossings: extract
 	python -m sienca.crossings --core $(CORE)

@@ -19,7 +19,8 @@ current, and a power-down network, complete it. Every block is a hand-written SP
 
 ## Results
 
-All figures are from `signoff run signoff/sienca.toml` at commit 2995e5b (2026-12-23) unless a row says otherwise.
+All figures are from `signoff run signoff/sienca.toml` at commit 2995e5b (2026-12-23) unless a row says otherwise;
+the clean-clone CI run at e3c7225 (`.ci/run`, 262 s on 8 cores) printed every one of them unchanged.
 Every bench there simulates **sienca_core from its extraction** (Magic's, capacitance only, parallel fingers
 merged into one device each: doc/failures.md F12) and the other four blocks from their schematics with estimated
 wire loads of the routes outside the core (signoff's values.csv labels such mixed runs "schematic"; its run notes

@@ -53,17 +53,15 @@ def main(argv=None):
     ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--out", default=str(ROOT / "doc" / "board_inductor.md"))
     a = ap.parse_args(argv)
-    core = None
-    if a.core == "extracted":
-        if not trim.EXTRACTED.is_file():
-            ap.error(f"{trim.EXTRACTED} is not there: run `make extract` first")
-        core = trim.EXTRACTED
+    try:
+        core, core_label = trim.core_choice(a.core)
+    except FileNotFoundError as err:
+        ap.error(str(err))
     commit = crossings.commit_label()
     jobs = [(c, lin, core) for c in CORNERS for lin in L_IN]
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(run, jobs))
-    write_doc(results, a.out, commit, "extracted (build/extracted/sienca_core.merged.spice)" if core
-              else "schematic (netlist/sienca_core.sp)")
+    write_doc(results, a.out, commit, core_label)
     print(Path(a.out).read_text())
     return 0
 

@@ -16,7 +16,6 @@ from pathlib import Path
 from sienca import devices, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED_CORE = trim.EXTRACTED
 
 # ---------------------------------------------------------------------------------------------------------------
 # Crossings and limits
@@ -63,13 +62,7 @@ PD_MAX_UA = LIMITS["pd_current"][1]
 def includes(crossing, core=None):
     """Header lines of a crossing: the kit's corner sections, the standard cells and the leaf cells (the core from
     `core` when given, e.g. the extracted netlist)."""
-    process, vdd, temp, passives = CROSSINGS[crossing]
-    lines = ngspice.header_at(process, vdd, temp, passives).splitlines()
-    lines.append(f".include {ngspice.STDCELL_SPICE}")
-    for cell in ngspice.LEAVES:
-        path = Path(core) if (cell == "sienca_core" and core) else ROOT / "netlist" / f"{cell}.sp"
-        lines.append(f".include {path}")
-    return lines
+    return ngspice.header_at(*CROSSINGS[crossing]).splitlines() + ngspice.cell_includes(core)
 
 
 def bench_deck(bench, header_lines, code):
@@ -251,7 +244,7 @@ def _one(args):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--core", choices=("schematic", "extracted"), default="extracted",
-                    help=f"the core's netlist: netlist/sienca_core.sp, or {EXTRACTED_CORE.relative_to(ROOT)}")
+                    help=f"the core's netlist: netlist/sienca_core.sp, or {trim.EXTRACTED.relative_to(ROOT)}")
     ap.add_argument("--only", default="", help="crossings to run, with commas between them (default: all)")
     ap.add_argument("-j", "--jobs", type=int, default=2, help="crossings run at once (default 2)")
     ap.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"), help="the document to write")
@@ -260,17 +253,15 @@ def main(argv=None):
     unknown = [n for n in names if n not in CROSSINGS]
     if unknown:
         ap.error(f"unknown crossings {unknown}; known: {', '.join(CROSSINGS)}")
-    core = None
-    if a.core == "extracted":
-        if not EXTRACTED_CORE.is_file():
-            ap.error(f"{EXTRACTED_CORE} is not there: run the extraction first")
-        core = EXTRACTED_CORE
+    try:
+        core, core_label = trim.core_choice(a.core)
+    except FileNotFoundError as err:
+        ap.error(str(err))
     commit = commit_label()
     base = ROOT / "build" / "crossings"
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(_one, [(n, base / n, core) for n in names]))
-    write_doc(results, a.out, commit, "extracted (build/extracted/sienca_core.merged.spice)" if core else
-              "schematic (netlist/sienca_core.sp)")
+    write_doc(results, a.out, commit, core_label)
     bad = 0
     for r in results:
         for m in misses(r):

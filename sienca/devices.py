@@ -95,9 +95,6 @@ class Group:
     width: float                                  # m, the schematic's total
     members: list = field(default_factory=list)   # extracted instance names
 
-    def probe(self, member, param):
-        return probe(member, param)
-
 
 def probe(member, param):
     """ngspice name of an operating-point parameter of one core device (the kit's MOS is a subcircuit around

@@ -60,9 +60,10 @@ def with_gate_r(text, groups, r_group):
 
 
 def main():
-    core = trim.EXTRACTED
-    if not core.exists():
-        print(f"gate_r: {core.relative_to(ROOT)} is missing (make layout writes it)", file=sys.stderr)
+    try:
+        core, _ = trim.core_choice("extracted")
+    except FileNotFoundError as err:
+        print(f"gate_r: {err}", file=sys.stderr)
         return 1
     r_at = {hot: layout_gate_resistance(hot) for hot in (False, True)}
     groups = devices.core_groups(core)

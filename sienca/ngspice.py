@@ -1,8 +1,8 @@
 """Run ngspice in batch mode on a deck of our own, one thread, with the IHP SG13G2 OSDI models loaded.
 
 Used by `make tables`, `make size`, `make crossings` and the command benches. Inside a signoff command bench the
-models come from $SIGNOFF_HEADER; outside one `header(corner)` (tables, size) or `header_at(...)` (crossings) writes
-the kit's corner sections itself.
+models come from $SIGNOFF_HEADER; outside one `header_at(...)` (any crossing) or `header(corner)` (a corner of the
+specification) writes the kit's corner sections itself, the sections signoff's header names.
 """
 import os
 import subprocess
@@ -12,6 +12,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 
 # The leaf cells of SIENCA (netlist/CELL.sp), as signoff/sienca.toml lists them; netlist/sienca.sp is the top.
 LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
@@ -29,25 +30,13 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed an error: the figures of that run are worthless."""
 
 
-def header(corner="typical"):
-    """Model sections, temperature and vdd of one corner, as signoff's header gives them."""
-    process, vdd, temp, rc = CORNERS[corner]
-    return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{rc}",
-        f".lib {MODELS}/cornerCAP.lib cap_{rc}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]) + "\n"
-
-
 # The diode corner that goes with each MOS process corner (the kit's cornerDIO has tt, ss and ff only).
 DIODE_SECTION = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 def header_at(process, vdd, temp, passives):
     """Model sections of any process (tt ss ff sf fs), supply, temperature and passives corner (typ bcs wcs):
-    MOS lv and hv, res, cap and hbt sections of the kit's corner libraries, as signoff's header lists them."""
+    MOS lv and hv, res, cap, hbt and diode sections of the kit's corner libraries, as signoff's header lists them."""
     if process not in DIODE_SECTION or passives not in ("typ", "bcs", "wcs"):
         raise ValueError(f"no corner sections for process {process!r}, passives {passives!r}")
     return "\n".join([
@@ -60,6 +49,18 @@ def header_at(process, vdd, temp, passives):
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]) + "\n"
+
+
+def header(corner="typical"):
+    """header_at() of one of the specification's corners (CORNERS)."""
+    return header_at(*CORNERS[corner])
+
+
+def cell_includes(core=None):
+    """.include lines of the kit's standard cells (the fixture's sg13g2_buf_1) and of the leaf cells, the core
+    from the file given (an extraction, say) or from its schematic."""
+    cells = [Path(core) if (cell == "sienca_core" and core) else NETLIST / f"{cell}.sp" for cell in LEAVES]
+    return [f".include {STDCELL_SPICE}"] + [f".include {c}" for c in cells]
 
 
 def write_spiceinit(folder):

@@ -15,7 +15,6 @@ Run as a signoff command (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_
 `python -m sienca.trim CORNER [--extracted]` (the kit's corner sections and the schematics, or the core extracted by
 `signoff extract`; folder build/trim/CORNER).
 """
-import math
 import os
 import sys
 from pathlib import Path
@@ -32,11 +31,16 @@ BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
 WRITE_ARGS = 400           # vectors a write command takes (ngspice 45: 600 pass, 1,000 give 'too many args')
 
 
+def probe_chunks(groups):
+    """The device probes of the groups, in writes of WRITE_ARGS vectors (trim_op_CODE_K.raw, K from 0)."""
+    probes = devices.probes(groups)
+    return [probes[i:i + WRITE_ARGS] for i in range(0, len(probes), WRITE_ARGS)]
+
+
 def deck(header_includes, groups, params=None):
     """The trim deck; params {name: value} are set by alterparam before the first code (a record's L_IN, say)."""
     f0, f1, n = BAND
-    probes = devices.probes(groups)
-    chunks = [probes[i:i + WRITE_ARGS] for i in range(0, len(probes), WRITE_ARGS)]
+    chunks = probe_chunks(groups)
     lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
         f".include {ROOT}/netlist/sienca.sp",
         ".param t3=1 t2=0 t1=0 t0=0",
@@ -69,10 +73,10 @@ def deck(header_includes, groups, params=None):
 def figures(folder, temp_c, groups):
     """Per code: NF, gain and S11 over the band (dB), the least headroom of M1-M8 (mV) and its device, the
     supply current (A), and each device group's operating point (devices.figures)."""
-    out = {}
+    out, n_chunks = {}, len(probe_chunks(groups))
     for code in CODES:
         op = rf.plot(rf.read_raw(folder / f"trim_op_{code}.raw"), "operating point")
-        for k in range(math.ceil(len(devices.probes(groups)) / WRITE_ARGS)):
+        for k in range(n_chunks):
             op.vectors.update(rf.plot(rf.read_raw(folder / f"trim_op_{code}_{k}.raw"), "operating point").vectors)
         ac = rf.plot(rf.read_raw(folder / f"trim_ac_{code}.raw"), "ac analysis")
         noise = rf.plot(rf.read_raw(folder / f"trim_noise_{code}.raw"), "noise spectral density")
@@ -100,22 +104,31 @@ def measure(includes, core_netlist, folder, temp_c, params=None):
 EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.merged.spice"   # written by `make extract`
 
 
+def core_choice(choice):
+    """(core netlist, label) of a run by hand: None for 'schematic' (netlist/sienca_core.sp), EXTRACTED for
+    'extracted', which must be there."""
+    if choice == "schematic":
+        return None, "schematic (netlist/sienca_core.sp)"
+    if choice != "extracted":
+        raise ValueError(f"no core netlist {choice!r}: schematic or extracted")
+    if not EXTRACTED.is_file():
+        raise FileNotFoundError(f"{EXTRACTED.relative_to(ROOT)} is not there: run `make extract` first")
+    return EXTRACTED, f"extracted ({EXTRACTED.relative_to(ROOT)})"
+
+
 def hand_inputs(corner, core=None, tag=""):
     """(includes, core netlist, folder, temp) for a run outside signoff: the kit's sections of a corner of
     ngspice.CORNERS, the leaf schematics, and the core from the file given (default: its schematic)."""
     core = Path(core or ROOT / "netlist" / "sienca_core.sp")
-    cells = [core] + [ROOT / "netlist" / f"{c}.sp" for c in ngspice.LEAVES if c != "sienca_core"]
-    includes = ngspice.header(corner).splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + [
-        f".include {c}" for c in cells]
+    includes = ngspice.header(corner).splitlines() + ngspice.cell_includes(core)
     return includes, core, ROOT / "build" / "trim" / (corner + tag), ngspice.CORNERS[corner][2]
 
 
 def by_hand(argv):
     """`python -m sienca.trim CORNER [--extracted]`."""
     corner = next((a for a in argv if not a.startswith("-")), "typical")
-    if "--extracted" in argv:
-        return hand_inputs(corner, EXTRACTED, "_extracted")
-    return hand_inputs(corner)
+    core, _ = core_choice("extracted" if "--extracted" in argv else "schematic")
+    return hand_inputs(corner, core, "_extracted" if core else "")
 
 
 def main(argv):

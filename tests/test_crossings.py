@@ -38,6 +38,20 @@ def test_header_at_names_the_crossing_sections():
         ngspice.header_at("tt", 1.2, 27, "worst")
 
 
+def test_a_corner_header_is_its_crossing_header():
+    assert ngspice.header("fast") == ngspice.header_at("ff", 1.32, 85, "bcs")
+    with pytest.raises(KeyError):
+        ngspice.header("nokit")
+
+
+def test_cell_includes_swap_only_the_core(tmp_path):
+    core = tmp_path / "core.spice"
+    plain, swapped = ngspice.cell_includes(), ngspice.cell_includes(core)
+    assert len(plain) == len(swapped) == 1 + len(ngspice.LEAVES)
+    assert f".include {ngspice.NETLIST / 'sienca_core.sp'}" in plain and f".include {core}" in swapped
+    assert [a for a, b in zip(plain, swapped) if a != b] == [f".include {ngspice.NETLIST / 'sienca_core.sp'}"]
+
+
 def good_code():
     return dict(nf_max_db=3.4, gain_min_db=12.5, s11_max_db=-8.0, headroom=(60.0, "M3"), start_ratio=[1.0, 0.999],
                 pd_ua=0.7)
@@ -76,3 +90,14 @@ def test_misses_count_a_nan_figure():
     code["nf_max_db"] = float("nan")
     r = {"crossing": "x", "errors": [], "codes": {"1000": code, "1111": good_code()}}
     assert crossings.misses(r) == ["1000: nf_max_db is not a number: nan"]
+
+
+def test_core_choice_needs_the_extraction(tmp_path, monkeypatch):
+    from sienca import trim
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trim, "EXTRACTED", tmp_path / "build" / "missing.spice")
+    assert trim.core_choice("schematic")[0] is None
+    with pytest.raises(FileNotFoundError):
+        trim.core_choice("extracted")
+    with pytest.raises(ValueError):
+        trim.core_choice("nokit")

@@ -5,12 +5,13 @@ SIENCA design review table
 1. Scope
 ========
 
-One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19) and
-of the drawn core's runs (R20 onward): the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. Severity: *high* where the case fails, or would hide the failure of, a binding row; *medium*
-where it costs margin or leaves a check blind; *low* where it is a record or a wrong comment. "signoff run X" is
-`signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on; its figures are in its
-build/signoff/sienca/spec/values.csv.
+One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
+drawn core's runs (R20-R27) and of the last read of the change (R28, R29): the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
+failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
+wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
+its figures are in its build/signoff/sienca/spec/values.csv. The clean-clone CI run at e3c7225 printed every figure
+of run 2995e5b unchanged.
 
 2. Cases
 ========
@@ -74,7 +75,7 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R10
      - CS cascodes at 2x their device's gm need millimetre widths; CG cascodes at 2x M1's gm.
      - medium
-     - None for two targets: CS cascodes at gm/ID 10.5 (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um); CG cascodes now 1.04x M1's gm (52 um at M7's density, R26; 2x needs 484 um). Source-node poles >= 10 GHz kept.
+     - None for two targets: CS cascodes at gm/ID 10.2 in the whole macro at typical, 10.5 by the tables (gm/ID 15 needs 925 um against W <= 1.3 W_CS = 728 um); CG cascodes now 1.04x M1's gm (52 um at M7's density, R26; 2x needs 484 um). Source-node poles >= 10 GHz kept.
      - `make size` (commit 2995e5b): CS cascode source-node pole 15.6 GHz, CG 18.8 GHz; pending `review_R10_cs_cascode`, `review_R10_cg_cascode`.
    * - R11
      - The start-up fights the pull-downs when off.
@@ -166,3 +167,13 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - medium
      - None yet: the rows hold at every corner and crossing; the V_DS they copy into the reference and replicas is then a little low. Listed.
      - pending `review_bias_cascodes`.
+   * - R28
+     - The runs by hand (`make trim`, `make gate-r`, `make board`) took their models from a header of their own with the MOS lv, res and cap sections only, while signoff's header and `make crossings` also name the MOS hv, HBT and diode sections: two headers for one job.
+     - low
+     - ngspice.header(corner) is header_at() of the corner, and one list of cell includes (ngspice.cell_includes) serves trim and crossings. No device of SIENCA uses the sections that were missing, so no figure moved.
+     - tests/test_crossings.py (a corner's header is its crossing's; only the core is swapped); `make tables` and `make size` wrote the same files, and `python -m sienca.trim fast --extracted` printed every figure of CI's trim at fast unchanged (commit 535041d against the CI run at e3c7225).
+   * - R29
+     - signoff's spec/values.csv gives "schematic" as the netlist of every row of signoff/sienca.toml, and its stretch-row notes say "on the schematic", though every bench there includes the extracted core (its netlists/sienca_core.spice, 'extracted by the project'); only the four other blocks are schematics, as its own notes name them.
+     - low
+     - None in the project (signoff is not edited): the README and this table take each figure's source from the netlists the run wrote; the datasheet must do the same. Listed as a tool row.
+     - pending `tool_values_netlist_label`; build/signoff/sienca/netlists/ of the CI run at e3c7225.

@@ -12,6 +12,8 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
 
 ## F2. CS cascodes of 200 um cost 0.5 dB of gain
 - Seen: same sweeps: M7/M8 at 200 um left M3 too little V_DS.
+- Cause: at 5.6 mA a narrower cascode needs a larger V_GS, so from the same vcas its source, M3's drain, sits
+  lower; M3 moves toward triode and its gm and output resistance fall.
 - Fix: 280 um (half of W_CS); source-node pole 15.6 GHz (`make size`).
 
 ## F3. The bias's first start-up sensed vcas and left a low-current stable state

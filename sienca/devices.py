@@ -11,8 +11,12 @@ CORE = "sienca_core"
 CORE_PATH = "xdut.xcore"            # the core's instance path in every bench (benches/fixture.inc, netlist/sienca.sp)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WIDTH_TOL = 0.01                    # a group's total width against the schematic's
-OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")
-SUMMED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")
+# PSP's operating point, in the device's own orientation (drain the higher node of an nMOS): intrinsic charges'
+# derivatives, overlaps, junctions, the gate electrode's rg, the channel's white (sid) and 1/f (sfl at 1 Hz) noise
+OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
+      "cgsol", "cgdol", "cjs", "cjd", "rg", "sid", "sfl")
+SUMMED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd", "cgsol",
+          "cgdol", "cjs", "cjd", "sid", "sfl")
 UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -79,6 +83,33 @@ def parse_subckt(text, subckt):
     return ports, devices
 
 
+def elements(text, subckt=None):
+    """Element lines [(NAME, nodes, model or value, {param: text})] of one .subckt, or of the lines outside every
+    .subckt (subckt None). Nodes are the words before the first 'key=' or brace, the last of them the model or
+    value; raise NetlistError for a named .subckt that is not there."""
+    inside, found, out = None, subckt is None, []
+    for line in _lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else ""
+            found = found or inside == (subckt or "").lower()
+            continue
+        if key == ".ends":
+            inside = None
+            continue
+        if key.startswith(".") or inside != (subckt.lower() if subckt else None):
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if len(positional) < 2:
+            raise NetlistError(f"element without nodes: {line!r}")
+        out.append((words[0].upper(), [n.lower() for n in positional[:-1]], positional[-1].lower(), params))
+    if not found:
+        raise NetlistError(f"no .subckt {subckt} found")
+    return out
+
+
 def parse_instances(text, subckt):
     """Instances of one .subckt (parse_subckt without the ports)."""
     return parse_subckt(text, subckt)[1]
@@ -94,6 +125,7 @@ class Group:
     diffusion: tuple
     width: float                                  # m, the schematic's total
     members: list = field(default_factory=list)   # extracted instance names
+    nets: tuple = ()                              # drain, gate, source in the netlist's names
 
 
 def probe(member, param):
@@ -145,7 +177,7 @@ def group(schematic_text, netlist_text, subckt=CORE):
                 nets[other] = next(iter(far))
             else:
                 continue                               # ambiguous yet: wait for another device to name the net
-            groups[name] = Group(name, g, (d, s), w, sorted(cands))
+            groups[name] = Group(name, g, (d, s), w, sorted(cands), (nets[d], nets[g], nets[s]))
             del todo[name]
             progress = True
         if not progress:

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gate_r"
 DOC = ROOT / "doc" / "gate_resistance.md"
 CORNERS = {"typical": False, "fast": True}   # corner: the gate resistance at 85 C
-CODE = trim.PICKED
+CODE = trim.NOMINAL
 
 
 def layout_gate_resistance(hot=False):

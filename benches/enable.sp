@@ -1,28 +1,39 @@
-* SIENCA enable bench (row enable: enable.settle_db). Final value: the AC gain at 1.5 GHz at the operating point
-* found with the ac bench's .nodeset, same corner and trim 1000. Then one transient: en rises at 0.1 us (100 ps
-* edge through sg13g2_buf_1) and a small 1.5 GHz tone's gain is read in the 20 cycles ending 1 us after the edge
-* and held to the final value: settle_db = abs(G(1 us) - G_ac). A bias that starts late, or never, leaves G(1 us)
-* at the off-state feedthrough, far from G_ac, whatever the later windows read. Also printed: the gains of the
-* windows ending 1, 3 and 4 us after the edge, the drift between the 3 us and 4 us windows, and
-* final_db = abs(G(4 us) - G_ac) (the transient against .ac: integrator error or a slow settling tail).
-* The tone is on in bursts, from 70 ns before each window's end (10 ns ramps; the input network settles in a few
-* ns), so the time step can grow between windows; the source is this deck's own for that reason: the same two
-* 50 ohm resistors as benches/source.inc, with the tone as a gated behavioural source in series (bench part).
+* ==============================================================================================================
+* enable: gain settling after en rises, trim 1000
+* ==============================================================================================================
+* settle_db = abs(G(1 us) - G_ac) (row enable: enable.settle_db): a bias that starts late, or never, leaves G(1 us)
+* at the off-state feedthrough, far from G_ac, whatever the later windows read.
 .param t3=1 t2=0 t1=0 t0=0
 .param va=1m fa=1.5e9
 .include netlist/sienca.sp
 .include benches/fixture.inc
+* operating point: the ac bench's .nodeset
 .include benches/nodeset.inc
-VDD vdd 0 {vdd}
-* en: VENS holds it high for the reference operating point, then is set to 0 so that VENE's edge drives it.
-VENS enx ene dc {vdd}
-VENE ene 0 pwl(0 0 0.1u 0 0.1001u {vdd})
-VGATE gate 0 pwl(0 0 1.03u 0 1.04u 1 1.1u 1 1.11u 0 3.03u 0 3.04u 1 3.1u 1 3.11u 0 4.03u 0 4.04u 1 4.1u 1)
-VSRC sp sm dc 0 ac 1
-BTONE sm sn v = {va} * v(gate) * sin(2 * 3.14159265358979 * {fa} * time)
-RSP sp inp 50
-RSN sn inn 50
+*
+* ---------------------------------------------------------------- supply and enable
+VDD   vdd 0   {vdd}
+* en: VENS holds it high for the reference operating point, then is set to 0 so that VENE's edge drives it
+* VENE: en rises at 0.1 us, 100 ps edge (through sg13g2_buf_1)
+VENS  enx ene dc {vdd}
+VENE  ene 0   pwl(0 0 0.1u 0 0.1001u {vdd})
+*
+* ---------------------------------------------------------------- source: a small 1.5 GHz tone in bursts
+* bursts: on from 70 ns before each window's end, 10 ns ramps (the input network settles in a few ns), so the time
+* step can grow between windows
+* this deck's own source, for the bursts: the same two 50 ohm resistors as benches/source.inc, with the tone as a
+* gated behavioural source in series (bench part)
+VGATE gate 0  pwl(0 0 1.03u 0 1.04u 1 1.1u 1 1.11u 0 3.03u 0 3.04u 1 3.1u 1 3.11u 0 4.03u 0 4.04u 1 4.1u 1)
+VSRC  sp  sm  dc 0 ac 1
+BTONE sm  sn  v = {va} * v(gate) * sin(2 * 3.14159265358979 * {fa} * time)
+RSP   sp  inp 50
+RSN   sn  inn 50
 .option method=trap
+*
+* ---------------------------------------------------------------- analyses
+* final value: the AC gain at 1.5 GHz at the operating point, same corner and trim 1000
+* transient: the gain in the 20 cycles ending 1 us after the edge (settle_db); also printed, the windows ending 1,
+* 3 and 4 us after the edge and the drift between the 3 us and 4 us windows
+* final_db = abs(G(4 us) - G_ac): the transient against .ac (integrator error or a slow settling tail)
 .control
 op
 ac lin 1 1.5e9 1.5e9

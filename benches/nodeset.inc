@@ -1,4 +1,7 @@
-* SIENCA: .nodeset on the bias core, so that an operating point lands in the started state (the constant-gm
-* reference also has a zero-current state). Levels from the bias block's typical operating point; a nodeset only
-* seeds the iteration, the solution is the circuit's.
+* ==============================================================================================================
+* nodeset: the bias core's started state, for every operating point
+* ==============================================================================================================
+* The constant-gm reference also has a zero-current state; a nodeset only seeds the iteration, the solution is the
+* circuit's.
+* levels: the bias block's typical operating point
 .nodeset v(xdut.vbn)=0.634 v(xdut.vbp)=0.673

@@ -1,23 +1,30 @@
-* sienca_couple: the coupling capacitors and gate-bias resistors of SIENCA (outside the drawn core).
-* Cx cross-couples the CG pair: gate of M1 from inn, gate of M2 from inp, so each CG device sees
-* v_gs = -(1 + k) v_in and Rin = 1/(gm_CG (1 + k)), k = Cx / (Cx + C_g,CG).
-* Cc drives the CS gates from the opposite input: k_c = Cc / (Cc + C_g,CS (1 + Miller)).
-* cap_cmim: PLUS is the top plate; the bottom plate (MINUS) and its parasitic to the substrate sit on the
-* inputs, the low-impedance side. Gate resistors (rppd, 8 kohm) bring vbcg/vbcs to the gates: their noise
-* current sees the low impedance of the coupling capacitor and the source; R x C <= 100 ns for enable.
-*
-* Ports: inp inn gcgp gcgn gcsp gcsn vbcg vbcs vss
+* ==============================================================================================================
+* sienca_couple: coupling capacitors and gate-bias resistors, outside the core
+* ==============================================================================================================
+* cap_cmim: PLUS is the top plate; the bottom plate (MINUS) and its parasitic to the substrate sit on the inputs,
+* the low-impedance side.
 .subckt sienca_couple inp inn gcgp gcgn gcsp gcsn vbcg vbcs vss
-* Cx = 0.6 pF (20 x 20 um, 1.5 fF/um2): about 9.4x the CG gate capacitance (64 fF with its wire, make size):
-* k = 0.90 by Cx / (Cx + C_g); the AC run reads 0.80, since C_gs returns to the moving source.
+*
+* ---------------------------------------------------------------- Cx: CG cross-coupling
+* gate of M1 from inn, of M2 from inp: v_gs = -(1 + k) v_in, Rin = 1/(gm_CG (1 + k)), k = Cx / (Cx + C_g,CG)
+* Cx = 0.6 pF, 20 x 20 um at 1.5 fF/um2: about 9.4x the CG gate capacitance (64 fF with its wire, make size)
+* k = 0.90 by Cx / (Cx + C_g); the AC run reads 0.80, since C_gs returns to the moving source
 XCXP gcgp inn cap_cmim w=20u l=20u
 XCXN gcgn inp cap_cmim w=20u l=20u
-* Cc = 9.1 pF (78 x 78 um): 9.2x the CS gate's 0.99 pF with Miller (make size): k_c about 0.9 (R3). 5.1 pF
-* gave k_c 0.84 and NF 0.13-0.15 dB worse at the hot corners (doc/attempts/nf.md).
+*
+* ---------------------------------------------------------------- Cc: CS gates from the opposite input
+* k_c = Cc / (Cc + C_g,CS (1 + Miller))
+* Cc = 9.1 pF, 78 x 78 um: 9.2x the CS gate's 0.99 pF with Miller (make size), k_c about 0.9 (R3)
+* 5.1 pF: k_c 0.84, NF 0.13-0.15 dB worse at the hot corners (doc/attempts/nf.md)
 XCCP gcsp inn cap_cmim w=78u l=78u
 XCCN gcsn inp cap_cmim w=78u l=78u
-* Gate resistors: 8 kohm = 30.8 squares of rppd, 1 um wide (RC = 73 ns with Cc: the gates settle well inside
-* the 1 us enable time; their noise is 0.02-0.03 of F - 1).
+*
+* ---------------------------------------------------------------- gate resistors: vbcg, vbcs to the gates
+* their noise current sees the low impedance of the coupling capacitor and the source
+* R x C <= 100 ns for enable
+* 8 kohm: 30.8 squares of rppd, 1 um wide
+* RC = 73 ns with Cc: the gates settle well inside the 1 us enable time
+* noise: 0.02-0.03 of F - 1
 XRGP vbcg gcgp vss rppd w=1u l=30.8u b=0
 XRGN vbcg gcgn vss rppd w=1u l=30.8u b=0
 XRSP vbcs gcsp vss rppd w=1u l=30.8u b=0

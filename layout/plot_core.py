@@ -1,6 +1,6 @@
-# ==============================================================================================
-# plot_core.py: PNG of the drawn core from its GDS, KLayout
-# ==============================================================================================
+# ==============================================================================================================
+# plot_core: PNG of the drawn core from its GDS, KLayout
+# ==============================================================================================================
 """Renders build/gds/sienca_core.gds to doc/sienca_core.png with KLayout's layer colours."""
 import os
 import pathlib
@@ -11,13 +11,16 @@ try:
 except ImportError:
     import pya as lay                  # klayout -zz -r layout/plot_core.py
 
+# ---------------------------------------------------------------- files and layers
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
 PNG = ROOT / "doc" / "sienca_core.png"
+# the kit's layer colours
 LYP = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (126, 0), (14, 0)}   # no vias, no text
 
 
+# ---------------------------------------------------------------- render
 def main(gds=GDS, png=PNG, width=1200):
     if not pathlib.Path(gds).exists():
         sys.exit(f"plot_core: {gds} is missing (make gds)")

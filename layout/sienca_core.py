@@ -1,6 +1,6 @@
-# ==============================================================================================
-# sienca_core.py: SIENCA's drawn core (M1-M8) in plain polygons, gdstk
-# ==============================================================================================
+# ==============================================================================================================
+# sienca_core: the drawn core M1-M8 in plain polygons, gdstk
+# ==============================================================================================================
 """Draws build/gds/sienca_core.gds; --gate-r prints each device's gate path resistance."""
 import argparse
 import pathlib
@@ -14,9 +14,8 @@ import scipy.sparse.linalg
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
 
-# ------------------------------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype) and rules used here, in nm (SG13G2 Layout Rules, rev. 0.4, sect. 5)
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- kit layers and rules, nm
+# (GDS layer, datatype); rules used here: SG13G2 Layout Rules, rev. 0.4, sect. 5
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 VIA1, VIA2, VIA3, VIA4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
@@ -28,24 +27,25 @@ TV, TV_SP = 420, 420                   # TopVia1: TV1.a, TV1.b; Metal5 100, TopM
 SP_M = 240                             # Metal2-5 space next to wide lines (Mn.e)
 SP_GP = 180                            # GatPoly space (Gat.b)
 
-# ------------------------------------------------------------------------------------------------
-# Sheet and contact resistances at 27 C, current limits (SG13G2 Process Specification, rev. 1.2)
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- sheet and contact resistances, current limits
+# resistances at 27 C: SG13G2 Process Specification, rev. 1.2
 R_SIL = 7.0          # ohm/sq  salicided n+ GatPoly (Rsil, section 2.7: RSNRSIL 6.2/7.0/7.8)
 R_M1 = 0.110         # ohm/sq  Metal1 (section 2.13: RSMET1)
 R_MN = 0.088         # ohm/sq  Metal2-5 (RSMET2-5)
 R_CNT = 15.0         # ohm     Metal1 to silicided GatPoly, per contact (section 2.14: RCM1NPLY)
 R_VIA = 9.0          # ohm     Via1-4, per via (RVIA1-4)
 TC_SIL, TC_M = 3100e-6, 3500e-6        # /K (TC1NRSIL, TC1RSMET2-5); contacts and vias: no TC given
-# Current limits (section 2.15, 11 years at 105 C, so they hold at 85 C): Metal1 0.36 mA up to
-# 0.36 um wide; Metal2-5 2 mA/um; TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA.
-# Currents at trim 1111 and 85 C: each CS pair side 7.2 mA (M3 0.051 mA a finger, M7 0.103), each
-# CG side 1.1 mA (M1 0.1 mA a finger, M5 0.085), each output 8.3 mA, vss 14.4 mA.
+# current limits, section 2.15 (11 years at 105 C, so they hold at 85 C):
+#   Metal1 0.36 mA up to 0.36 um wide; Metal2-5 2 mA/um; TopMetal1 15 mA/um
+#   contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA
+# currents at trim 1111 and 85 C:
+#   each CS pair side 7.2 mA (M3 0.051 mA a finger, M7 0.103)
+#   each CG side 1.1 mA (M1 0.1 mA a finger, M5 0.085)
+#   each output 8.3 mA, vss 14.4 mA
 I_M1_NARROW, I_CNT, I_VIA, I_MN = 0.36, 0.3, 0.4, 2.0
 
-# ------------------------------------------------------------------------------------------------
-# Device grid: every gate sits on one slot grid, 0.51 um apart, so facing rows line up
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- device grid
+# every gate on one slot grid, 0.51 um apart: facing rows line up
 P = 510              # gate pitch: 0.16 contact + 2 x 0.11 (Cnt.f) + 0.13 gate
 WF = 4000            # finger width (4 um fingers, as the schematic)
 XC2 = 141 * P        # twice the mirror axis: slot k mirrors to slot 141 - k
@@ -127,7 +127,7 @@ class Layout:
     def vias(self, layer, x0, y0, x1, y1, net=None, **kw):
         return len(self.via_array(layer, x0, y0, x1, y1, net, **kw))
 
-    # -- gate wiring ---------------------------------------------------------------------------
+    # ---------------------------------------------------------------- gate wiring
     def line(self, layer, x0, y0, x1, y1, net, pin=False):
         """Draw a rectangle; on a gate net also register it as a line of the resistor network."""
         box = self.rect(layer, x0, y0, x1, y1, net)
@@ -183,9 +183,8 @@ class Layout:
             self.links.append((self.node(a, x, y), self.node(b, x, y), "r", r_each / len(pts)))
 
 
-# ------------------------------------------------------------------------------------------------
-# Rows: islands of fingers with shared diffusion; local y from 0 (bottom of Activ) to WF
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- rows: islands of fingers with shared diffusion
+# local y: from 0 (bottom of Activ) to WF
 STRIP_Y = (510, 3490)                  # S/D Metal1 strips: 0.6 um from the gate bars (less C to them)
 CONT_Y = [220 + 340 * i for i in range(1, 10)]
 PAD = (90, 380)                        # a dummy's gate pad: this far beyond the Activ edge, both ends
@@ -328,15 +327,15 @@ def cover(L, bar, layer, vlayer, net=None, box=None):
     return top
 
 
-# ------------------------------------------------------------------------------------------------
-# Floorplan, bottom to top: gcsp pin, B0, R2, B1, R1 (CS pair), B2 (gcsn pin), C (cascodes M7 | M8),
-# B3 (gcgn pin), G (M5 | CG pair M1/M2 | M6, the inputs' and vcas pins over it), B4 (gcgp pin)
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- floorplan, bottom to top
+# gcsp pin, B0, R2, B1, R1 (CS pair), B2 (gcsn pin), C (cascodes M7 | M8), B3 (gcgn pin),
+# G (M5 | CG pair M1/M2 | M6, the inputs' and vcas pins over it), B4 (gcgp pin)
 NR = {"cs": 3, "c": 2, "g": 3}       # contact rows in the gate bars of each kind of row
-# CS pair, common-centroid by columns: A (M3: gcsp, n3p) holds the outer columns and B (M4: gcsn,
-# n3n) the middle one, in both rows. A column of 35 fingers would end on a drain, so R2 has A 36 | B 70
-# | A 34 and R1, its mirror image, A 34 | B 70 | A 36: each device's centroid is on the axis in x
-# (slot 70.5) and halfway between the rows in y. No gate line of one device runs beside the other's.
+# CS pair, common-centroid by columns, in both rows: A (M3: gcsp, n3p) the outer columns, B (M4: gcsn, n3n)
+# the middle one
+# R2 A 36 | B 70 | A 34, R1 its mirror image A 34 | B 70 | A 36: a column of 35 fingers would end on a drain
+# each device's centroid: on the axis in x (slot 70.5), halfway between the rows in y
+# no gate line of one device beside the other's
 R2_RUNS = [("A", 1, 36), ("B", 37, 106), ("A", 107, 140)]
 R1_RUNS = [(d, 141 - b, 141 - a) for d, a, b in reversed(R2_RUNS)]
 XL, XR = x_slot(-0.5) - 150, x_slot(141.5) + 150          # extent of the CS rows' tracks
@@ -349,9 +348,9 @@ Y_R2 = 0
 Y_PIN = (Y_R2 - H_CS - 50 - 600 - PIN_W, Y_R2 - H_CS - 50 - 600)   # 0.6 um under B's bar in B0
 Y_R1 = Y_R2 + WF + 2 * (70 + H_CS) + SP_GP                         # B1: two bars, Gat.b between
 Y_C = Y_R1 + WF + (H_CS + 50) + SP_B2 + (H_C + 50)                 # B2: R1's bars, C's vcas bus
-GCSN_PIN = (Y_R1 + WF + 90, Y_R1 + WF + H_CS + 50)   # B's Metal3 over R1's top bar
-# B3, bottom to top: the cascodes' vcas bus, the gcgn pin, gcgp's far bus, gcgn's near bus on G's bars;
-# B4 the same turned over: gcgp's near bus on G's bars, gcgn's far bus, the gcgp pin
+GCSN_PIN = (Y_R1 + WF + 90, Y_R1 + WF + H_CS + 50)                 # B's Metal3 over R1's top bar
+# B3, bottom to top: the cascodes' vcas bus, the gcgn pin, gcgp's far bus, gcgn's near bus on G's bars
+# B4, the same turned over: gcgp's near bus on G's bars, gcgn's far bus, the gcgp pin
 _b3 = Y_C + WF + H_C + 50 + SP_M
 B3_PIN, B3_FAR = (_b3, _b3 + FAR_W), (_b3 + FAR_W + SP_M, _b3 + 2 * FAR_W + SP_M)
 Y_G = B3_FAR[1] + SP_M + H_G + 50
@@ -361,11 +360,13 @@ RING_W = 600
 X_RING = x_slot(-2) - 405 - 615 - RING_W                   # 0.21 um Activ space, 0.18 pSD
 RING = (X_RING, Y_PIN[0], XC2 - X_RING, B4_PIN[1])
 
-# Metal3 lanes over the CS rows (left half; the right half is the mirror image): gate lanes of the
-# column's device, vss stacks to TopMetal1 (9 um apart: at most 0.9 mA along the 0.5 um vss track),
-# and n3 lanes (1.8 um, 3.6 mA each) that carry a device's drain current up to its cascode. A's n3p
-# lanes rise in the left A quarter (under M7), B's n3n lanes in the right B quarter (under M8); the
-# quarters without them give that room to the gate. Gate lanes keep 1 um from n3 lanes (Miller).
+# Metal3 lanes over the CS rows, left half (the right half is the mirror image):
+#   gate lanes of the column's device
+#   vss stacks to TopMetal1, 9 um apart: at most 0.9 mA along the 0.5 um vss track
+#   n3 lanes, 1.8 um, 3.6 mA each: a device's drain current up to its cascode
+# A's n3p lanes: the left A quarter (under M7); B's n3n lanes: the right B quarter (under M8)
+# quarters without n3 lanes: that room to the gate
+# gate lanes 1 um from n3 lanes (Miller)
 Q_A, Q_B = 360, 18720                # left edges of the left A and B quarters
 QUARTER = {"g1": (200, 3000), "v1": (3400, 4600), "n1": (5000, 6800), "g2": (7800, 9200),
            "n2": (10200, 12000), "v2": (12400, 13600), "g3": (14000, 16900)}
@@ -483,23 +484,24 @@ def cg_row(y0):
     return row
 
 
-# ------------------------------------------------------------------------------------------------
-# Cascode and CG block: Metal3 trunks and lanes, Metal4 and TopMetal1 pin bars
-# ------------------------------------------------------------------------------------------------
-# Cascode block, left half: outp trunks 2.7 um from the drain track (the last up to M5's drains);
-# vcas trunks 1 um to the vcas pin, from B2's vcas bus at the row's end (the cascodes' source tracks
-# carry Metal3 straps across the rest), from B3's elsewhere (the last 2 um, over M5, to M5's top bus)
+# ---------------------------------------------------------------- cascode and CG block
+# Metal3 trunks and lanes, Metal4 and TopMetal1 pin bars
+# cascode block, left half:
+#   outp trunks 2.7 um, from the drain track (the last up to M5's drains)
+#   vcas trunks 1 um to the vcas pin: from B2's vcas bus at the row's end (the cascodes' source tracks carry
+#   Metal3 straps across the rest), from B3's elsewhere (the last 2 um, over M5, to M5's top bus)
 OUT_TRUNKS = [(3150, 5850), (12150, 14850), (21150, 23850)]
 VCAS_TRUNKS = [(1150, 2150, "B2"), (8300, 9300, "B3"), (16000, 17000, "B3"), (24350, 26350, "B3")]
-# CG pair's lanes (left half; the right half is the mirror image, nets swapped): gates 1.5 um from
-# their pin to the far bus of the other boundary (AC only); inp, inn 1.2 um from their source track
-# to their pin bar (2.4 mA; 3 Via2 to the track, 1.2 mA, two lanes a net for 1.1 mA)
+# CG pair's lanes, left half (the right half is the mirror image, nets swapped):
+#   gates 1.5 um, from their pin to the far bus of the other boundary (AC only)
+#   inp, inn 1.2 um, from their source track to their pin bar (2.4 mA; 3 Via2 to the track, 1.2 mA, two lanes a
+#   net for 1.1 mA)
 CG_LANES = [(27100, 28600, "gcgp"), (29000, 30200, "inp"), (30600, 32100, "gcgn"), (32500, 33700, "inn"),
             (34100, 35600, "gcgp")]
 # Metal4 pin bars over the G row: inp over its source track, vcas (full width), inn over its track
 BAR_TOP = {"inp": (Y_G + 320, Y_G + 1120), "vcas": (Y_G + 1720, Y_G + 2520), "inn": (Y_G + 2800, Y_G + 3800)}
-TM1_VSS = (1200, 2840)                # vss pins over R2 and R1 (local y): 7.2 mA each, 1.64 um carries 24.6 mA
-TM1_OUT = (Y_C + WF + 50, Y_C + WF + 1690)        # outp/outn pins: 8.3 mA each, 1.64 um carries 24.6 mA
+TM1_VSS = (1200, 2840)                       # vss pins over R2 and R1 (local y): 7.2 mA each, 1.64 um carries 24.6 mA
+TM1_OUT = (Y_C + WF + 50, Y_C + WF + 1690)   # outp/outn pins: 8.3 mA each, 1.64 um carries 24.6 mA
 
 
 def cross_vias(L, layer, vlayer, x0, x1, y0, y1, net):
@@ -800,9 +802,8 @@ def ring(L):
             L.rect(CONT, cx, cy, cx + 160, cy + 160, "vss")
 
 
-# ------------------------------------------------------------------------------------------------
-# Gate path resistance: a resistor network of the drawn gate wiring, solved per device
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- gate path resistance
+# a resistor network of the drawn gate wiring, solved per device
 FINGER_SEG = 20                      # a finger is a line of 20 segments, each loaded at its middle
 
 
@@ -898,9 +899,7 @@ def gate_resistance(L=None, hot=False):
     return solve(*gate_network(L, hot))
 
 
-# ------------------------------------------------------------------------------------------------
-# Pins, GDS and checks
-# ------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- pins, GDS and checks
 PORTS = ["inp", "inn", "outp", "outn", "gcgp", "gcgn", "gcsp", "gcsn", "vcas", "vss"]
 
 

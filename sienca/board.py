@@ -9,11 +9,12 @@ from pathlib import Path
 
 from sienca import crossings, rf, trim
 
+# ---------------------------------------------------------------- runs
 ROOT = Path(__file__).resolve().parent.parent
 L_IN = ("14.4n", "16n", "17.6n")          # nominal 16 nH (benches/fixture.inc) and 10 % either side
 CORNERS = ("typical", "fast", "slow")     # fast: the NF corner; slow: the S11 corner
 CODES = ("1000", "1111")
-F = (0.8e9, 1.5e9, 2.5e9)
+F = (0.8e9, 1.5e9, 2.5e9)                 # NF points, Hz
 
 
 def run(args):
@@ -30,6 +31,7 @@ def run(args):
     return corner, lin, out
 
 
+# ---------------------------------------------------------------- doc/board_inductor.md
 def write_doc(results, path, commit, core_label):
     lines = ["# SIENCA: board inductor spread", "",
              f"Made by `make board` (sienca/board.py) at commit {commit}; core netlist: {core_label}.",
@@ -47,6 +49,7 @@ def write_doc(results, path, commit, core_label):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ---------------------------------------------------------------- command
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--core", choices=("schematic", "extracted"), default="extracted")

@@ -17,26 +17,24 @@ from sienca import devices, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ---------------------------------------------------------------------------------------------------------------
-# Crossings and limits
-# ---------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- crossings and limits
 # name: (process, vdd V, temp C, passives: the res, cap and hbt sections of the kit's corner libraries)
 CROSSINGS = {
-    "ss_1v08_85c_bcs":  ("ss", 1.08, 85, "bcs"),
-    "ff_1v08_85c_bcs":  ("ff", 1.08, 85, "bcs"),
+    "ss_1v08_85c_bcs":  ("ss", 1.08, 85,  "bcs"),
+    "ff_1v08_85c_bcs":  ("ff", 1.08, 85,  "bcs"),
     "ff_1v32_m40c_bcs": ("ff", 1.32, -40, "bcs"),
     "ss_1v32_m40c_wcs": ("ss", 1.32, -40, "wcs"),
-    "tt_1v2_27c_wcs":   ("tt", 1.2, 27, "wcs"),
-    "tt_1v2_27c_bcs":   ("tt", 1.2, 27, "bcs"),
-    "sf_1v2_27c_typ":   ("sf", 1.2, 27, "typ"),
-    "fs_1v2_27c_typ":   ("fs", 1.2, 27, "typ"),
+    "tt_1v2_27c_wcs":   ("tt", 1.2,  27,  "wcs"),
+    "tt_1v2_27c_bcs":   ("tt", 1.2,  27,  "bcs"),
+    "sf_1v2_27c_typ":   ("sf", 1.2,  27,  "typ"),
+    "fs_1v2_27c_typ":   ("fs", 1.2,  27,  "typ"),
 }
 CODES = ("1000", "1111")
 
-# Judged at every crossing: the specification's rows nf, gain, s11, startup and pd_current, with their limits read
-# from signoff/sienca.limits.toml, and the plan's headroom (V_DS - V_DSsat of M1-M8, at least 50 mV) at the nominal
-# code 1000; 1111's is printed. Power has a limit at typical and 27 C only: printed.
-HEADROOM_MIN_MV = 50.0
+# judged at every crossing: the specification's rows nf, gain, s11, startup and pd_current (limits read from
+# signoff/sienca.limits.toml), and the plan's headroom at the nominal code 1000
+# printed only: 1111's headroom; power (a limit at typical and 27 C only)
+HEADROOM_MIN_MV = 50.0                 # V_DS - V_DSsat of M1-M8, at least 50 mV
 
 
 def spec_limits(path=ROOT / "signoff" / "sienca.limits.toml"):
@@ -56,9 +54,7 @@ START_RATIO = LIMITS["startup"]
 PD_MAX_UA = LIMITS["pd_current"][1]
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# Decks
-# ---------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- decks
 def includes(crossing, core=None):
     """Header lines of a crossing: the kit's corner sections, the standard cells and the leaf cells (the core from
     `core` when given, e.g. the extracted netlist)."""
@@ -97,9 +93,7 @@ def run_bench(bench, header_lines, code, folder):
     return printed_figures(buf.getvalue())
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# One crossing
-# ---------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- one crossing
 def run_crossing(crossing, folder, core=None):
     """Every bench of one crossing. Returns a dict of figures by code, and the errors of benches that could not
     run or be measured (a bench that fails is recorded, never skipped)."""
@@ -162,9 +156,7 @@ def misses(result):
     return out
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# doc/crossings.md
-# ---------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- doc/crossings.md
 def commit_label():
     """The short commit, with '+ uncommitted changes' when the tree is dirty."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -233,9 +225,7 @@ def write_doc(results, path, commit, core_label):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# Command
-# ---------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------- command
 def _one(args):
     crossing, folder, core = args
     return run_crossing(crossing, Path(folder), core)

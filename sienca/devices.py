@@ -6,13 +6,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# ---------------------------------------------------------------- names, probes and units
 ROOT = Path(__file__).resolve().parent.parent
 CORE = "sienca_core"
 CORE_PATH = "xdut.xcore"            # the core's instance path in every bench (benches/fixture.inc, netlist/sienca.sp)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WIDTH_TOL = 0.01                    # a group's total width against the schematic's
-OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")
-SUMMED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")
+OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")    # probed
+SUMMED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css")              # added over a group
 UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -21,7 +22,6 @@ class NetlistError(ValueError):
 
 
 # ---------------------------------------------------------------- netlist text
-
 def spice_number(text):
     """A SPICE number with an optional scale suffix (case-insensitive, unit letters after it ignored)."""
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
@@ -85,7 +85,6 @@ def parse_instances(text, subckt):
 
 
 # ---------------------------------------------------------------- groups
-
 @dataclass
 class Group:
     """One schematic device (M1 ...) and the extracted devices that make it up."""

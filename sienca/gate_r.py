@@ -4,11 +4,7 @@
 """`make gate-r`: NF of the extracted core with each device's drawn gate resistance in series with its gate.
 
 The kit's sg13_lv_nmos (rfmode 0) sets no gate-electrode resistance, and a capacitance-only extraction adds none
-(R13). This record puts the gate path resistance that layout/sienca_core.py computes from its own geometry in
-series with every gate of M1-M8: a copy of the extracted core (build/gate_r/), never the product's netlist. Each
-extracted device of a group gets R_group x W_group / W_device, so the fingers in parallel make R_group. The trim
-deck runs by hand on the copy at typical and fast; the table compares it with the same deck on the extraction.
-Writes doc/gate_resistance.md.
+(R13): the record takes the gate path resistance that layout/sienca_core.py computes from its own geometry.
 """
 import importlib.util
 import sys
@@ -16,13 +12,15 @@ from pathlib import Path
 
 from sienca import crossings, devices, trim
 
+# ---------------------------------------------------------------- runs
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "gate_r"
+OUT = ROOT / "build" / "gate_r"              # copies of the extracted core, never the product's netlist
 DOC = ROOT / "doc" / "gate_resistance.md"
 CORNERS = {"typical": False, "fast": True}   # corner: the gate resistance at 85 C
 CODE = trim.PICKED
 
 
+# ---------------------------------------------------------------- gate resistance in series
 def layout_gate_resistance(hot=False):
     """{'M1': ohm, ...} from layout/sienca_core.py's gate_resistance(), at 27 C or (hot) 85 C."""
     spec = importlib.util.spec_from_file_location("sienca_core_layout", ROOT / "layout" / "sienca_core.py")
@@ -32,7 +30,10 @@ def layout_gate_resistance(hot=False):
 
 
 def with_gate_r(text, groups, r_group):
-    """The netlist text with a resistor in series with the gate of every member of each group."""
+    """The netlist text with a resistor in series with the gate of every member of each group.
+
+    Each extracted device of a group gets R_group x W_group / W_device: the fingers in parallel make R_group.
+    """
     _, ext = devices.parse_subckt(text, devices.CORE)
     series = {}
     for name, gr in groups.items():
@@ -59,7 +60,10 @@ def with_gate_r(text, groups, r_group):
     return "\n".join(out) + "\n"
 
 
+# ---------------------------------------------------------------- command
 def main():
+    """The trim deck by hand on the copy with gate R at typical and fast, against the same deck on the extraction;
+    writes doc/gate_resistance.md."""
     try:
         core, _ = trim.core_choice("extracted")
     except FileNotFoundError as err:

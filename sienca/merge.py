@@ -3,27 +3,30 @@
 # ==============================================================================================================
 """`python -m sienca.merge IN OUT`: an extracted netlist with its parallel MOS fingers made one device each.
 
-Magic writes one device a finger: 500 of them in sienca_core, which makes every bench about 18 times slower than
-the schematic (trim bench at fast: 159 s against 9 s). Fingers with the same model, length, gate, bulk and pair of
-diffusion nets (drain and source in either order) are one device of the kit's subcircuit with ng fingers: w and
-ng add up, and the junction areas and perimeters add up on the net they sit on (a finger drawn the other way
-round gives its as to the merged device's drain). Every other line (capacitors, resistors, the ports) is kept
-as it is, so the netlist keeps all of the extraction's capacitance.
+Magic writes one device a finger, 500 in sienca_core: every bench about 18 times slower than the schematic (trim
+bench at fast: 159 s against 9 s).
 """
 import sys
 from pathlib import Path
 
 from sienca import devices
 
-SUMS = ("as", "ad", "ps", "pd")
+SUMS = ("as", "ad", "ps", "pd")      # junction areas and perimeters: added up on the net they sit on
 
 
 def _fmt(value):
     return f"{value:.6g}"
 
 
+# ---------------------------------------------------------------- merge
 def merge(text):
-    """The netlist text with parallel fingers merged (see the module's description)."""
+    """The netlist text with parallel fingers merged.
+
+    One device of the kit's subcircuit with ng fingers: the fingers with the same model, length, gate, bulk and pair
+    of diffusion nets (drain and source in either order); w and ng add up. A finger drawn the other way round gives
+    its as to the merged device's drain. Every other line (capacitors, resistors, the ports) is kept as it is: the
+    netlist keeps all of the extraction's capacitance.
+    """
     lines = devices._lines(text)
     out, groups, order = [], {}, []
     for line in lines:
@@ -71,6 +74,7 @@ def merge(text):
     return "\n".join(text_out) + "\n"
 
 
+# ---------------------------------------------------------------- command
 def main(argv):
     if len(argv) != 2:
         print("usage: python -m sienca.merge IN OUT", file=sys.stderr)

@@ -1,28 +1,31 @@
-"""Run ngspice in batch mode on a deck of our own, one thread, with the IHP SG13G2 OSDI models loaded.
+# ==============================================================================================================
+# ngspice: batch runs of our own decks, one thread, kit models
+# ==============================================================================================================
+"""ngspice in batch mode on a deck of our own, one thread, with the IHP SG13G2 OSDI models loaded.
 
-Used by `make tables`, `make size`, `make crossings` and the command benches. Inside a signoff command bench the
-models come from $SIGNOFF_HEADER; outside one `header_at(...)` (any crossing) or `header(corner)` (a corner of the
-specification) writes the kit's corner sections itself, the sections signoff's header names.
+In a signoff command bench the models come from $SIGNOFF_HEADER; outside one, header_at() (any crossing) or
+header(corner) (a corner of the specification) writes the kit's corner sections that signoff's header names.
 """
 import os
 import subprocess
 from pathlib import Path
 
+# ---------------------------------------------------------------- kit, cells and corners
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 
-# The leaf cells of SIENCA (netlist/CELL.sp), as signoff/sienca.toml lists them; netlist/sienca.sp is the top.
+# leaf cells (netlist/CELL.sp), as signoff/sienca.toml lists them; netlist/sienca.sp is the top
 LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
 
-# Corners of the specification (process, vdd, temp, res/cap/hbt). Kept equal to signoff/sienca.limits.toml.
+# corners of the specification: (process, vdd, temp, res/cap/hbt), kept equal to signoff/sienca.limits.toml
 CORNERS = {
-    "typical": ("tt", 1.2, 27, "typ"),
-    "slow": ("ss", 1.08, -40, "wcs"),
-    "fast": ("ff", 1.32, 85, "bcs"),
-    "slow_hot": ("ss", 1.08, 85, "wcs"),
+    "typical":  ("tt", 1.2,  27,  "typ"),
+    "slow":     ("ss", 1.08, -40, "wcs"),
+    "fast":     ("ff", 1.32, 85,  "bcs"),
+    "slow_hot": ("ss", 1.08, 85,  "wcs"),
 }
 
 
@@ -30,7 +33,8 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed an error: the figures of that run are worthless."""
 
 
-# The diode corner that goes with each MOS process corner (the kit's cornerDIO has tt, ss and ff only).
+# ---------------------------------------------------------------- model header
+# diode corner of each MOS process corner (the kit's cornerDIO has tt, ss and ff only)
 DIODE_SECTION = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
@@ -70,6 +74,8 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# ---------------------------------------------------------------- runs: make tables, make size, make crossings, the command benches
+# a log line with one of these (and no 'warning', not a note) fails the run
 ERROR_WORDS = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open",
                "too few parameters", "too many parameters", "too many args", "unknown subckt", "no such command")
 

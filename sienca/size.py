@@ -1,23 +1,7 @@
+# ==============================================================================================================
+# size: widths from targets, simulated gm, k, k_c, noise table
+# ==============================================================================================================
 """`make size`: the plan's targets turned into widths, and checked against the simulated macro.
-
-1. Widths from the gm/ID tables of `make tables` (|V_DS| = 0.6 V, so first order), next to the widths drawn in
-   netlist/sienca_core.sp:
-     CG pair M1/M2     gm 11 mS at 1.1 mA                      W = I_D / (I_D/W at gm/ID = 10)
-     CS pair M3/M4     5.6 mA at gm/ID 13 (gm about 72 mS)      W = I_D / (I_D/W at gm/ID = 13)
-     CG cascodes M5/M6 gm >= 2 gm_M1 at M1's current (R10)     gm/ID >= 20
-     CS cascodes M7/M8 gm/ID 15-20, W <= 1.3 W_CS, source-node pole gm / C_node >= 2 pi 10 GHz, with
-                       C_node = W_CS C_dd/W + W_cas C_ss/W (C per um from the tables' AC columns)
-2. The whole macro (netlist/sienca.sp with its own bias, in benches/fixture.inc, started from benches/nodeset.inc;
-   no ideal-bias stand-in) at typical, trim 1000: each device's gm, I_D, gm/ID and V_DS - V_DSsat against its
-   target; k = Cx / (Cx + C_g,CG) and k_c = Cc / (Cc + C_g,CS (1 + Miller)) from the operating point (C per um
-   from the tables at each device's V_GS; Miller = |v(n3p) / v(gcsp)|, the CS device's gain to its drain node,
-   from .ac at 1.5 GHz), against k >= 0.85 and k_c >= 0.9 (R3). The ratios the circuit really makes are printed
-   beside them from the same .ac: k from M1's v_gs = (1 + k) v(inp, inn) / 2, k_c = |v(gcsp) / v(inn)|.
-3. The noise table (R7): .noise on the whole macro at typical, slow_hot and fast, 0.8-2.5 GHz in 0.1 GHz steps with
-   per-element output; each element's output noise is put in a group by its instance path, and its share of
-   F - 1 is N_group / N_src,290, where the 50 ohm source resistors, simulated at T, are counted at 290 K:
-       F = (N_tot - N_src + N_src 290/T) / (N_src 290/T)
-   (sienca/rf.py's noise_figure_db), so the groups add up to F - 1.
 
 Prints plain tables and writes them to build/size/size.txt. Exit status 1 only when a simulation fails or a file is
 missing; a missed target is printed as 'miss'.
@@ -32,6 +16,7 @@ import numpy as np
 from sienca import ngspice, rf, tables
 from sienca.devices import parse_instances, spice_number
 
+# ---------------------------------------------------------------- files, targets and groups
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
 BENCHES = ROOT / "benches"
@@ -39,43 +24,45 @@ OUT = ROOT / "build" / "size"
 RUN = ROOT / "build" / "run_tables" / "size"
 LEAVES = ngspice.LEAVES
 
-# ---- targets of the plan (architecture.md, Budgets and sienca_core's row; design-review R3, R10)
-# CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (doc/attempts/nf.md, attempt 3): less CG channel
-# noise at the hot corners, Rin about 51 ohm per side at typical, S11 still -8.4 dB or better.
+# targets of the plan: architecture.md (Budgets, sienca_core's row), design-review R3, R10
+# CG pair: the plan's 11 mS at 1.1 mA moved to 9 mS at 0.85 mA (doc/attempts/nf.md, attempt 3)
+# 9 mS at 0.85 mA: less CG channel noise at the hot corners, Rin about 51 ohm per side at typical, S11 still -8.4 dB
+# or better
 CG_ID, CG_GM = 0.85e-3, 9.0e-3          # A, S
 PLAN_CG_ID, PLAN_CG_GM = 1.1e-3, 11e-3  # A, S: the plan's row, printed for information
 CS_ID, CS_GM_ID = 5.6e-3, 13.0          # A, 1/V: gm about 72 mS
 PLAN_CS_GM = 85e-3                      # S: the plan's core row (gm/ID about 15), printed for information
-CGC_GM_RATIO = 2.0                      # CG cascode gm over M1's (R10)
+CGC_GM_RATIO = 2.0                      # CG cascode gm over M1's at M1's current (R10): gm/ID >= 20
 CSC_GM_ID = (15.0, 20.0)                # CS cascode gm/ID window (R10)
 CSC_W_RATIO = 1.3                       # CS cascode W <= 1.3 W_CS
-POLE_MIN = 10e9                         # Hz: cascode source-node pole
+POLE_MIN = 10e9                         # Hz: cascode source-node pole, gm / C_node >= 2 pi 10 GHz
 HEADROOM_MIN = 0.05                     # V: V_DS - V_DSsat of every M1-M8
-K_MIN, KC_MIN = 0.85, 0.9
+K_MIN, KC_MIN = 0.85, 0.9               # k >= 0.85, k_c >= 0.9 (R3)
 TOL = 0.10                              # a simulated gm or I_D within 10 % of its target passes
-CMIM_AREA, CMIM_PERIM = 1.5e-15, 40e-18  # F/um2, F/um: cap_cmim at cap_typ (cornerCAP.lib, capacitors_mod.lib)
-F_NOISE = (0.8e9, 1.5e9, 2.5e9)
-F_AC = 1.5e9
+CMIM_AREA, CMIM_PERIM = 1.5e-15, 40e-18 # F/um2, F/um: cap_cmim at cap_typ (cornerCAP.lib, capacitors_mod.lib)
+F_NOISE = (0.8e9, 1.5e9, 2.5e9)         # Hz: the noise table's points
+F_AC = 1.5e9                            # Hz: .ac of k, k_c and the Miller gain
 CORNERS = ("typical", "slow_hot", "fast")   # fast (ff, 85 C, bcs) is the worst NF corner of the first cut
 T0 = rf.T0
 
-# Plan's noise table at typical (F - 1 shares, gamma = 0.8) and its NF lines, for comparison.
+# plan's noise table at typical (F - 1 shares, gamma = 0.8) and its NF lines, for comparison
 PLAN_SHARES = {"CS pair": (0.67, 0.58, 0.65), "CG pair": (0.17, 0.15, 0.17), "loads": (0.20, 0.17, 0.19),
                "L_IN loss": (0.06, 0.03, 0.02)}
 PLAN_NF = {"typical": (3.34, 2.96, 3.18), "slow_hot": (3.77, 3.36, 3.59)}
 
-# Noise groups, by instance path of the element (the name after 'onoise_'); first match wins; 'other' takes the
-# rest, so nothing is dropped. The source resistors (rsp, rsn) are the reference, not a share.
+# noise groups: by instance path of the element (the name after 'onoise_'), first match wins
+# 'other': the rest, so nothing is dropped
+# source resistors (rsp, rsn): the reference, not a share
 GROUPS = (
-    ("CS pair", r"\.xcore\.xm[34]\."),
-    ("CG pair", r"\.xcore\.xm[12]\."),
-    ("cascodes", r"\.xcore\.xm[5-8]\."),
-    ("loads", r"\.xload\."),
-    ("gate resistors", r"\.xcouple\.xr"),
-    ("coupling caps", r"\.xcouple\.xc"),
+    ("CS pair",          r"\.xcore\.xm[34]\."),
+    ("CG pair",          r"\.xcore\.xm[12]\."),
+    ("cascodes",         r"\.xcore\.xm[5-8]\."),
+    ("loads",            r"\.xload\."),
+    ("gate resistors",   r"\.xcouple\.xr"),
+    ("coupling caps",    r"\.xcouple\.xc"),
     ("bias, power-down", r"\.x(bias|pd)\."),
-    ("L_IN loss", r"^rin[np][sp]$"),
-    ("other", r""),
+    ("L_IN loss",        r"^rin[np][sp]$"),
+    ("other",            r""),
 )
 
 
@@ -99,7 +86,6 @@ def verdict(ok):
 
 
 # ---------------------------------------------------------------- netlist figures
-
 def cmim_capacitance(dev):
     """cap_cmim: C = C_area w l + C_perim 2 (w + l), w and l in m -> F (typical plate values)."""
     w_um, l_um = dev["w"] * 1e6, dev["l"] * 1e6
@@ -130,7 +116,13 @@ def read(path):
 
 
 # ---------------------------------------------------------------- 1. widths from the tables
-
+# widths from the gm/ID tables of `make tables` (|V_DS| = 0.6 V, so first order), next to the widths drawn in
+# netlist/sienca_core.sp:
+#   CG pair M1/M2      W = I_D / (I_D/W at gm/ID = 10) for the plan's gm 11 mS at 1.1 mA
+#   CS pair M3/M4      5.6 mA at gm/ID 13 (gm about 72 mS): W = I_D / (I_D/W at gm/ID = 13)
+#   CG cascodes M5/M6  gm >= 2 gm_M1 at M1's current (R10): gm/ID >= 20
+#   CS cascodes M7/M8  gm/ID 15-20, W <= 1.3 W_CS, source-node pole gm / C_node >= 2 pi 10 GHz,
+#                      C_node = W_CS C_dd/W + W_cas C_ss/W (C per um from the tables' AC columns)
 def gm_id_at_density(table, id_w):
     """gm/ID at a current density (uA/um), on the strong side of the gm/ID peak."""
     rows = [r for r in table if r["vgs"] >= tables.peak_vgs(table)]
@@ -205,7 +197,10 @@ def widths(nmos, core, say):
 
 
 # ---------------------------------------------------------------- 2./3. whole-macro simulation
-
+# the whole macro: netlist/sienca.sp with its own bias, in benches/fixture.inc, started from benches/nodeset.inc
+# (no ideal-bias stand-in)
+# 2. at typical, trim 1000: each device's gm, I_D, gm/ID and V_DS - V_DSsat against its target; k and k_c
+# 3. the noise table (R7) at typical, slow_hot and fast
 DEVICES = tuple(f"XM{i}" for i in range(1, 9))
 OP_PARAMS = ("ids", "gm", "gmb", "gds", "vgs", "vds", "vdss", "vth")
 
@@ -316,7 +311,13 @@ def devices_table(op, say):
 
 
 def coupling(op, ac, nmos, core, couple, wires, say):
-    """k and k_c from the operating point and the tables, and as .ac measures them at 1.5 GHz."""
+    """k and k_c from the operating point and the tables, and as .ac measures them at 1.5 GHz.
+
+    k = Cx / (Cx + C_g,CG), k_c = Cc / (Cc + C_g,CS (1 + Miller)): C per um from the tables at each device's V_GS,
+    Miller = |v(n3p) / v(gcsp)| (the CS device's gain to its drain node, from .ac at 1.5 GHz); against k >= 0.85
+    and k_c >= 0.9 (R3). Beside them, the ratios the circuit really makes: k from M1's v_gs = (1 + k) v(inp, inn) / 2,
+    k_c = |v(gcsp) / v(inn)|.
+    """
     c_x = cmim_capacitance(couple["XCXP"])
     c_c = cmim_capacitance(couple["XCCP"])
     cg_w, cs_w = core["XM1"]["w"] * 1e6, core["XM3"]["w"] * 1e6
@@ -362,7 +363,12 @@ def group_of(element):
 
 
 def noise_table(noise, temp_c):
-    """{group: F - 1 share at each of F_NOISE}, NF (dB) there, the worst NF over the run, and the freqs."""
+    """{group: F - 1 share at each of F_NOISE}, NF (dB) there, the worst NF over the run, and the freqs.
+
+    .noise 0.8-2.5 GHz in 0.1 GHz steps with per-element output; a group's share of F - 1 is N_group / N_src,290,
+    the 50 ohm source resistors (simulated at T) counted at 290 K, F = (N_tot - N_src + N_src 290/T) / (N_src 290/T)
+    (sienca/rf.py's noise_figure_db): the groups add up to F - 1.
+    """
     freq, nf_db = rf.noise_figure_db(noise, temp_c=temp_c)
     idx = [int(np.argmin(np.abs(freq - f))) for f in F_NOISE]
     if any(abs(freq[i] - f) > 1e6 for i, f in zip(idx, F_NOISE)):
@@ -401,6 +407,7 @@ def print_noise(corner, noise, say):
     say()
 
 
+# ---------------------------------------------------------------- command
 def main():
     say = Report()
     try:

@@ -1,28 +1,10 @@
+# ==============================================================================================================
+# tables: gm/ID, fT, C and gamma of sg13_lv at L = 0.13 um
+# ==============================================================================================================
 """`make tables`: gm/ID design tables of sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um (SIENCA's only length).
 
-One ngspice run per device type sweeps |V_GS| from 0.2 to 1.0 V at |V_DS| = 0.6 V (source and bulk at ground,
-10 fingers of 4 um, as the core draws them) and, at each point, takes:
-
-  op     I_D, g_m, g_ds, V_th, V_DSsat (and the [cgg] output parameter, kept only to show why it is not used)
-  ac     at 300 MHz, from four copies of the device, each with one terminal driven:
-           C_gg = Im(Y_gate)/w   gate driven, drain and source at AC ground
-           C_gd = -Im(i_gate)/w  drain driven, gate at AC ground
-           C_dd = Im(Y_drain)/w  drain driven (C_gd + C_db + C_ds): the load a drain puts on its node
-           C_ss = Im(Y_source)/w source driven (C_gs + C_sb + C_ds): the load a cascode's source puts on its node
-         The operating-point [cgg] reads about 1/3 to 1/4 of the AC-measured C_gg here, so every capacitance
-         in the tables comes from the AC admittance. Per um they depend on the finger count: one 4 um finger
-         reads C_gg 1.57 and C_gd 0.60 fF/um at V_GS 0.55 V, 10 fingers 1.21 and 0.42, 140 fingers 1.17 and
-         0.41 (gate-end fringe shared over more fingers); the tables use 10, near the core's devices.
-  noise  at 1.5 GHz, the drain current noise of a copy whose drain current is sensed by a 0 V source and
-         turned into a voltage by a 1 ohm CCVS; gate, source and bulk at AC ground. PSP splits the channel
-         noise into an uncorrelated part ("idid") and a part shared with the induced gate noise ("igig"): both
-         are drain current noise here, so gamma = (S_idid + S_igig + S_ididedge) / (4 k T g_m). The gate
-         resistance, junction and flicker terms are left out of gamma (they are listed per device in .noise).
-         The kit's pMOS reads gamma 1.1-1.9 this way (its noise parameters, not a sign error: nMOS 0.6-1.0).
-
-Columns of build/tables/<type>_l0.13.csv (per um of total gate width; magnitudes for the pMOS):
-  vgs [V], id_w [uA/um], gm_id [1/V], gm_w [uS/um], gds_w [uS/um], cgg_w, cgd_w, cdd_w, css_w [fF/um],
-  cgg_op_w [fF/um], ft [GHz] = g_m / (2 pi C_gg), gamma, vth [V], vdsat [V]
+Every capacitance comes from the AC admittance: the operating-point [cgg] reads about 1/3 to 1/4 of the AC-measured
+C_gg here (kept as cgg_op_w only to show why it is not used).
 """
 import argparse
 import csv
@@ -33,25 +15,34 @@ from pathlib import Path
 
 from sienca import ngspice
 
+# ---------------------------------------------------------------- sweep
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tables"
 RUN = ROOT / "build" / "run_tables" / "sweep"
 
+# one ngspice run per device type; source and bulk at ground
 L = 0.13            # um
 FINGER = 4.0        # um
+# 10 fingers of 4 um, near the core's devices; C per um depends on the finger count (gate-end fringe shared over
+# more fingers): at V_GS 0.55 V one 4 um finger reads C_gg 1.57 and C_gd 0.60 fF/um, 10 fingers 1.21 and 0.42,
+# 140 fingers 1.17 and 0.41
 NG = 10
 W = FINGER * NG     # um, total gate width of the swept device
-VDS = 0.6           # V
-VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.0, 0.025
+VDS = 0.6           # V, |V_DS|
+VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.0, 0.025       # V, |V_GS|
 F_AC = 300e6        # Hz: C from Im(Y) well below f_T
 F_NOISE = 1.5e9     # Hz: the band centre, far above the flicker corner
 K_B = 1.380649e-23
 
+# columns of build/tables/<type>_l0.13.csv, per um of total gate width (magnitudes for the pMOS):
+#   vgs [V], id_w [uA/um], gm_id [1/V], gm_w [uS/um], gds_w [uS/um], cgg_w, cgd_w, cdd_w, css_w [fF/um],
+#   cgg_op_w [fF/um], ft [GHz] = g_m / (2 pi C_gg), gamma, vth [V], vdsat [V]
 COLUMNS = ["vgs", "id_w", "gm_id", "gm_w", "gds_w", "cgg_w", "cgd_w", "cdd_w", "css_w", "cgg_op_w", "ft",
            "gamma", "vth", "vdsat"]
 DEVICES = ("nmos", "pmos")
 
 
+# ---------------------------------------------------------------- deck
 def table_path(kind, corner="typical", folder=OUT):
     suffix = "" if corner == "typical" else f"_{corner}"
     return Path(folder) / f"{kind}_l{L:g}{suffix}.csv"
@@ -95,6 +86,7 @@ def sweep_deck(kind, corner="typical"):
         "  alter vgd dc = vs",
         "  alter vgs dc = vs",
         "  alter vgn dc = vs",
+        # op: I_D, g_m, g_ds, V_th, V_DSsat, and [cgg] (only to show why it is not used)
         "  op",
         f"  let id = abs({probe('a', 'ids')})",
         f"  let gm = {probe('a', 'gm')}",
@@ -103,13 +95,16 @@ def sweep_deck(kind, corner="typical"):
         f"  let vth = abs({probe('a', 'vth')})",
         f"  let vdsat = abs({probe('a', 'vdss')})",
         "  echo ROWOP $&vg_ $&id $&gm $&gds $&cggop $&vth $&vdsat",
+        # ac: four copies of the device, each with one terminal driven
         f"  ac lin 1 {F_AC:g} {F_AC:g}",
         f"  let w = 2 * pi * {F_AC:g}",
-        "  let cgg = -imag(i(vga)) / w",
-        "  let cgd = imag(i(vgd)) / w",
-        "  let cdd = -imag(i(vdd)) / w",
-        "  let css = -imag(i(vss)) / w",
+        "  let cgg = -imag(i(vga)) / w",   # C_gg = Im(Y_gate)/w: gate driven, drain and source at AC ground
+        "  let cgd = imag(i(vgd)) / w",    # C_gd = -Im(i_gate)/w: drain driven, gate at AC ground
+        "  let cdd = -imag(i(vdd)) / w",   # C_dd = Im(Y_drain)/w (C_gd + C_db + C_ds): a drain's load on its node
+        "  let css = -imag(i(vss)) / w",   # C_ss = Im(Y_source)/w (C_gs + C_sb + C_ds): a cascode source's load
         "  echo ROWAC $&vg_ $&cgg $&cgd $&cdd $&css",
+        # noise: drain current noise, sensed by a 0 V source, 1 V per A through a 1 ohm CCVS; gate, source and
+        # bulk at AC ground
         f"  noise v(nout) vgn lin 1 {F_NOISE:g} {F_NOISE:g} 1",
         f"  let sidid = onoise_n.xn.n{model}_idid^2",
         f"  let sigig = onoise_n.xn.n{model}_igig^2",
@@ -125,6 +120,7 @@ def sweep_deck(kind, corner="typical"):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- tables
 def parse_rows(log, tag):
     """Rows 'TAG v x y ...' of a sweep log as lists of floats, keyed by the rounded V_GS."""
     rows = {}
@@ -146,6 +142,10 @@ def build_table(log, temp_c=27.0):
     if not (len(op) == len(ac) == len(nz) == n_expected):
         raise ngspice.SimulationError(f"sweep incomplete: {len(op)} op, {len(ac)} ac, {len(nz)} noise rows "
                                       f"of {n_expected}")
+    # gamma = (S_idid + S_igig + S_ididedge) / (4 k T g_m): PSP splits the channel noise into an uncorrelated part
+    # ("idid") and a part shared with the induced gate noise ("igig"), both drain current noise here
+    # left out of gamma: gate resistance, junction and flicker terms (listed per device in .noise)
+    # the kit's pMOS reads gamma 1.1-1.9 this way (its noise parameters, not a sign error: nMOS 0.6-1.0)
     four_kt = 4 * K_B * (temp_c + 273.15)
     table = []
     for vgs in sorted(op):
@@ -189,6 +189,7 @@ def read_csv(path):
     return rows
 
 
+# ---------------------------------------------------------------- lookups
 def column(table, name):
     return [row[name] for row in table]
 
@@ -219,6 +220,7 @@ def peak_vgs(table):
     return max(table, key=lambda r: r["gm_id"])["vgs"]
 
 
+# ---------------------------------------------------------------- command
 def summary(kind, table):
     lines = [f"{kind} sg13_lv, L = {L} um, {NG} x {FINGER:g} um, |VDS| = {VDS} V (C from AC at "
              f"{F_AC / 1e6:.0f} MHz, gamma at {F_NOISE / 1e9:g} GHz)",

@@ -6,13 +6,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# ---------------------------------------------------------------- names, probes and units
 ROOT = Path(__file__).resolve().parent.parent
 CORE = "sienca_core"
 CORE_PATH = "xdut.xcore"            # the core's instance path in every bench (benches/fixture.inc, netlist/sienca.sp)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WIDTH_TOL = 0.01                    # a group's total width against the schematic's
-# PSP's operating point, in the device's own orientation (drain the higher node of an nMOS): intrinsic charges'
-# derivatives, overlaps, junctions, the gate electrode's rg, the channel's white (sid) and 1/f (sfl at 1 Hz) noise
+# PSP's operating point, in its own orientation (drain the higher node of an nMOS)
 OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
       "cgsol", "cgdol", "cjs", "cjd", "rg", "sid", "sfl")
 SUMMED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd", "cgsol",
@@ -25,7 +25,6 @@ class NetlistError(ValueError):
 
 
 # ---------------------------------------------------------------- netlist text
-
 def spice_number(text):
     """A SPICE number with an optional scale suffix (case-insensitive, unit letters after it ignored)."""
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
@@ -116,7 +115,6 @@ def parse_instances(text, subckt):
 
 
 # ---------------------------------------------------------------- groups
-
 @dataclass
 class Group:
     """One schematic device (M1 ...) and the extracted devices that make it up."""

@@ -3,7 +3,8 @@
 #   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
 #   make sim      every bench once at CORNER (default typical) through `signoff sim`
 #   make trim     the trim bench by hand at CORNER on the extracted core (CORE=schematic: the schematic): every
-#                 code's transistor NF, the picked code's figures
+#                 code's transistor and model NF, the model's pick, its predicted NF and its transistor figures
+#   make model    the model bench by hand at CORNER (CORE as for trim): the model against .noise at code 1000
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
 #                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
@@ -21,11 +22,11 @@ CORNER ?= typical
 CORE ?= extracted
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-BENCHES := ac stab enable supply off iip3 trim
+BENCHES := ac stab enable supply off iip3 trim model
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings board unit gds layout extract gate-r layout-png test clean
+.PHONY: venv tables size sim trim model crossings board unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -43,6 +44,9 @@ sim: venv
 
 trim: extract
 	python -m sienca.trim $(CORNER) $(if $(filter extracted,$(CORE)),--extracted)
+
+model: extract
+	python -m sienca.modelbench $(CORNER) $(if $(filter extracted,$(CORE)),--extracted)
 
 crossings: extract
 	python -m sienca.crossings --core $(CORE)

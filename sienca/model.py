@@ -380,9 +380,10 @@ def solve(circ):
 # ---------------------------------------------------------------- couplings from the AC run
 def couplings(circ, runs, injections=({}, {})):
     """Admittances from each coupled gate net to inp and to inn, at each frequency, from two AC runs with
-    independent drives (runs: [{node: complex array over freq}]): KCL at the gate,
-        Y_p (v_g - v_inp) + Y_n (v_g - v_inn) = -(Y_rest v)_g,
-    Y_rest every other element at the gate (devices with rg folded in, gate resistor, wiring)."""
+    independent drives (runs: [{node: complex array over freq}]; injections: [{node: A}], the test currents of
+    each run): KCL at the gate,
+        Y_p (v_g - v_inp) + Y_n (v_g - v_inn) = I_g - (Y_rest v)_g,
+    Y_rest every other element at the gate (devices with rg folded in, gate resistor, pull-down, wiring)."""
     if len(runs) != 2:
         raise ModelError("two AC runs are needed for the couplings")
     nodal, _ = build(circ, with_couplings=False)
@@ -415,7 +416,8 @@ def couplings(circ, runs, injections=({}, {})):
 
 
 def model_circuit(net, op, runs, temp_c, freq, injections=({}, {})):
-    """The circuit of a run at one operating point, couplings from its two AC runs (differential, single-ended)."""
+    """The circuit of a run at one operating point, couplings from its two AC runs (the differential source; 1 A
+    into each coupled gate)."""
     circ = circuit_at(net, op, temp_c, freq)
     circ.couplings = couplings(circ, runs, injections)
     return circ

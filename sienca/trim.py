@@ -34,10 +34,11 @@ def probe_chunks(groups, net=None):
 
 def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT / "netlist" / "sienca.sp"):
     """The trim deck; params {name: value} are set by alterparam before the first code (a record's L_IN, say).
-    With net (model.Netlist) it also writes the model's operating point and a second, single-ended AC run
-    (1 A into inp from IDRV, the source's EMF at 0): the two drives that the couplings need."""
+    With net (model.Netlist) it also writes the model's operating point and a second AC run, 1 A into each
+    coupled gate net (IDRV1-4) and the source's EMF at 0: the two drives that the couplings need."""
     f0, f1, n = BAND
     chunks = probe_chunks(groups, net)
+    drives = list(net.gates.values()) if net else []              # 1 A each in the couplings' AC run
     ac_vectors = " ".join(net.ac_vectors() if net else ["v(inp) v(inn) v(outp) v(outn) i(vsrc)"])
     lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
         f".include {top}",
@@ -48,10 +49,7 @@ def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT /
         f".include {ROOT}/benches/nodeset.inc",
         "VDD vdd 0 {vdd}",
         "VEN enx 0 {vdd}",
-        "IDRV1 0 xdut.gcgp dc 0 ac 0",
-        "IDRV2 0 xdut.gcgn dc 0 ac 0",
-        "IDRV3 0 xdut.gcsp dc 0 ac 0",
-        "IDRV4 0 xdut.gcsn dc 0 ac 0",
+        *[f"IDRV{k} 0 {g} dc 0 ac 0" for k, g in enumerate(drives, 1)],
         ".control",
         *[f"alterparam {k}={v}" for k, v in (params or {}).items()],
     ]
@@ -72,10 +70,10 @@ def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT /
         if net:
             lines += [
                 "alter vsrc acmag=0",
-                *[f"alter idrv{k} acmag=1" for k in range(1, 5)],
+                *[f"alter idrv{k} acmag=1" for k in range(1, len(drives) + 1)],
                 f"ac lin {n} {f0} {f1}",
                 f"write trim_acse_{code}.raw {ac_vectors}",
-                *[f"alter idrv{k} acmag=0" for k in range(1, 5)],
+                *[f"alter idrv{k} acmag=0" for k in range(1, len(drives) + 1)],
                 "alter vsrc acmag=1",
             ]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -101,7 +99,7 @@ def figures(folder, temp_c, groups, net=None, codes=CODES):
                          ac=ac, noise=noise)
         if net:
             se = rf.plot(rf.read_raw(folder / f"trim_acse_{code}.raw"), "ac analysis")
-            circ = model.model_circuit(net, op, [ac, se], temp_c, freq, ({}, {g: 1.0 for g in net.gates.values()}))
+            circ = model.model_circuit(net, op, [ac, se], temp_c, freq, ({}, dict.fromkeys(net.gates.values(), 1.0)))
             out[code].update(circuit=circ, model=model.solve(circ))
     return out
 

@@ -130,3 +130,14 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
 - Fix: the CS pair common-centroid by columns (M3 outer, M4 middle, both rows), gate bars with three rows of
   contacts and Metal1-3 over them, and M5/M6 at 13 fingers: gcsp-gcsn 7 fF, M3/M4 0.22 ohm, wiring 624 fF in all
   (748); NF at fast 3.327 dB, 3.370 dB with the gate resistances in series (doc/gate_resistance.md, 7b788cc).
+
+## F15. The model's couplings from an input drive were 14 % off the coupling capacitors
+- Seen: typical, code 1000, extracted core: with the second AC run driven by 1 A into inp, the admittance found
+  from each CG gate to the opposite input read 517-521 fF against the kit's 603 fF for Cx, and 8,993 fF against
+  9,139 fF for Cc; the model's C_IN read 1,004 fF against the AC run's 1,078 fF (NF still within 0.02 dB).
+- Cause: an input drive is mostly common-mode there, and in common mode each gate follows its inputs to within
+  5 %: the gate's KCL then divides a few femtofarads the model did not hold (the power-down pull-downs' drains,
+  rppd's body) by a 5 % voltage difference.
+- Fix: the second run drives 1 A into each coupled gate net (IDRV1-4 in the trim deck), and the pull-downs of
+  sienca_pd are modelled as the off devices they are: Cx found 625 fF, Cc 8,938 fF, C_IN 1,042 fF against
+  1,078 fF (sienca/model.py, `make model`).

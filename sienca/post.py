@@ -1,8 +1,9 @@
-"""Figures of the plain-deck benches, printed as 'name = number' for signoff (post = "python3 -m sienca.post B").
+# ==============================================================================================================
+# post: the plain-deck benches' figures, printed for signoff
+# ==============================================================================================================
+"""`python3 -m sienca.post BENCH [FOLDER]`: 'name = number' lines from the raw files in $SIGNOFF_DIR or FOLDER.
 
-Each function reads the raw files that its deck wrote in the run folder ($SIGNOFF_DIR, or the folder given as the
-second argument) and computes the figures with sienca/rf.py. Any missing file, vector or window raises, so a bench
-that could not be measured fails.
+Any missing file, vector or window raises, so a bench that could not be measured fails.
 """
 import math
 import os
@@ -13,8 +14,10 @@ import numpy as np
 
 from sienca import rf
 
-F_RF = 1.5e9          # Hz, the frequency of the gain, Rin and enable figures
+F_RF = 1.5e9                              # Hz: gain, Rin and enable figures
 
+
+# ---------------------------------------------------------------- helpers
 
 def say(name, value, fmt="{:.4g}"):
     if not math.isfinite(value):
@@ -48,6 +51,8 @@ def mean_over(t, y, t0, t1):
     return float(np.trapezoid(yy, tt) / (t1 - t0))
 
 
+# ---------------------------------------------------------------- benches
+
 def ac(folder):
     op = rf.plot(rf.read_raw(folder / "ac_op.raw"), "operating point")
     sweep = rf.plot(rf.read_raw(folder / "ac.raw"), "ac analysis")
@@ -58,13 +63,19 @@ def ac(folder):
     say("out_dc_v", float(op["v(outp)"][0].real))
 
 
-def stab(folder):
+def stab_z(folder):
+    """(freq, Z): the stab deck's two-port, Z (N, 2, 2) from its two AC runs."""
     p1 = rf.plot(rf.read_raw(folder / "stab_p1.raw"), "ac analysis")
     p2 = rf.plot(rf.read_raw(folder / "stab_p2.raw"), "ac analysis")
     freq = rf.frequency(p1)
     if not np.array_equal(freq, rf.frequency(p2)):
         raise rf.MeasurementError("the two stab runs have different frequencies")
-    mu = rf.mu_from_z(rf.z_from_runs(p1, p2))
+    return freq, rf.z_from_runs(p1, p2)
+
+
+def stab(folder):
+    freq, z = stab_z(folder)
+    mu = rf.mu_from_z(z)
     say("mu_min", rf.worst(mu, "min"))
     say("mu_min_at_ghz", float(freq[int(np.argmin(mu))]) / 1e9)
 
@@ -118,19 +129,26 @@ def off(folder, fall=1e-6):
     say("out_off_v", min(mean_over(t, tran[v].real, fall + 10e-6, fall + 12e-6) for v in ("v(outp)", "v(outn)")))
 
 
-def iip3(folder, f1=1.5e9, f2=1.51e9, t_start=40e-9, t_end=140e-9, r_source=100.0):
-    """Two-tone IIP3 at the output, the input tone's available power from its EMF read in the same run."""
+def iip3_figures(folder, f1=1.5e9, f2=1.51e9, t_start=40e-9, t_end=140e-9, r_source=100.0):
+    """{iip3_dbm, pin_dbm, im3_dbc} of the two-tone deck; the input tone's available power from its EMF in the
+    same run."""
     tran = rf.plot(rf.read_raw(folder / "iip3.raw"), "transient")
     t = tran["time"].real
     emf = (tran["v(sp)"] - tran["v(sn)"]).real
-    # f1 makes 150 periods of the window and f2 151: the DFT bin of f1 holds f1 alone.
+    # f1: 150 periods of the window, f2: 151; f1's bin holds f1 alone
     emf_f1 = rf.tone_amplitude(t, emf, f1, t_end, cycles=round((t_end - t_start) * f1))
     pin_dbm = 10 * math.log10(emf_f1 ** 2 / (8 * r_source) / 1e-3)
     value, amp = rf.iip3_dbm(t, (tran["v(outp)"] - tran["v(outn)"]).real, f1, f2, t_start, t_end, pin_dbm)
-    say("iip3_dbm", value)
-    say("pin_dbm", pin_dbm)
-    say("im3_dbc", 20 * math.log10(min(amp["2f1-f2"], amp["2f2-f1"]) / amp["f1"]))
+    return {"iip3_dbm": value, "pin_dbm": pin_dbm,
+            "im3_dbc": 20 * math.log10(min(amp["2f1-f2"], amp["2f2-f1"]) / amp["f1"])}
 
+
+def iip3(folder):
+    for name, value in iip3_figures(folder).items():
+        say(name, value)
+
+
+# ---------------------------------------------------------------- entry
 
 BENCHES = {"ac": ac, "stab": stab, "enable": enable, "supply": supply, "off": off, "iip3": iip3}
 

@@ -1,17 +1,19 @@
-"""RF figures of the LNA from ngspice raw files: noise figure, gain, input match, stability, tone amplitudes, IIP3.
-
-Every function raises on input it cannot measure (a bad raw file, a missing vector, a NaN, a negative noise
-density, a window outside the data): a figure that could not be measured is never reported as a pass.
-"""
+# ==============================================================================================================
+# rf: raw files and the LNA's RF figures
+# ==============================================================================================================
+"""RF figures from ngspice raw files; each function raises on what it cannot measure, never returns a pass."""
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.interpolate import CubicSpline
 
-T0 = 290.0  # K, the reference temperature of the noise figure (IEEE): the source is counted at T0
+T0 = 290.0                                # K, the noise figure's source temperature (IEEE)
 
+
+# ---------------------------------------------------------------- errors and plots
 
 class RawFileError(ValueError):
     """The raw file is not a complete, well-formed ngspice raw file."""
@@ -185,7 +187,7 @@ def frequency(ac_or_noise_plot):
 
 # ---------------------------------------------------------------- noise
 
-SOURCES = ("onoise_rsp", "onoise_rsn")   # the two 50 ohm resistors of the differential source
+SOURCES = ("onoise_rsp", "onoise_rsn")    # the two 50 ohm resistors of the differential source
 
 
 def _densities(noise_plot, names):
@@ -257,8 +259,10 @@ def zin(ac_plot, inp="v(inp)", inn="v(inn)", source_current="i(vsrc)"):
 
 
 def s11_db(z, z0=100.0):
-    """Input reflection, dB: 20 log10 |(z - z0) / (z + z0)|."""
-    return 20 * np.log10(np.abs((z - z0) / (z + z0)))
+    """Input reflection, dB: 20 log10 |Gamma|, Gamma = (z - z0) / (z + z0) by scikit-rf (zl_2_Gamma0). A NaN stays
+    NaN: skrf's complex_2_db would give it -100 dB, a perfect match."""
+    gamma = skrf.tlineFunctions.zl_2_Gamma0(z0, z).reshape(np.shape(z))
+    return 20 * np.log10(np.abs(gamma))
 
 
 def z_from_runs(run1, run2, port1=("v(inp)", "v(inn)"), port2=("v(outp)", "v(outn)"), current=1.0):
@@ -270,18 +274,40 @@ def z_from_runs(run1, run2, port1=("v(inp)", "v(inn)"), port2=("v(outp)", "v(out
     return np.moveaxis(np.array(z, dtype=complex), -1, 0) / current
 
 
-def z_to_s(z, z0=100.0):
-    """S = (Z - z0 I)(Z + z0 I)^-1, the same real z0 at both ports; z has shape (N, 2, 2)."""
+def _two_port(z):
     z = np.asarray(z, dtype=complex)
     if z.ndim != 3 or z.shape[1:] != (2, 2):
         raise ValueError(f"Z must have shape (N, 2, 2), not {z.shape}")
-    one = np.eye(2)
-    return (z - z0 * one) @ np.linalg.inv(z + z0 * one)
+    return z
+
+
+def _real_z0(z0):
+    if not (np.isscalar(z0) and np.isreal(z0) and float(np.real(z0)) > 0):
+        raise ValueError(f"z0 must be one real positive impedance, not {z0!r}")
+    return float(np.real(z0))
+
+
+def z_to_s(z, z0=100.0):
+    """S of (N, 2, 2) Z-parameters, the same real z0 at both ports: scikit-rf's z2s, where the power-wave and
+    pseudo-wave definitions agree, S = (Z - z0 I)(Z + z0 I)^-1."""
+    return skrf.network.z2s(_two_port(z), _real_z0(z0), s_def="power")
+
+
+def network(freq, z, z0=100.0, name=None):
+    """skrf.Network of (N, 2, 2) Z-parameters at freq (Hz, increasing), z0 at both ports."""
+    freq, z = np.asarray(freq, dtype=float), _two_port(z)
+    if freq.ndim != 1 or len(freq) != len(z) or len(freq) < 1:
+        raise MeasurementError(f"{len(freq)} frequencies for {len(z)} Z matrices")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z)) and freq[0] > 0 and np.all(np.diff(freq) > 0)):
+        raise MeasurementError("frequencies must be positive and increasing, Z finite")
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), z=z, z0=_real_z0(z0), name=name,
+                        s_def="power")
 
 
 def mu_from_z(z, z0=100.0):
     """Edwards-Sinsky stability factor seen from port 1 (unconditionally stable iff mu > 1):
-        mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|),  Delta = S11 S22 - S12 S21."""
+        mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|),  Delta = S11 S22 - S12 S21.
+    S from z_to_s (scikit-rf); mu by hand: scikit-rf 2.3.0 gives Rollett's K (Network.stability), not mu."""
     s = z_to_s(z, z0)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21

@@ -120,6 +120,24 @@ def test_negative_density_or_missing_source_raises(raw):
 
 # ---------------------------------------------------------------- stability
 
+def test_s11_of_known_loads_and_of_a_nan():
+    # 300 and 33.3 ohm against 100 ohm: |Gamma| = 0.5 with either sign; a NaN must stay NaN, never -100 dB
+    np.testing.assert_allclose(rf.s11_db(np.array([300.0, 100 / 3])), 20 * math.log10(0.5), atol=1e-12)
+    assert rf.s11_db(np.array([[300.0]])).shape == (1, 1)
+    with np.errstate(invalid="ignore"):
+        assert np.isnan(rf.s11_db(np.array([np.nan + 0j, 120.0]))[0])
+
+
+def test_z_to_s_takes_one_real_z0():
+    z = np.tile(np.array([[150, 100], [100, 150]], dtype=complex), (2, 1, 1))
+    with pytest.raises(ValueError):
+        rf.z_to_s(z, 100 + 10j)
+    with pytest.raises(ValueError):
+        rf.z_to_s(z, -100)
+    with pytest.raises(ValueError, match="shape"):
+        rf.z_to_s(z[:, :1, :], 100)
+
+
 def test_mu_of_the_matched_pad_is_k_squared(raw):
     z = rf.z_from_runs(*raw("rf_mu_pad"))
     np.testing.assert_allclose(z[:, 0, 0], 2 * RSER + 2 * RSH, rtol=1e-9)

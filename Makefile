@@ -7,6 +7,9 @@
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
 #                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
+#   make linearity  two-tone IIP3 at typical, slow, fast and slow_hot, input P1dB at typical (outside CI):
+#                 doc/linearity.md
+#   make touchstone  the macro's differential two-port at typical and fast (outside CI): doc/sienca_*.s2p
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
@@ -25,7 +28,7 @@ BENCHES := ac stab enable supply off iip3 trim
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings board unit gds layout extract gate-r layout-png test clean
+.PHONY: venv tables size sim trim crossings board linearity touchstone unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -49,6 +52,12 @@ crossings: extract
 
 board: extract
 	python -m sienca.board --core $(CORE)
+
+linearity: extract
+	python -m sienca.linearity --core $(CORE)
+
+touchstone: extract
+	python -m sienca.touchstone --core $(CORE)
 
 unit: venv
 	python -m pytest -q tests

@@ -80,6 +80,10 @@ def main(argv):
         say(f"coupling_{name[1:].lower()}_ff", 1e15 * found)
         if kit:
             say(f"cmim_{name[1:].lower()}_ff", 1e15 * sum(kit))
+    for name in sorted(p["devices"]):                    # the kit model's own gate electrode, members in parallel
+        rg = [m.op["rg"] for m in circ.mosfets if m.group == name]
+        if rg and min(rg) > 0:
+            say(f"rg_{name[1:].lower()}_ohm", 1 / sum(1 / r for r in rg))
     gm_cs = p["devices"]["XM3"]["gm"]
     say("cancel_ratio", k["XM3"].real * gm_cs * circ.r_source / 2)   # k_c gm_CS Z_s: 1 cancels M1's noise (R4)
     say("model_gain_1p5_db", trim.at(freq, res.gain_db, 1.5e9))

@@ -6,7 +6,7 @@ SIENCA design review table
 ========
 
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
-drawn core's runs (R20-R27) and of the last read of the change (R28, R29): the failing case, its severity, the fix
+drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R32): the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
 failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
 wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
@@ -45,8 +45,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R4
      - The reference paper's half-circuit cancellation condition is not the differential one (k_c gm_CS Z_s = 1).
      - medium
-     - Waits: sienca/model.py from a nodal analysis of the differential half-circuit, complex Z_s and Z_IN, the reference paper's equations (2)-(5) as its starting point.
-     - not built: signoff/pending `model`, `sienca:spec:model_nf`.
+     - sienca/model.py: a nodal analysis of the whole differential circuit (the differential half-circuit is its symmetric case) with complex Z_s (source, L_IN and its R_s and R_p) and Z_IN, each device's operating point, the loads, gate resistors and wiring; F(f) is the reference paper's equation (5) with every element's transfer found by the analysis. The model bench prints k_c gm_CS Z_s (3.44 at typical: well past cancellation, as the plan says).
+     - tests/test_model.py: the closed form of an ideal cross-coupled pair (Rin = 1/(2 gm), each part of F - 1, the CG part zero at gm_CS Z_s = 1 and not with the CS gates on their own inputs); each device's part of F - 1 within 5 % of .noise's list at typical on tests/cases/model_ideal_bias.sp; row model_nf 0.003-0.009 dB (signoff run b8bb039).
    * - R5
      - Rin moved with the inductor's series R and the replica's V_DS; S11 missed -7 dB at wcs.
      - high
@@ -55,8 +55,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R6
      - The trim picks 1111 while headroom was budgeted at 1000 and cold.
      - high
-     - Headroom budgeted at 1111, 85 C, 1.08 V; the trim prints each code's least headroom; the rejection of a code without headroom comes with the model's pick.
-     - rows headroom (106-170 mV at code 1000, worst slow_hot) and headroom_low_supply (70 mV at ff, 1.08 V, 85 C, bcs), signoff run 2995e5b; at 1111, doc/crossings.md lists the codes under 50 mV at the two 1.08 V, 85 C, bcs crossings (1011-1111 at ff, 1110-1111 at ss): the pick must skip them (signoff/pending `trim_pick_model`).
+     - Headroom budgeted at 1111, 85 C, 1.08 V; the trim prints each code's least headroom; the model's pick takes only codes that keep every one of M1-M8 50 mV over V_DSsat, and fails the run where none does.
+     - rows headroom (106-170 mV at code 1000, worst slow_hot) and headroom_low_supply (70 mV at ff, 1.08 V, 85 C, bcs), signoff run 2995e5b; at 1111, doc/crossings.md lists the codes under 50 mV at the two 1.08 V, 85 C, bcs crossings (1011-1111 at ff, 1110-1111 at ss): the pick skips them (doc/crossings.md). The pick is 1111 at the four corners and 20 seeds, with 76.6 mV of headroom at slow_hot; trim_pick 0 dB (signoff run b8bb039); tests/test_model.py holds the pick in both orders and its failure where no code has headroom.
    * - R7
      - The noise budget closed only at 1.5 GHz typical.
      - high
@@ -65,8 +65,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R8
      - C_IN ceiling for S11 contradicted the L_IN loss line.
      - medium
-     - Waits: C_IN <= 0.8 pF for noise with L_IN 16 nH; the model bench prints C_IN.
-     - not built: signoff/pending `model`.
+     - C_IN <= 0.8 pF for noise with L_IN 16 nH was not kept: C_IN is about 1.05 pF a side with Cc's Miller share (L_IN 16 nH, NF met); the model bench prints it beside the AC run's.
+     - model bench: C_IN 1,042/1,104 fF by the model against 1,078/1,102 fF from the AC run at typical (signoff run b8bb039; doc/failures.md F15).
    * - R9
      - Under kind models the 'extracted' rows ran on the schematic, and nothing could fail a layout fault.
      - high
@@ -110,13 +110,13 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R16
      - Fault 1 moves no figure of a model that reads only operating points.
      - high
-     - Waits: the model takes k and k_c per side from the AC run and prints its Rin per side; a project row holds it.
-     - not built: signoff/pending `model`, `fault_1`.
+     - The model takes the coupling of each CG and CS gate to each input from two AC runs of its own netlist (the differential source; 1 A into each gate), prints k and k_c per side and its Rin per side; rows model_rin_min and model_rin_max hold Rin within 19-131 ohm.
+     - rows model_rin_min/max 56.2-71.3 ohm; fault 1 (tests/faults/coupling_own_input.patch) fails model_rin_max (453.8 ohm at slow) and s11 (-6.30 dB at slow), signoff run b8bb039.
    * - R17
      - model_nf compares only at 1.5 GHz, near the input resonance.
      - medium
-     - Waits: project rows at 0.8 and 2.5 GHz; C_IN printed beside the AC run's.
-     - not built: signoff/pending `model`.
+     - Project rows model_nf_0p8 and model_nf_2p5; C_IN printed beside the AC run's.
+     - model_nf_0p8 0.004-0.006 dB, model_nf_2p5 0.003-0.016 dB over the four corners (signoff run b8bb039).
    * - R18
      - Cascodes in triode at ff, 1.08 V, 85 C, bcs: M5/M6 6.6 mV over V_DSsat at 1000, 76 mV under at 1111.
      - high
@@ -177,3 +177,18 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - low
      - None in the project (signoff is not edited): the README and this table take each figure's source from the netlists the run wrote; the datasheet must do the same. Listed as a tool row.
      - pending `tool_values_netlist_label`; build/signoff/sienca/netlists/ of the CI run at e3c7225.
+   * - R30
+     - R13 said the kit's MOS has no gate resistance. It has one: PSP's rg, 2.28 ohm for M1, 0.179 ohm for M3, 1.93 ohm for M5, 0.358 ohm for M7 at typical (the operating point), in series with the gate in .ac and with its noise in .noise. So every NF row already counts a gate resistance, and `make gate-r`, which adds the drawn path on top, counts the finger poly twice.
+     - medium
+     - The model takes rg from each device's operating point and places it in series with the gate; doc/gate_resistance.md says that its record is an upper bound; the pending row gate_r_m3 says so too.
+     - model bench (rg_m1_ohm ... printed); the model's gate-resistance part of F - 1 beside .noise's in tests/test_model.py.
+   * - R31
+     - The least mu of the stability row lies at the 20 GHz end of its sweep, still falling (about 0.03 a point) at typical and fast: the true minimum is above the specified range.
+     - low
+     - None: the row is specified over 10 MHz-20 GHz and is met there (1.301 at slow); the sweep is not widened past the specification's range. Listed for the datasheet.
+     - stab bench, signoff run b8bb039; doc/sienca_typical.s2p and doc/sienca_fast.s2p reach 20 GHz.
+   * - R32
+     - The specification asks records too long for CI, such as full linearity, to use the model; the model is linear (noise, match, gain) and cannot give IIP3 or compression.
+     - low
+     - The linearity record runs on the extracted transistors (`make linearity`: two-tone IIP3 at four corners, one-tone P1dB at typical), and says so.
+     - doc/linearity.md.

@@ -4,8 +4,6 @@
 """Starting point: the wideband noise-cancelling LNA with capacitive cross-coupling for LTE receivers, section 2,
 equations (1)-(6); the differential cancellation k_c gm_CS Z_s = 1 (review case R4) replaces its half-circuit one."""
 import math
-import os
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -107,7 +105,8 @@ def flatten(cells_text, top_text, bench_texts, groups):
                 ng = f"n.{inst}.nr1"
                 out.append(Element(ng, "r", tuple(flat[:2]), f"@{ng}[r_dc]", board=board))
             elif kind == "x" and model == "cap_cmim":
-                ng = f"c.{inst}.c1"                              # its value is printed, never used
+                ng = f"c.{inst}.c1"          # value printed, never used: the AC runs give the coupling; its 55 mohm
+                                             # series R is left out (0.3 % of F - 1 in .noise's list)
                 out.append(Element(ng, "cmim", tuple(flat[:2]), f"@{ng}[capacitance]", board=board))
             elif kind == "x" and (model in SKIPPED_CELLS or model in SKIPPED_KIT):
                 continue

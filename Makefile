@@ -7,6 +7,8 @@
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
 #                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
+#   make montecarlo  the trim bench on MC_SAMPLES mismatch seeds at typical (default 100, MC_JOBS cores, default 8;
+#                 outside CI) on the extracted core: doc/montecarlo.md (sienca/montecarlo.py)
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
@@ -25,7 +27,7 @@ BENCHES := ac stab enable supply off iip3 trim
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings board unit gds layout extract gate-r layout-png test clean
+.PHONY: venv tables size sim trim crossings board montecarlo unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -49,6 +51,16 @@ crossings: extract
 
 board: extract
 	python -m sienca.board --core $(CORE)
+
+MC_SAMPLES ?= 100
+MC_JOBS ?= 8
+montecarlo: extract
+	status=0; \
+	signoff sim signoff/sienca.toml trim --corner typical --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	  --out build/montecarlo || status=1; \
+	python -m sienca.montecarlo build/montecarlo --stamp && \
+	python -m sienca.montecarlo build/montecarlo --samples $(MC_SAMPLES) || status=1; \
+	exit $$status
 
 unit: venv
 	python -m pytest -q tests

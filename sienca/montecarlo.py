@@ -193,6 +193,11 @@ def summary(samples, where):
     return out
 
 
+def over_power(samples, code_of, vdd, limit_mw):
+    """Seeds whose supply current (mA) at the code code_of(sample) times vdd (V) is over limit_mw."""
+    return [s["seed"] for s in samples if s["codes"][code_of(s)]["idd"] * vdd > limit_mw]
+
+
 def limits(path=ROOT / "signoff" / "sienca.limits.toml"):
     rows = {r["name"]: r for r in tomllib.loads(Path(path).read_text())["spec"]}
     try:
@@ -208,6 +213,10 @@ def para(text, width=115):
     """Prose wrapped to width, then a blank line; a list item ('- ...') keeps its continuations indented."""
     text = " ".join(text.split())
     return textwrap.wrap(text, width, subsequent_indent="  " if text.startswith("- ") else "") + [""]
+
+
+def seed_list(seeds):
+    return "none" if not seeds else f"{plural(len(seeds), 'seed')} ({', '.join(map(str, seeds))})"
 
 
 def plural(k, word):
@@ -231,7 +240,7 @@ def write_doc(samples, nominal, run, commit, path=DOC, reader=None):
     picks = Counter(s["picked"] for s in samples)
     seeds = sorted(s["seed"] for s in samples)
     code_of = {"picked": lambda s: s["picked"], TOP_CODE: lambda s: TOP_CODE}
-    over = {w: sum(1e-3 * s["codes"][f(s)]["idd"] * vdd > lim["power"] for s in samples) for w, f in code_of.items()}
+    over = {w: over_power(samples, f, vdd, lim["power"]) for w, f in code_of.items()}
     misses = [f"seed {s['seed']} ({s['picked']}): {k}" for s in samples for k, bad in (
         ("NF", s["codes"][s["picked"]]["nf"] > lim["nf"]), ("gain", s["codes"][s["picked"]]["gain"] < lim["gain"]),
         ("S11", s["codes"][s["picked"]]["s11"] > lim["s11"])) if bad]
@@ -269,12 +278,12 @@ def write_doc(samples, nominal, run, commit, path=DOC, reader=None):
         record):""")
     for which, code in code_of.items():
         devs = Counter(s["codes"][code(s)]["headroom_device"] for s in samples)
-        lines.append(f"- The least headroom at {'the picked code' if which == 'picked' else which}: "
-                     + ", ".join(f"{d} in {plural(k, 'seed')}" for d, k in devs.most_common()) + ".")
+        lines += para(f"- The least headroom at {'the picked code' if which == 'picked' else which}: "
+                      + ", ".join(f"{d} in {plural(k, 'seed')}" for d, k in devs.most_common()) + ".")[:-1]
     lines += para("- Seeds that miss NF, gain or S11 at the picked code: " + ("; ".join(misses) if misses else "none")
                   + ".")[:-1]
-    lines += para(f"""- Seeds over {lim['power']:g} mW at the operating point (supply current x {vdd:g} V): {over['picked']}
-        at the picked code, {over[TOP_CODE]} at {TOP_CODE}; the power row itself is the supply bench's, without
+    lines += para(f"""- Seeds over {lim['power']:g} mW at the operating point (supply current x {vdd:g} V):
+        {seed_list(over['picked'])} at the picked code, {seed_list(over[TOP_CODE])} at {TOP_CODE}; the power row itself is the supply bench's, without
         mismatch.""")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

@@ -210,3 +210,12 @@ def test_the_record_names_its_run_and_picks(tmp_path):
     assert "at commit abc1234:" in text and "(read again at" not in text
     assert "| 1011 | 2 |" in text and "sienca_core extracted" in text
     assert "| NF, worst over 0.8-2.5 GHz | picked |" in text
+
+
+def test_power_count_in_milliwatts():
+    samples = [{"seed": 1, "picked": "1000", "codes": {"1000": {"idd": 16.0}, "1111": {"idd": 17.0}}},
+               {"seed": 2, "picked": "1000", "codes": {"1000": {"idd": 15.0}, "1111": {"idd": 16.5}}}]
+    at_top = montecarlo.over_power(samples, lambda s: "1111", 1.2, 20.0)          # 20.4 and 19.8 mW
+    assert at_top == [1]
+    assert montecarlo.over_power(samples, lambda s: s["picked"], 1.2, 20.0) == []   # 19.2 and 18 mW
+    assert montecarlo.over_power(samples, lambda s: "1111", 1.2, 19.0) == [1, 2]

@@ -10,6 +10,7 @@ doc/montecarlo.md; `--stamp` writes FOLDER/made_at, the commit the run is made a
 import argparse
 import math
 import re
+import subprocess
 import sys
 import textwrap
 import tomllib
@@ -305,6 +306,15 @@ def read_run(run, samples):
     return got, read_sample(nominal_folder)
 
 
+def reader_label(doc):
+    """The commit of the reader, with '+ uncommitted changes' when the tree is dirty apart from the doc it writes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{Path(doc).resolve()}"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" + uncommitted changes" if dirty else "")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run", nargs="?", default=str(RUN), help="the run folder (signoff sim --out)")
@@ -323,7 +333,7 @@ def main(argv=None):
         ap.error(f"{run / STAMP} is not there: give --commit, or stamp the run right after it")
     try:
         got, nominal = read_run(run, a.samples)
-        stats = write_doc(got, nominal, run, commit, a.out, crossings.commit_label())
+        stats = write_doc(got, nominal, run, commit, a.out, reader_label(a.out))
     except RecordError as err:
         print(f"montecarlo: {err}", file=sys.stderr)
         return 1

@@ -1,9 +1,9 @@
 # SIENCA: mismatch spread over 100 seeds at typical
 
-Made by `make montecarlo` (sienca/montecarlo.py) at commit 84e7a78 (read again at 252174c + uncommitted changes):
-`signoff sim signoff/sienca.toml trim --corner typical --samples 100` into build/montecarlo/, then each sample's
-run folder read again (its raw files through sienca/trim.py's figures(), M1-M8 found in its own cells.spice; the
-log's nf_code_XXXX_db and nf_max_db must agree with them). Core netlist: sienca_core extracted (as each sample's
+Made by `make montecarlo` (sienca/montecarlo.py) at commit 84e7a78 (read again at 1682890): `signoff sim
+signoff/sienca.toml trim --corner typical --samples 100` into build/montecarlo/, then each sample's run folder read
+again (its raw files through sienca/trim.py's figures(), M1-M8 found in its own cells.spice; the log's
+nf_code_XXXX_db and nf_max_db must agree with them). Core netlist: sienca_core extracted (as each sample's
 cells.spice names it); the other four blocks are their schematics. Model sections: mos_tt_mismatch,
 res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch, dio_tt; seeds 1-100 as signoff numbers them. Every figure is
 from the transistors: the trim command's .noise (source at 290 K), AC and operating points, one run per seed.

@@ -9,6 +9,9 @@
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
 #   make montecarlo  the trim bench on MC_SAMPLES mismatch seeds at typical (default 100, MC_JOBS cores, default 8;
 #                 outside CI) on the extracted core: doc/montecarlo.md (sienca/montecarlo.py)
+#   make datasheet  doc/datasheet.md and its curves (doc/datasheet_*.png) from the last `signoff run
+#                 signoff/sienca.toml` (build/signoff/sienca/), the model and the records under doc/; with a part
+#                 missing it fails, naming it, and leaves a draft in build/datasheet/ (sienca/datasheet.py)
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
@@ -27,7 +30,7 @@ BENCHES := ac stab enable supply off iip3 trim
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim crossings board montecarlo unit gds layout extract gate-r layout-png test clean
+.PHONY: venv tables size sim trim crossings board montecarlo datasheet unit gds layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -61,6 +64,9 @@ montecarlo: extract
 	python -m sienca.montecarlo build/montecarlo --stamp && \
 	python -m sienca.montecarlo build/montecarlo --samples $(MC_SAMPLES) || status=1; \
 	exit $$status
+
+datasheet: extract
+	python -m sienca.datasheet
 
 unit: venv
 	python -m pytest -q tests

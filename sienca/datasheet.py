@@ -5,9 +5,9 @@
 
 The run is build/signoff/sienca/ (report.json, spec/table.md, spec/values.csv and each bench's run folder
 spec/BENCH/CORNER/). Each figure's source (model, schematic or extracted layout) is read from the netlists that the
-run simulated (each run folder's cells.spice), never from values.csv's netlist column. The run's commit is HEAD,
-checked against the SHA-256 of every input that report.json lists. Records too long for CI are quoted from their
-committed documents. Anything missing (the model bench, a record, a run folder) is named and fails the command; the
+run simulated (each run folder's cells.spice), never from values.csv's netlist column. The run's commit is the last
+one before its report.json, once every input that the report lists has HEAD's content (SHA-256) and nothing the run
+reads has changed since. Records too long for CI are quoted from their committed documents. Anything missing (the model bench, a record, a run folder) is named and fails the command; the
 draft, with each missing part named where it would stand, goes to build/datasheet/ and never to doc/.
 """
 import argparse
@@ -187,9 +187,9 @@ def stale_inputs(recorded, current):
 
 
 def run_commit(run, report):
-    """The commit whose files the run simulated: HEAD, when every input that report.json lists (but the GDS, which
-    is not reproducible) has HEAD's content, nothing the run's commands read differs from HEAD, and no commit since
-    the run has changed them."""
+    """The commit that the run was made at: HEAD's newest commit older than its report.json, once every input that
+    report.json lists (but the GDS, which is not reproducible) has HEAD's content, nothing the run's commands read
+    differs from HEAD, and no commit since the run has changed them (so that commit and HEAD run alike)."""
     inputs = {p: h for p, h in report["inputs"].items() if p not in NOT_REPRODUCIBLE}
     tracked = set(git("ls-files", "--", *inputs).split())
     current = {}
@@ -212,7 +212,10 @@ def run_commit(run, report):
     last = git("log", "-1", "--format=%h %ct", "--", *files).split()
     if last and int(last[1]) > Path(report["path"]).stat().st_mtime:
         raise DatasheetError(f"commit {last[0]} changed {', '.join(files)} after the run: run signoff again")
-    return git("rev-parse", "--short", "HEAD").strip()
+    at = git("log", "-1", "--first-parent", "--format=%h", f"--until=@{int(Path(report['path']).stat().st_mtime)}")
+    if not at.strip():
+        raise DatasheetError("no commit of HEAD's history is older than the run")
+    return at.strip()
 
 
 def sources(folder):
@@ -650,7 +653,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L = ["# SIENCA: wideband noise-cancelling differential LNA on IHP SG13G2", ""]
     L += para(f"""Datasheet made by `make datasheet` (sienca/datasheet.py) from `signoff run signoff/sienca.toml` at
         commit {commit} (signoff {report['version']}, verdict SIGNOFF {report['verdict']}; every input that the
-        run's report.json lists, the GDS aside, has that commit's content, checked by its SHA-256), and from the
+        run's report.json lists, the GDS aside, has that commit's content, checked by its SHA-256, and nothing that the
+        run's commands read has changed since), and from the
         records committed under doc/. Each figure and table names its source: the **extracted core** (sienca_core
         from Magic's capacitance-only extraction, parallel fingers merged; the other four blocks, sienca_couple,
         sienca_load, sienca_bias and sienca_pd, from their schematics with estimated wire loads), the

@@ -7,8 +7,9 @@ The run is build/signoff/sienca/ (report.json, spec/table.md, spec/values.csv an
 spec/BENCH/CORNER/). Each figure's source (model, schematic or extracted layout) is read from the netlists that the
 run simulated (each run folder's cells.spice), never from values.csv's netlist column. The run's commit is the last
 one before its report.json, once every input that the report lists has HEAD's content (SHA-256) and nothing the run
-reads has changed since. Records too long for CI are quoted from their committed documents. Anything missing (the model bench, a record, a run folder) is named and fails the command; the
-draft, with each missing part named where it would stand, goes to build/datasheet/ and never to doc/.
+reads has changed since. Records too long for CI are quoted from their committed documents. Anything missing (the
+model bench, a record, a run folder) is named and fails the command; the draft, with each missing part named where
+it would stand, goes to build/datasheet/ and never to doc/.
 """
 import argparse
 import csv

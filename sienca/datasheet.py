@@ -601,7 +601,8 @@ def row_source(run, row, bench_sources):
 
 def spec_rows(run, rows, values, tab, report, bench_sources, which, corner_names):
     """Table rows of the specification's rows of one kind: 'binding', 'project' or 'stretch'."""
-    locked = {r["name"] for r in tomllib.loads(read_text(ROOT / "signoff" / "sienca.limits.toml", "the limits"))["spec"]}
+    limits = tomllib.loads(read_text(ROOT / "signoff" / "sienca.limits.toml", "the locked limits"))
+    locked = {r["name"] for r in limits["spec"]}
     out = []
     for r in rows:
         kind = "stretch" if r.get("stretch") else ("binding" if r["name"] in locked else "project")
@@ -654,8 +655,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L = ["# SIENCA: wideband noise-cancelling differential LNA on IHP SG13G2", ""]
     L += para(f"""Datasheet made by `make datasheet` (sienca/datasheet.py) from `signoff run signoff/sienca.toml` at
         commit {commit} (signoff {report['version']}, verdict SIGNOFF {report['verdict']}; every input that the
-        run's report.json lists, the GDS aside, has that commit's content, checked by its SHA-256, and nothing that the
-        run's commands read has changed since), and from the
+        run's report.json lists, the GDS aside, has that commit's content, checked by its SHA-256, and nothing
+        that the run's commands read has changed since), and from the
         records committed under doc/. Each figure and table names its source: the **extracted core** (sienca_core
         from Magic's capacitance-only extraction, parallel fingers merged; the other four blocks, sienca_couple,
         sienca_load, sienca_bias and sienca_pd, from their schematics with estimated wire loads), the
@@ -688,7 +689,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L += para("""The corners at which every row is judged (signoff/sienca.limits.toml); passives are the kit's rppd,
         cap_cmim and HBT corner sections:""")
     L += table(["corner", "process", "vdd", "temperature", "passives"],
-               [(c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", c.get("res", "typ")) for c in corners])
+               [(c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", c.get("res", "typ"))
+                for c in corners])
     L += para("""Every bench drives the macro from a floating differential source with two 50 ohm resistors
         (counted at 290 K for NF), returns each input to ground through a 16 nH board inductor with Q = 10 at 0.8
         and 2.5 GHz (benches/fixture.inc), loads each output with the gates of a passive mixer's switch pair (two
@@ -701,7 +703,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         figure and where the run found it, its source and its status (met, missed, measured, or open with its
         reason from signoff/pending).""")
     head = ["row", "condition", "limit", "typical", "worst (where)", "source", "status"]
-    L += ["### 4.1 Binding rows", ""] + table(head, spec_rows(run, rows, values, tab, report, bench_sources, "binding", names))
+    L += ["### 4.1 Binding rows", ""]
+    L += table(head, spec_rows(run, rows, values, tab, report, bench_sources, "binding", names))
     L += ["### 4.2 The project's own rows", ""]
     L += para("Rows that the design review added (signoff/sienca.toml), judged in the same run:")
     L += table(head, spec_rows(run, rows, values, tab, report, bench_sources, "project", names))
@@ -737,8 +740,9 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         brackets), from the trim bench's raw files in each corner's run folder ({runlabel}; source: {core_src}).
         NF counts the source at 290 K.""")
     lim = {r["name"]: r for r in rows}
-    for i, (key, label, unit, row) in enumerate((("nf", "NF", "dB", "nf"), ("gain", "Differential gain", "dB", "gain"),
-                                                 ("s11", "S11 (100 ohm differential)", "dB", "s11")), start=1):
+    curves = (("nf", "NF", "dB", "nf"), ("gain", "Differential gain", "dB", "gain"),
+              ("s11", "S11 (100 ohm differential)", "dB", "s11"))
+    for i, (key, label, unit, row) in enumerate(curves, start=1):
         path, rel = png(key)
         sense = "max" if "max" in lim[row] else "min"
         plot_curves(trims, key, f"{label} ({unit})", lim[row].get(sense), sense, path,
@@ -830,7 +834,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         edge, over the operating point's, at trim 1111, with the power of the second run ({bench_sources['supply']},
         {runlabel}):""")
     L += table(["corner", "after the ramp", "after en", "power"], srows)
-    offs = sorted(d.name for d in (Path(run) / "spec" / "off").iterdir()) if (Path(run) / "spec" / "off").is_dir() else []
+    off_dir = Path(run) / "spec" / "off"
+    offs = sorted(d.name for d in off_dir.iterdir() if d.is_dir()) if off_dir.is_dir() else []
     if not offs:
         raise Missing("the run has no off bench (spec/off/)")
     orows = [(c, f"{fmt(one(printed(corner_folder(run, 'off', c), 'post.log'), 'idd_ua', c))} uA",
@@ -853,7 +858,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         if subprocess.run(["git", "merge-base", "--is-ancestor", script_at, png_at], cwd=ROOT).returncode != 0:
             raise DatasheetError(f"{CORE_PNG} (commit {png_at}) is older than {LAYOUT_SCRIPT}'s last change "
                                  f"({script_at}): run `make layout-png` and commit it")
-        L += para(f"Figure 9.1: the core's layout (layout, {CORE_PNG} at commit {png_at}, made by `make layout-png`).")
+        L += para(f"Figure 9.1: the core's layout (layout, {CORE_PNG} at commit {png_at}, made by "
+                  "`make layout-png`).")
         L += [f"![core layout, layout at {png_at}]({core_link})", ""]
     else:
         L += s.gap(f"{CORE_PNG}")

@@ -150,7 +150,8 @@ def read_sample(folder):
     for c, f in fig.items():
         check(folder, f"nf_code_{c}_db", one(figs, f"nf_code_{c}_db", folder), trim.at(f["freq"], f["nf"], 1.5e9))
     out = {"seed": head["seed"], "vdd": head["vdd"], "sections": head["sections"], "picked": picked,
-           "core": core_source(folder), "folder": folder, "codes": {c: code_figures(fig[c]) for c in {picked, TOP_CODE}}}
+           "core": core_source(folder), "folder": folder,
+           "codes": {c: code_figures(fig[c]) for c in {picked, TOP_CODE}}}
     check(folder, "nf_max_db", one(figs, "nf_max_db", folder), out["codes"][picked]["nf"])
     return out
 
@@ -253,7 +254,8 @@ def write_doc(samples, nominal, run, commit, path=DOC, reader=None):
         again (its raw files through sienca/trim.py's figures(), M1-M8 found in its own cells.spice; the log's
         nf_code_XXXX_db and nf_max_db must agree with them). Core netlist: sienca_core {core} (as each sample's
         cells.spice names it); the other four blocks are their schematics. Model sections:
-        {", ".join(dict.fromkeys(sections))}; seeds {seeds[0]}-{seeds[-1]} as signoff numbers them. Every figure is from the
+        {", ".join(dict.fromkeys(sections))}; seeds {seeds[0]}-{seeds[-1]} as signoff numbers them.
+        Every figure is from the
         transistors: the trim command's .noise (source at 290 K), AC and operating points, one run per seed. Outside
         CI.""")
     lines += ["## 1. Trim codes picked", ""]
@@ -284,7 +286,8 @@ def write_doc(samples, nominal, run, commit, path=DOC, reader=None):
     lines += para("- Seeds that miss NF, gain or S11 at the picked code: " + ("; ".join(misses) if misses else "none")
                   + ".")[:-1]
     lines += para(f"""- Seeds over {lim['power']:g} mW at the operating point (supply current x {vdd:g} V):
-        {seed_list(over['picked'])} at the picked code, {seed_list(over[TOP_CODE])} at {TOP_CODE}; the power row itself is the supply bench's, without
+        {seed_list(over['picked'])} at the picked code, {seed_list(over[TOP_CODE])} at {TOP_CODE}; the power row
+        itself is the supply bench's, without
         mismatch.""")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

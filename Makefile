@@ -11,6 +11,11 @@
 #   make linearity  two-tone IIP3 at typical, slow, fast and slow_hot, input P1dB at typical (outside CI):
 #                 doc/linearity.md
 #   make touchstone  the macro's differential two-port at typical and fast (outside CI): doc/sienca_*.s2p
+#   make montecarlo  the trim bench on MC_SAMPLES mismatch seeds at typical (default 100, MC_JOBS cores, default 8;
+#                 outside CI) on the extracted core: doc/montecarlo.md (sienca/montecarlo.py)
+#   make datasheet  doc/datasheet.md and its curves (doc/datasheet_*.png) from the last `signoff run
+#                 signoff/sienca.toml` (build/signoff/sienca/), the model and the records under doc/; with a part
+#                 missing it fails, naming it, and leaves a draft in build/datasheet/ (sienca/datasheet.py)
 #   make unit     the unit tests of the product code (pytest)
 #   make gds      draws the core (layout/sienca_core.py, gdstk): build/gds/sienca_core.gds, nothing else
 #   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
@@ -29,8 +34,8 @@ BENCHES := ac stab enable supply off iip3 trim model
 
 PYTHON_EXE ?= python3
 
-.PHONY: venv tables size sim trim model crossings board linearity touchstone unit gds layout extract gate-r layout-png \
-        test clean
+.PHONY: venv tables size sim trim model crossings board linearity touchstone montecarlo datasheet unit gds \
+        layout extract gate-r layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -63,6 +68,19 @@ linearity: extract
 
 touchstone: extract
 	python -m sienca.touchstone --core $(CORE)
+
+MC_SAMPLES ?= 100
+MC_JOBS ?= 8
+montecarlo: extract
+	status=0; \
+	signoff sim signoff/sienca.toml trim --corner typical --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	  --out build/montecarlo || status=1; \
+	python -m sienca.montecarlo build/montecarlo --stamp && \
+	python -m sienca.montecarlo build/montecarlo --samples $(MC_SAMPLES) || status=1; \
+	exit $$status
+
+datasheet: extract
+	python -m sienca.datasheet
 
 unit: venv
 	python -m pytest -q tests

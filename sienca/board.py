@@ -1,13 +1,14 @@
 # ==============================================================================================================
 # board: NF and match against the board inductor's spread
 # ==============================================================================================================
-"""`make board`: NF, S11 and gain with the board's input inductors 10 % low and high; doc/board_inductor.md."""
+"""`make board`: NF, S11 and gain with the board's input inductors 10 % low and high, at codes 1000 and 1111
+and at the model's pick; doc/board_inductor.md."""
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sienca import crossings, rf, trim
+from sienca import crossings, trim
 
 # ---------------------------------------------------------------- runs
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,35 +18,77 @@ CODES = ("1000", "1111")
 F = (0.8e9, 1.5e9, 2.5e9)                 # NF points, Hz
 
 
+def code_row(f):
+    """One code of a trim run: crossings.code_figures(), NF at the points F and the model's NF at F_PICK."""
+    return dict(crossings.code_figures(f), nf=[trim.at(f["freq"], f["nf"], x) for x in F],
+                model_nf_db=trim.at(f["freq"], f["model"].nf_db, trim.F_PICK))
+
+
+def rows(fig):
+    """{label: code_row} of codes 1000 and 1111 and of the model's pick ('pick CODE'), and the pick
+    (crossings.pick_figures: {'error': reason} where no code keeps the headroom, and then no pick row)."""
+    out = {code: dict(code_row(fig[code]), code=code) for code in CODES}
+    pick = crossings.pick_figures(fig)
+    if "error" not in pick:
+        out[f"pick {pick['code']}"] = dict(code_row(fig[pick["code"]]), code=pick["code"])
+    return out, pick
+
+
 def run(args):
-    """Figures of one corner and one L_IN at both codes, from the trim deck run by hand."""
+    """Figures of one corner and one L_IN at both codes and at the model's pick, from the trim deck by hand."""
     corner, lin, core = args
     includes, core_path, folder, temp = trim.hand_inputs(corner, core, f"_lin_{lin}" + ("_ext" if core else ""))
     fig = trim.measure(includes, core_path, folder, temp, {"lin": lin})
-    out = {}
-    for code in CODES:
-        p = fig[code]
-        out[code] = dict(nf_max=rf.worst(p["nf"], "max"), s11_max=rf.worst(p["s11"], "max"),
-                         gain_min=rf.worst(p["gain"], "min"),
-                         nf=[trim.at(p["freq"], p["nf"], f) for f in F])
-    return corner, lin, out
+    out, pick = rows(fig)
+    return corner, lin, out, pick
 
 
 # ---------------------------------------------------------------- doc/board_inductor.md
+def nh(lin):
+    return f"{lin.removesuffix('n')} nH"
+
+
 def write_doc(results, path, commit, core_label):
     lines = ["# SIENCA: board inductor spread", "",
-             f"Made by `make board` (sienca/board.py) at commit {commit}; core netlist: {core_label}.",
+             f"Made by `make board` (sienca/board.py) at commit {commit}; core netlist: {core_label}.", "",
+             "## 1. Runs", "",
              "The input inductors L_IN are board parts (benches/fixture.inc, Q = 10 at 0.8 and 2.5 GHz); the",
-             "specification's L_IN is nominal, so these runs are a record, not a row. Each line is one run of the trim",
-             "deck by hand with L_IN set by alterparam; NF in dB (source at 290 K), worst over 0.8-2.5 GHz and at",
-             "three points; S11 the worst and gain the least over the band.", "",
-             "| corner | L_IN | code | NF max | NF 0.8 GHz | NF 1.5 GHz | NF 2.5 GHz | S11 max | gain min |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for corner, lin, out in results:
-        for code in CODES:
-            o = out[code]
-            lines.append(f"| {corner} | {lin.removesuffix('n')} nH | {code} | {o['nf_max']:.3f} | " + " | ".join(f"{v:.3f}" for v in o["nf"])
-                         + f" | {o['s11_max']:.2f} | {o['gain_min']:.2f} |")
+             "specification's L_IN is nominal, so these runs are a record, not a row. Each corner and L_IN is one run",
+             "of the trim deck by hand with L_IN set by alterparam (all 16 codes, and the noise model, sienca/model.py,",
+             "at each code's operating point); the model's pick is trim.pick on that run: the code of least model NF",
+             f"at 1.5 GHz among the codes with {trim.HEADROOM_MIN:g} mV of headroom.", "",
+             "## 2. NF, S11 and gain at codes 1000 and 1111 and at the model's pick", "",
+             "Each run at codes 1000 and 1111 and at the code the model picks from it. Model NF is the noise model's",
+             "at 1.5 GHz; the other NF are the transistor figures in dB (source at 290 K), worst over 0.8-2.5 GHz and",
+             "at three points; S11 the worst and gain the least over the band; headroom the least V_DS - V_DSsat of",
+             "M1-M8. A run without a pick has no pick row (section 3).", "",
+             "| corner | L_IN | code | model NF 1.5 GHz | NF max | NF 0.8 GHz | NF 1.5 GHz | NF 2.5 GHz | S11 max |"
+             " gain min | least headroom |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, lin, out, _ in results:
+        for label, o in out.items():
+            code = f"{o['code']} (pick)" if label.startswith("pick") else o["code"]
+            lines.append(f"| {corner} | {nh(lin)} | {code} | {o['model_nf_db']:.3f} | {o['nf_max_db']:.3f} | "
+                         + " | ".join(f"{v:.3f}" for v in o["nf"])
+                         + f" | {o['s11_max_db']:.2f} | {o['gain_min_db']:.2f} | "
+                         f"{o['headroom'][0]:.0f} mV ({o['headroom'][1]}) |")
+    lins = list(dict.fromkeys(lin for _, lin, _, _ in results))
+    lines += ["", "## 3. The pick against L_IN", "",
+              "The model's pick at each corner and L_IN, with its predicted NF; where no code keeps the headroom,",
+              "the reason stands in place of a code.", "",
+              "| corner | " + " | ".join(nh(lin) for lin in lins) + " |", "|---|" + "---|" * len(lins)]
+    picks = {(corner, lin): pick for corner, lin, _, pick in results}
+    for corner in dict.fromkeys(c for c, _, _, _ in results):
+        cells = []
+        for lin in lins:
+            pick = picks.get((corner, lin))
+            if pick is None:
+                cells.append("not run")
+            elif "error" in pick:
+                cells.append(f"none: {pick['error']}")
+            else:
+                cells.append(f"{pick['code']}, model NF {pick['model_nf_db']:.3f} dB")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -53,7 +96,7 @@ def write_doc(results, path, commit, core_label):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--core", choices=("schematic", "extracted"), default="extracted")
-    ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="runs at once (default 2: two ngspice processes)")
     ap.add_argument("--out", default=str(ROOT / "doc" / "board_inductor.md"))
     a = ap.parse_args(argv)
     try:

@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sienca import devices, ngspice, post, rf, trim
+from sienca import devices, model, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,9 +32,10 @@ CROSSINGS = {
 CODES = ("1000", "1111")
 
 # judged at every crossing: the specification's rows nf, gain, s11, startup and pd_current (limits read from
-# signoff/sienca.limits.toml), and the plan's headroom at the nominal code 1000
+# signoff/sienca.limits.toml), the plan's headroom at the nominal code 1000, and the model's pick (trim.pick:
+# its code's nf, gain, s11 and headroom; a crossing where no code keeps the headroom misses the pick)
 # printed only: 1111's headroom; power (a limit at typical and 27 C only)
-HEADROOM_MIN_MV = 50.0                 # V_DS - V_DSsat of M1-M8, at least 50 mV
+HEADROOM_MIN_MV = trim.HEADROOM_MIN    # V_DS - V_DSsat of M1-M8, at least 50 mV
 
 
 def spec_limits(path=ROOT / "signoff" / "sienca.limits.toml"):
@@ -93,23 +94,47 @@ def run_bench(bench, header_lines, code, folder):
     return printed_figures(buf.getvalue())
 
 
+# ---------------------------------------------------------------- the model's pick
+def code_figures(f):
+    """One code of a trim run (trim.figures): transistor NF max and at F_PICK, gain min and S11 max over the
+    band (dB), the least headroom (mV, device), the supply current (mA)."""
+    return dict(nf_max_db=rf.worst(f["nf"], "max"), nf_pick_db=trim.at(f["freq"], f["nf"], trim.F_PICK),
+                gain_min_db=rf.worst(f["gain"], "min"), s11_max_db=rf.worst(f["s11"], "max"),
+                headroom=(f["headroom"], f["worst"][1:]), idd_ma=1e3 * f["idd"])
+
+
+def pick_figures(fig):
+    """The model's pick of a trim run (trim.pick): its code, predicted NF at F_PICK and code_figures();
+    {'error': NoCodeError's reason} where no code keeps the headroom (never a fallback code)."""
+    try:
+        code, predicted = trim.pick(fig)
+    except trim.NoCodeError as err:
+        return {"error": str(err)}
+    return dict(code=code, model_nf_db=predicted, **code_figures(fig[code]))
+
+
 # ---------------------------------------------------------------- one crossing
+TRIM_ERRORS = (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, devices.NetlistError,
+               model.ModelError, OSError)
+
+
 def run_crossing(crossing, folder, core=None):
-    """Every bench of one crossing. Returns a dict of figures by code, and the errors of benches that could not
-    run or be measured (a bench that fails is recorded, never skipped)."""
+    """Every bench of one crossing. Returns a dict of figures by code, the model's pick ('pick', absent where the
+    trim run gave no figures), and the errors of benches that could not run or be measured (a bench that fails
+    is recorded, never skipped)."""
     header_lines = includes(crossing, core)
     temp_c = CROSSINGS[crossing][2]
-    result = {"crossing": crossing, "codes": {c: {} for c in CODES}, "errors": [], "headroom_codes": {}}
+    result = {"crossing": crossing, "codes": {c: {} for c in CODES}, "errors": [], "headroom_codes": {},
+              "model_nf_codes": {}}
     try:
         fig = trim.measure(header_lines, core or ROOT / "netlist" / "sienca_core.sp", folder / "trim", temp_c)
         for code, f in fig.items():
-            headroom = (f["headroom"], f["worst"][1:])
-            result["headroom_codes"][code] = headroom
+            result["headroom_codes"][code] = (f["headroom"], f["worst"][1:])
+            result["model_nf_codes"][code] = trim.at(f["freq"], f["model"].nf_db, trim.F_PICK)
             if code in CODES:
-                result["codes"][code].update(
-                    nf_max_db=rf.worst(f["nf"], "max"), gain_min_db=rf.worst(f["gain"], "min"),
-                    s11_max_db=rf.worst(f["s11"], "max"), headroom=headroom, idd_ma=1e3 * f["idd"])
-    except (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, devices.NetlistError, OSError) as err:
+                result["codes"][code].update(code_figures(f))
+        result["pick"] = pick_figures(fig)
+    except TRIM_ERRORS as err:
         result["errors"].append(f"trim: {err}")
     for code in CODES:
         for bench in ("supply", "off"):
@@ -126,34 +151,54 @@ def run_crossing(crossing, folder, core=None):
     return result
 
 
+def _trim_misses(label, f, out, headroom_judged):
+    """Misses of one code's trim figures (NF, gain, S11 and, where judged, headroom), labelled."""
+    def need(key):
+        if key not in f:
+            out.append(f"{label}: no {key} (its bench did not run)")
+            return False
+        values = f[key][:1] if key == "headroom" else (f[key] if isinstance(f[key], list) else [f[key]])
+        if not all(math.isfinite(v) for v in values):
+            out.append(f"{label}: {key} is not a number: {f[key]}")
+            return False
+        return True
+    if need("nf_max_db") and f["nf_max_db"] > NF_MAX_DB:
+        out.append(f"{label}: NF {f['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
+    if need("gain_min_db") and f["gain_min_db"] < GAIN_MIN_DB:
+        out.append(f"{label}: gain {f['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
+    if need("s11_max_db") and f["s11_max_db"] > S11_MAX_DB:
+        out.append(f"{label}: S11 {f['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
+    if need("headroom") and headroom_judged and f["headroom"][0] < HEADROOM_MIN_MV:
+        out.append(f"{label}: {f['headroom'][1]} {f['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
+    return need
+
+
+def pick_misses(result):
+    """Misses of the model's pick: none made (no trim figures), no code with the headroom (NoCodeError's reason),
+    or the picked code's trim figures."""
+    p = result.get("pick")
+    if p is None:
+        return ["pick: none made (the trim run gave no figures)"]
+    if "error" in p:
+        return [f"pick: {p['error']}"]
+    out = [] if "code" in p else ["pick: no code"]
+    need = _trim_misses(f"pick {p.get('code', '?')}", p, out, headroom_judged=True)
+    need("model_nf_db")
+    return out
+
+
 def misses(result):
     """The rows that a crossing's figures miss, as plain sentences (a missing figure is a miss too)."""
     out = list(result["errors"])
     for code, f in result["codes"].items():
-        def need(key):
-            if key not in f:
-                out.append(f"{code}: no {key} (its bench did not run)")
-                return False
-            values = f[key][:1] if key == "headroom" else (f[key] if isinstance(f[key], list) else [f[key]])
-            if not all(math.isfinite(v) for v in values):
-                out.append(f"{code}: {key} is not a number: {f[key]}")
-                return False
-            return True
-        if need("nf_max_db") and f["nf_max_db"] > NF_MAX_DB:
-            out.append(f"{code}: NF {f['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
-        if need("gain_min_db") and f["gain_min_db"] < GAIN_MIN_DB:
-            out.append(f"{code}: gain {f['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
-        if need("s11_max_db") and f["s11_max_db"] > S11_MAX_DB:
-            out.append(f"{code}: S11 {f['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
-        if need("headroom") and code == "1000" and f["headroom"][0] < HEADROOM_MIN_MV:
-            out.append(f"{code}: {f['headroom'][1]} {f['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
+        need = _trim_misses(code, f, out, headroom_judged=code == "1000")
         if need("start_ratio"):
             for run, r in zip(("ramp", "enable edge"), f["start_ratio"]):
                 if not START_RATIO[0] <= r <= START_RATIO[1]:
                     out.append(f"{code}: start ratio after the {run} {r:.4f} outside {START_RATIO}")
         if need("pd_ua") and f["pd_ua"] > PD_MAX_UA:
             out.append(f"{code}: power-down current {f['pd_ua']:.3g} uA over {PD_MAX_UA} uA")
-    return out
+    return out + pick_misses(result)
 
 
 # ---------------------------------------------------------------- doc/crossings.md
@@ -188,27 +233,62 @@ ROWS = [("least V_DS - V_DSsat of M1-M8", "headroom", "", f">= {HEADROOM_MIN_MV:
         ("output level when off", "out_off_v", "{:.3f} V", "printed")]
 
 
+PICK_COLUMNS = [("model NF 1.5 GHz", "model_nf_db", "{:.3f} dB"), ("NF 1.5 GHz", "nf_pick_db", "{:.3f} dB"),
+                ("NF max", "nf_max_db", "{:.3f} dB"), ("gain min", "gain_min_db", "{:.2f} dB"),
+                ("S11 max", "s11_max_db", "{:.2f} dB"), ("least headroom", "headroom", "")]
+
+
+def pick_cells(r):
+    """The model's pick of a crossing as table cells: its code, then PICK_COLUMNS; where there is no pick, the
+    reason in the code's cell and '-' in the others."""
+    p = r.get("pick")
+    if p is None:
+        return ["none made (the trim run gave no figures)"] + ["-"] * len(PICK_COLUMNS)
+    if "error" in p:
+        return [f"none: {p['error']}"] + ["-"] * len(PICK_COLUMNS)
+    return [p.get("code", "no code")] + [cell(p, key, fmt) for _, key, fmt in PICK_COLUMNS]
+
+
+def pick_short(r):
+    p = r.get("pick")
+    if p is None or "error" in p or "code" not in p:
+        return "none (section 2)"
+    return f"{p['code']}, model NF {cell(p, 'model_nf_db', '{:.3f} dB')}"
+
+
 def write_doc(results, path, commit, core_label):
     lines = ["# SIENCA: corner crossings", "",
              f"Made by `make crossings` (sienca/crossings.py) at commit {commit}, core netlist: {core_label}.",
-             "Each crossing runs the trim command's deck once (all 16 codes: headroom, NF, gain, S11), and the supply",
-             "and off benches at trim 1000 and 1111, with the kit's MOS, res, cap and hbt corner sections named.",
-             "Outside CI; the core is the one the line above names, the other blocks are their schematics.", "",
+             "Each crossing runs the trim command's deck once (all 16 codes: headroom, NF, gain, S11, and the noise",
+             "model, sienca/model.py, at each code's operating point), takes the model's pick from that run",
+             f"(trim.pick: the code of least model NF at 1.5 GHz among the codes with {HEADROOM_MIN_MV:g} mV of headroom), and runs",
+             "the supply and off benches at trim 1000 and 1111, with the kit's MOS, res, cap and hbt corner sections",
+             "named. Outside CI; the core is the one the line above names, the other blocks are their schematics.", "",
              "## 1. Summary", "",
-             "Each crossing with the rows it misses (none: every row met), the trim codes left with less than",
-             f"{HEADROOM_MIN_MV:g} mV of headroom (judged at 1000 only; a trim that picks by headroom must skip the others),",
-             "and the power at 1111, a record: the power row holds at typical with typical passives, while the",
-             "constant-gm bias's current follows 1/R_S^2, so bcs passives (rppd 10 % low) raise it.",
-             "", "| crossing | process, vdd, temp, passives | misses | codes under the headroom | power at 1111 |",
-             "|---|---|---|---|---|"]
+             "Each crossing with the rows it misses (none: every row met; the pick is judged on NF, gain, S11 and",
+             f"headroom, and a crossing where no code keeps {HEADROOM_MIN_MV:g} mV misses it), the trim codes left with less than",
+             f"{HEADROOM_MIN_MV:g} mV of headroom (judged at 1000 only; the pick skips them), the model's pick with its predicted",
+             "NF at 1.5 GHz, and the power at 1111, a record: the power row holds at typical with typical passives, while",
+             "the constant-gm bias's current follows 1/R_S^2, so bcs passives (rppd 10 % low) raise it.",
+             "", "| crossing | process, vdd, temp, passives | misses | codes under the headroom | model's pick | power at 1111 |",
+             "|---|---|---|---|---|---|"]
     for r in results:
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         m = misses(r)
         short = [c for c, v in sorted(r["headroom_codes"].items()) if v[0] < HEADROOM_MIN_MV]
         lines.append(f"| {r['crossing']} | {process}, {vdd:g} V, {temp:g} C, {passives} | "
                      f"{'; '.join(m) if m else 'none'} | {', '.join(short) if short else 'none'} | "
-                     f"{cell(r['codes']['1111'], 'power_mw', '{:.2f} mW')} |")
-    for i, r in enumerate(results, start=2):
+                     f"{pick_short(r)} | {cell(r['codes']['1111'], 'power_mw', '{:.2f} mW')} |")
+    lines += ["", "## 2. The model's pick", "",
+              "At each crossing, the code the model picks from that crossing's trim run, its predicted NF (model NF)",
+              "and the picked code's transistor figures from the same run: NF at 1.5 GHz, NF max, gain min and S11 max",
+              "over 0.8-2.5 GHz, and the least V_DS - V_DSsat of M1-M8. Where no code keeps the headroom the reason",
+              "stands in place of a code.", "",
+              "| crossing | picked code | " + " | ".join(c for c, _, _ in PICK_COLUMNS) + " |",
+              "|---|---|" + "---|" * len(PICK_COLUMNS)]
+    for r in results:
+        lines.append(f"| {r['crossing']} | " + " | ".join(pick_cells(r)) + " |")
+    for i, r in enumerate(results, start=3):
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         lines += ["", f"## {i}. {r['crossing']}: {process}, {vdd:g} V, {temp:g} C, {passives} passives", "",
                   "The figures at trim 1000 and 1111, with the row each is held to.", "",
@@ -219,6 +299,10 @@ def write_doc(results, path, commit, core_label):
         if r["headroom_codes"]:
             lines += ["", "Least headroom of every code (trim run): " + ", ".join(
                 f"{c} {v[0]:.0f} mV ({v[1]})" for c, v in sorted(r["headroom_codes"].items())) + "."]
+        if r.get("model_nf_codes"):
+            lines += ["", "Model NF at 1.5 GHz of every code (trim run): " + ", ".join(
+                f"{c} {v:.3f} dB" for c, v in sorted(r["model_nf_codes"].items())) + "."]
+        lines += ["", f"The model's pick: {pick_short(r)}."]
         m = misses(r)
         lines += ["", "Misses: " + ("; ".join(m) + "." if m else "none.")]
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,7 @@ SIENCA design review table
 ========
 
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
-drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R33): the failing case, its severity, the fix
+drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R34): the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
 failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
 wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
@@ -197,3 +197,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - low
      - None: traced with the model, the imbalance costs at most 0.004 dB of NF. The model at code 1111 with n3p's wiring scaled to n3n's total reads 2.727/2.522/2.632 dB against 2.727/2.521/2.628 dB at 0.8/1.5/2.5 GHz at typical, and 3.200/2.971/3.074 against 3.199/2.970/3.071 dB at fast.
      - a one-off evaluation of sienca/model.py on `make trim`'s run at commit 007cf5b (the scaling script is not kept in the project).
+   * - R34
+     - The model picks 1111 at every corner and seed, and at 1111 the supply current spreads with the bias's mismatch: 16.01 mA mean, 0.86 mA sigma over 100 seeds at typical, and 21 seeds draw over 20 mW at 1.2 V (18.13 mA at worst), while the power row (19.35 mW) is the supply bench's without mismatch.
+     - medium
+     - None in the design yet: the specification states power at typical and 27 C at the largest code, without mismatch, and that row is met; a pick capped by supply current would give up NF (1111 reads 0.13 dB under 1000). Stated in the datasheet beside the power row.
+     - doc/montecarlo.md (make montecarlo at 4035015).

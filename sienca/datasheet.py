@@ -37,7 +37,8 @@ CORE_PNG = "doc/sienca_core.png"
 LAYOUT_SCRIPT = "layout/sienca_core.py"
 # Files that shape a run's figures besides the inputs report.json lists (its commands and post scripts, the rows).
 RUN_FILES = ("sienca/post.py", "sienca/rf.py", "sienca/trim.py", "sienca/devices.py", "sienca/ngspice.py",
-             "sienca/model.py", "signoff/sienca.toml", "signoff/sienca.limits.toml", "signoff/pending")
+             "sienca/model.py", "sienca/modelbench.py", "signoff/sienca.toml", "signoff/sienca.limits.toml",
+             "signoff/pending")
 NOT_REPRODUCIBLE = ("build/gds/sienca_core.gds",)    # gdstk writes the time into the GDS: not compared
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red", "slow_hot": "tab:orange"}
 
@@ -726,7 +727,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
             ("NF at 1.5 GHz (trim, picked)", "trim", "nf_1p5_db", "dB", 4),
             ("NF at 2.5 GHz (trim, picked)", "trim", "nf_2p5_db", "dB", 4),
             ("supply current (trim, picked)", "trim", "idd_ma", "mA", 4),
-            ("least V_DS - V_DSsat of M1-M8 (trim, picked)", "trim", "headroom_mv", "mV", 4)):
+            ("least V_DS - V_DSsat of M1-M8 (trim, picked)", "trim", "headroom_picked_mv", "mV", 4),
+            ("least V_DS - V_DSsat of M1-M8 (trim, 1000)", "trim", "headroom_mv", "mV", 4)):
         cells = []
         for c in names:
             f = trims[c]["figs"] if bench == "trim" else printed(corner_folder(run, bench, c), "post.log")
@@ -834,6 +836,9 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         edge, over the operating point's, at trim 1111, with the power of the second run ({bench_sources['supply']},
         {runlabel}):""")
     L += table(["corner", "after the ramp", "after en", "power"], srows)
+    L += para("""The power row is the supply bench's without mismatch. At 1111, the code the trim picks, the supply
+        current spreads with the bias's mismatch, and some seeds at typical draw more than 20 mW at 1.2 V (their count
+        is in doc/montecarlo.md, section 3; doc/design_review.rst R34).""")
     off_dir = Path(run) / "spec" / "off"
     offs = sorted(d.name for d in off_dir.iterdir() if d.is_dir()) if off_dir.is_dir() else []
     if not offs:

@@ -79,7 +79,7 @@ montecarlo: extract
 	python -m sienca.montecarlo build/montecarlo --samples $(MC_SAMPLES) || status=1; \
 	exit $$status
 
-datasheet: extract
+datasheet: extract layout-png
 	python -m sienca.datasheet
 
 unit: venv

@@ -855,16 +855,15 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     if len(area) != 1:
         raise DatasheetError(f"the run holds {len(area)} core_area figures, not one")
     png_at = s.need(png_commit, CORE_PNG)
-    script_at = git("log", "-1", "--format=%h", "--", LAYOUT_SCRIPT).strip()
     L += para(f"""The drawn core (M1-M8, layout/sienca_core.py): {area[0]:.1f} um2 by its bounding box ({runlabel},
         row core_area), DRC clean and LVS matched in signoff/sienca_core.toml. Coupling capacitors, loads, bias and
         power-down sit beside it in the macro.""")
     if png_at:
-        if subprocess.run(["git", "merge-base", "--is-ancestor", script_at, png_at], cwd=ROOT).returncode != 0:
-            raise DatasheetError(f"{CORE_PNG} (commit {png_at}) is older than {LAYOUT_SCRIPT}'s last change "
-                                 f"({script_at}): run `make layout-png` and commit it")
+        if git("status", "--porcelain", "--", CORE_PNG).strip():     # make datasheet renders it first
+            raise DatasheetError(f"{CORE_PNG} as {LAYOUT_SCRIPT} draws it now differs from the committed one: "
+                                 "commit it")
         L += para(f"Figure 9.1: the core's layout (layout, {CORE_PNG} at commit {png_at}, made by "
-                  "`make layout-png`).")
+                  "`make layout-png`; the current drawing renders the same file).")
         L += [f"![core layout, layout at {png_at}]({core_link})", ""]
     else:
         L += s.gap(f"{CORE_PNG}")

@@ -790,7 +790,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L += ["## 7. Noise model against the transistors", ""]
     L += para("""The model (sienca/model.py) computes the noise factor of the differential circuit by nodal
         analysis with Z_IN and Z_s off resonance, from each device's gm, gds and capacitances at the operating
-        point of the same corner and netlist. Its command bench `model` prints the model's NF beside the
+        point of the same corner and netlist, and the couplings of the CG and CS gates to the inputs that two AC
+        runs of that netlist show. Its command bench `model`, at trim 1000, prints the model's NF beside the
         transistors' .noise NF; the row model_nf holds them within 0.3 dB at 1.5 GHz.""")
     mods = {c: s.need(model_corner, run, c) for c in names}
     if all(mods.values()):
@@ -929,9 +930,10 @@ def record_quote(rel, at, tables, maker):
             from [{name}]({name}):""")
         return out + quote_table(tables, 0)
     if rel == "doc/gate_resistance.md":
-        out = para(f"""NF with each device's drawn gate resistance in series ({maker}, at commit {at}), quoted from
-            [{name}]({name}) section 2:""")
-        return out + quote_table(tables, len(tables) - 1)
+        out = para(f"""NF with each device's drawn gate resistance in series ({maker}, at commit {at}, code 1000),
+            quoted from [{name}]({name}) section 2; the kit's model already holds a gate resistance of its own, so
+            these figures are an upper bound (its section 3):""")
+        return out + quote_table(tables, 1)
     out = para(f"The record's first table ({maker}, at commit {at}), quoted from [{name}]({name}):")
     return out + quote_table(tables, 0)
 
@@ -947,9 +949,9 @@ def main(argv=None):
     run = Path(a.run)
     draft = Path(a.draft)
     draft.parent.mkdir(parents=True, exist_ok=True)
+    draft_link = os.path.relpath(ROOT / CORE_PNG, draft.parent)
     try:
-        lines, missing, figs = build(run, fig_dir=draft.parent, png_prefix="",
-                                     core_link=os.path.relpath(ROOT / CORE_PNG, draft.parent))
+        lines, missing, figs = build(run, fig_dir=draft.parent, png_prefix="", core_link=draft_link)
     except DatasheetError as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
@@ -961,7 +963,7 @@ def main(argv=None):
             print(f"  - {m}", file=sys.stderr)
         return 1
     out = Path(a.out)
-    out.write_text(text)
+    out.write_text(text.replace(f"]({draft_link})", f"]({os.path.relpath(ROOT / CORE_PNG, out.parent)})"))
     for f in figs:
         (out.parent / f.name).write_bytes(f.read_bytes())
     print(f"written {out} and {', '.join(f.name for f in figs)}")

@@ -7,10 +7,9 @@ Used by the records (`make linearity`, `make touchstone`). The deck runs as sign
 the kit's models and the cells ahead of them (sienca/ngspice.py), the core from its extraction or schematic.
 """
 import re
-import subprocess
 from pathlib import Path
 
-from sienca import ngspice, trim
+from sienca import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
@@ -50,25 +49,3 @@ def run(bench, corner, core=None, params=None, tag=""):
     folder = ROOT / "build" / bench / f"{corner}{tag}"
     ngspice.run(hand_deck(bench, corner, core, params), folder, bench)
     return folder
-
-
-# ---------------------------------------------------------------- labels
-
-def core_choice(choice):
-    """(core netlist or None, label), as sienca/trim.py chooses it for every run by hand."""
-    return trim.core_choice(choice)
-
-
-def dirty(porcelain, root=ROOT):
-    """Whether `git status --porcelain` text shows a change; the worktree's own .venv link alone is none
-    (.gitignore's '.venv/' matches a folder, not a link)."""
-    venv_link = (Path(root) / ".venv").is_symlink()
-    return any(line.strip() and not (venv_link and line.strip() == "?? .venv") for line in porcelain.splitlines())
-
-
-def commit_label(root=ROOT):
-    """The short commit, with '+ uncommitted changes' when the tree is dirty."""
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout
-    head = git("rev-parse", "--short", "HEAD").strip()
-    return head + (" + uncommitted changes" if dirty(git("status", "--porcelain"), root) else "")

@@ -74,24 +74,13 @@ def bench_deck(bench, header_lines, code):
     return "\n".join([f"* {bench} bench, trim {code}"] + header_lines) + "\n" + text
 
 
-def printed_figures(text):
-    """'name = number' lines of a post function's output, as a dict (a repeated name keeps every value)."""
-    out = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if not m:
-            raise rf.MeasurementError(f"unparsed figure line: {line!r}")
-        out.setdefault(m.group(1), []).append(float(m.group(2)))
-    return out
-
-
 def run_bench(bench, header_lines, code, folder):
     """One plain bench at one code; its figures from sienca/post.py."""
     ngspice.run(bench_deck(bench, header_lines, code), folder, bench)
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
         post.BENCHES[bench](folder)
-    return printed_figures(buf.getvalue())
+    return post.read_figures(buf.getvalue())
 
 
 # ---------------------------------------------------------------- the model's pick

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sienca import bench, ngspice, post, rf
+from sienca import bench, crossings, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "linearity.md"
@@ -213,10 +213,10 @@ def main(argv=None):
     ap.add_argument("--out", default=str(DOC))
     a = ap.parse_args(argv)
     try:
-        core, core_label = bench.core_choice(a.core)
+        core, core_label = trim.core_choice(a.core)
     except FileNotFoundError as err:
         ap.error(str(err))
-    commit = bench.commit_label()
+    commit = crossings.commit_label()
     with ProcessPoolExecutor(max_workers=min(2, max(1, a.jobs))) as ex:
         results = list(ex.map(job, [(*j, core) for j in JOBS]))
     write_doc(results, a.out, commit, core_label)

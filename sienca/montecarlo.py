@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sienca import crossings, devices, rf, trim
+from sienca import crossings, devices, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "montecarlo"
@@ -84,15 +84,10 @@ def printed(folder, log="command.log"):
         text = path.read_text()
     except OSError as err:
         raise RecordError(f"{path}: {err}") from err
-    out = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if m:
-            try:
-                out.setdefault(m.group(1), []).append(float(m.group(2)))
-            except ValueError as err:
-                raise RecordError(f"{path}: not a number in {line!r}") from err
-    return out
+    try:
+        return post.read_figures(text, sentences=True)
+    except rf.MeasurementError as err:
+        raise RecordError(f"{path}: {err}") from err
 
 
 def one(figs, name, where):

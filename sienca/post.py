@@ -7,6 +7,7 @@ Any missing file, vector or window raises, so a bench that could not be measured
 """
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,23 @@ def say(name, value, fmt="{:.4g}"):
     if not math.isfinite(value):
         raise rf.MeasurementError(f"{name} is not finite: {value}")
     print(f"{name} = " + fmt.format(value))
+
+
+def read_figures(text, sentences=False):
+    """{name: [numbers]} of say()'s 'name = number' lines; any other line fails, or is left aside where the text
+    mixes figures with sentences (a command's log)."""
+    out = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if not m:
+            if sentences:
+                continue
+            raise rf.MeasurementError(f"unparsed figure line: {line!r}")
+        try:
+            out.setdefault(m.group(1), []).append(float(m.group(2)))
+        except ValueError as err:
+            raise rf.MeasurementError(f"not a number in {line!r}") from err
+    return out
 
 
 def at_freq(freq, values, f):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sienca import bench, ngspice, post, rf
+from sienca import bench, crossings, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = 100.0                                 # ohm, each port, differential
@@ -65,10 +65,10 @@ def main(argv=None):
     ap.add_argument("--dir", default=str(ROOT / "doc"))
     a = ap.parse_args(argv)
     try:
-        core, core_label = bench.core_choice(a.core)
+        core, core_label = trim.core_choice(a.core)
     except FileNotFoundError as err:
         ap.error(str(err))
-    commit = bench.commit_label()
+    commit = crossings.commit_label()
     with ProcessPoolExecutor(max_workers=2) as ex:
         results = list(ex.map(run, [(c, core) for c in CORNERS]))
     for corner, freq, z in results:

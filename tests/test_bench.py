@@ -40,13 +40,3 @@ def test_hand_deck_refuses_a_missing_include_or_control(tmp_path):
     bench.hand_deck("bad", "typical", path=bad)                  # no params: no control block needed
     with pytest.raises(KeyError):
         bench.hand_deck("iip3", "nokit")
-
-
-def test_dirty_tree(tmp_path):
-    (tmp_path / "venv").mkdir()
-    assert not bench.dirty("", tmp_path)
-    assert bench.dirty("?? .venv\n", tmp_path)                   # no link here: an untracked .venv counts
-    (tmp_path / ".venv").symlink_to(tmp_path / "venv")
-    assert not bench.dirty("?? .venv\n", tmp_path)               # the worktree's venv link
-    assert bench.dirty("?? .venv\n M sienca/rf.py\n", tmp_path)
-    assert bench.dirty("?? benches/new.sp\n", tmp_path)

@@ -4,14 +4,14 @@
 import numpy as np
 import pytest
 
-from sienca import board, crossings, model, ngspice, rf, trim
+from sienca import board, crossings, model, ngspice, post, rf, trim
 
 
-def test_printed_figures_keeps_repeats_and_fails_on_garble():
-    got = crossings.printed_figures("start_ratio = 0.9986\nstart_ratio = 1\npower_mw = 19.37\n")
+def test_read_figures_keeps_repeats_and_fails_on_garble():
+    got = post.read_figures("start_ratio = 0.9986\nstart_ratio = 1\npower_mw = 19.37\n")
     assert got == {"start_ratio": [0.9986, 1.0], "power_mw": [19.37]}
     with pytest.raises(rf.MeasurementError):
-        crossings.printed_figures("power_mw = 19.37\nSegmentation fault\n")
+        post.read_figures("power_mw = 19.37\nSegmentation fault\n")
 
 
 def test_bench_deck_sets_the_code_and_absolute_includes():

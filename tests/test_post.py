@@ -26,3 +26,12 @@ def test_ac_point_pick():
     assert post.at(p, p["v(x)"], 1.5e9) == 2
     with pytest.raises(rf.MeasurementError):
         post.at(p, p["v(x)"], 1.7e9)
+
+
+def test_read_figures_leaves_sentences_aside_only_when_asked():
+    text = "picked code 1111: least model NF\npicked_code = 15\nnf_max_db = 3.204\n"
+    assert post.read_figures(text, sentences=True) == {"picked_code": [15.0], "nf_max_db": [3.204]}
+    with pytest.raises(rf.MeasurementError):
+        post.read_figures(text)
+    with pytest.raises(rf.MeasurementError):
+        post.read_figures("nf_max_db = 3.2x\n", sentences=True)

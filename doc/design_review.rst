@@ -6,7 +6,7 @@ SIENCA design review table
 ========
 
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
-drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R34): the failing case, its severity, the fix
+drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R34) and of the last read of this change (R35): the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
 failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
 wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
@@ -202,3 +202,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - medium
      - None in the design yet: the specification states power at typical and 27 C at the largest code, without mismatch, and that row is met; a pick capped by supply current would give up NF (1111 reads 0.13 dB under 1000). Stated in the datasheet beside the power row.
      - doc/montecarlo.md (make montecarlo at 4035015).
+   * - R35
+     - Last read of the change (git diff b8bb039): the benches' 'name = number' lines had two parsers (crossings.printed_figures, strict, and montecarlo.printed, which skips a log's sentences); bench.py kept its own commit label with a special case for the worktrees' .venv link, a fix at the wrong depth, since .gitignore's '.venv/' did not match the link; bench.core_choice only called trim.core_choice.
+     - low
+     - One parser, post.read_figures (beside say(), which prints the lines), strict unless a log's sentences are allowed; .gitignore matches the link ('.venv'), and linearity and touchstone use crossings.commit_label and trim.core_choice. No figure moves.
+     - tests/test_post.py (sentences left aside only when asked, a garbled number fails), tests/test_crossings.py, tests/test_montecarlo.py; the clean-clone CI run at the final commit.

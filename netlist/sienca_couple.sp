@@ -14,10 +14,15 @@ XCXN gcgn inp cap_cmim w=20u l=20u
 *
 * ---------------------------------------------------------------- Cc: CS gates from the opposite input
 * k_c = Cc / (Cc + C_g,CS (1 + Miller))
-* Cc = 9.1 pF, 78 x 78 um: 9.2x the CS gate's 0.99 pF with Miller (make size), k_c about 0.9 (R3)
+* Cc = 9.1 pF: 9.2x the CS gate's 0.99 pF with Miller (make size), k_c about 0.9 (R3)
 * 5.1 pF: k_c 0.84, NF 0.13-0.15 dB worse at the hot corners (doc/attempts/nf.md)
-XCCP gcsp inn cap_cmim w=78u l=78u
-XCCN gcsn inp cap_cmim w=78u l=78u
+* two units a side, 55.15 x 55.15 um (3,042 um2): under MIM.g's 5,625 um2 and the model's 75 um (R40)
+* two units: 9.142 pF by the kit's C = 1.5 fF/um2 area + 0.04 fF/um edge, against 9.138 pF as one 78 x 78 um
+* repeated instances, no m: each unit its own draw; the sides interleaved when drawn
+XCCP0 gcsp inn cap_cmim w=55.15u l=55.15u
+XCCP1 gcsp inn cap_cmim w=55.15u l=55.15u
+XCCN0 gcsn inp cap_cmim w=55.15u l=55.15u
+XCCN1 gcsn inp cap_cmim w=55.15u l=55.15u
 *
 * ---------------------------------------------------------------- gate resistors: vbcg, vbcs to the gates
 * their noise current sees the low impedance of the coupling capacitor and the source

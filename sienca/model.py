@@ -422,6 +422,16 @@ def model_circuit(net, op, runs, temp_c, freq, injections=({}, {})):
     return circ
 
 
+def evaluate(net, op, runs, temp_c, freq):
+    """The model's Result at one operating point: runs are the AC runs of the trim deck, the differential one
+    first, then one with 1 A into each of net.gates where net.gates is not empty."""
+    injections = ({}, dict.fromkeys(net.gates.values(), 1.0))
+    circ = model_circuit(net, op, runs, temp_c, freq, injections)
+    res = solve(circ)
+    res.circuit = circ
+    return res
+
+
 # ---------------------------------------------------------------- figures of the AC run beside the model's
 def ac_y_lna(circ, run):
     """The macro's admittance at each input in the differential AC run: the source current less the board's."""

@@ -50,7 +50,8 @@ def say(name, value):
 
 def main(argv):
     p, folder = measure(argv)
-    res, circ = p["model"], p["circuit"]
+    res = p["model"]
+    circ = res.circuit
     freq = p["freq"]
     print(f"model at code {trim.NOMINAL} (the nominal code), against .noise of the same run")
     for f, tag in POINTS:

@@ -319,7 +319,7 @@ def coupling(op, ac, nmos, core, couple, wires, say):
     k_c = |v(gcsp) / v(inn)|.
     """
     c_x = cmim_capacitance(couple["XCXP"])
-    c_c = cmim_capacitance(couple["XCCP"])
+    c_c = sum(cmim_capacitance(dev) for name, dev in couple.items() if name.startswith("XCCP"))   # its units
     cg_w, cs_w = core["XM1"]["w"] * 1e6, core["XM3"]["w"] * 1e6
     c_g_cg = tables.at_vgs(nmos, op[("XM1", "vgs")], "cgg_w") * cg_w * 1e-15 + wires.get("gcgp", 0.0)
     k = c_x / (c_x + c_g_cg)
@@ -419,8 +419,8 @@ def main():
             if name not in core or "w" not in core[name]:
                 raise ValueError(f"sienca_core.sp has no {name} with a width")
         for name in ("XCXP", "XCCP"):
-            if name not in couple:
-                raise ValueError(f"sienca_couple.sp has no {name}")
+            if not any(n == name or n.startswith(name) and n[len(name):].isdigit() for n in couple):
+                raise ValueError(f"sienca_couple.sp has no {name} (or units {name}0, {name}1 ...)")
     except (OSError, ValueError) as err:
         print(f"size: {err}", file=sys.stderr)
         return 1

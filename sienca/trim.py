@@ -67,7 +67,7 @@ def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT /
             "setplot noise1",
             f"write trim_noise_{code}.raw all",
         ]
-        if net:
+        if drives:
             lines += [
                 "alter vsrc acmag=0",
                 *[f"alter idrv{k} acmag=1" for k in range(1, len(drives) + 1)],
@@ -98,9 +98,8 @@ def figures(folder, temp_c, groups, net=None, codes=CODES):
                          worst=worst, idd=-float(op["i(vdd)"][0].real), devices=devices.figures(groups, op),
                          ac=ac, noise=noise)
         if net:
-            se = rf.plot(rf.read_raw(folder / f"trim_acse_{code}.raw"), "ac analysis")
-            circ = model.model_circuit(net, op, [ac, se], temp_c, freq, ({}, dict.fromkeys(net.gates.values(), 1.0)))
-            out[code].update(circuit=circ, model=model.solve(circ))
+            runs = [ac] + ([rf.plot(rf.read_raw(folder / f"trim_acse_{code}.raw"), "ac analysis")] if net.gates else [])
+            out[code].update(model=model.evaluate(net, op, runs, temp_c, freq))
     return out
 
 

@@ -1,9 +1,11 @@
 * ==============================================================================================================
-* enable: gain settling after en rises, trim 1000
+* enable: gain settling after en rises, trim 0000 and 1111
 * ==============================================================================================================
-* settle_db = abs(G(1 us) - G_ac) (row enable: enable.settle_db): a bias that starts late, or never, leaves G(1 us)
-* at the off-state feedthrough, far from G_ac, whatever the later windows read.
-.param t3=1 t2=0 t1=0 t0=0
+* settle_db = abs(G(1 us) - G_ac) (row enable: enable.settle_db, the worse of the trim range's two ends, R38): a
+* bias that starts late, or never, leaves G(1 us) at the off-state feedthrough, far from G_ac, whatever the later
+* windows read.
+* trim 0000 first, then 1111 by alterparam
+.param t3=0 t2=0 t1=0 t0=0
 .param va=1m fa=1.5e9
 .include netlist/sienca.sp
 .include benches/fixture.inc
@@ -30,17 +32,31 @@ RSN   sn  inn 50
 .option method=trap
 *
 * ---------------------------------------------------------------- analyses
-* final value: the AC gain at 1.5 GHz at the operating point, same corner and trim 1000
+* final value: the AC gain at 1.5 GHz at the operating point, same corner and trim
 * transient: the gain in the 20 cycles ending 1 us after the edge (settle_db); also printed, the windows ending 1,
 * 3 and 4 us after the edge and the drift between the 3 us and 4 us windows
 * final_db = abs(G(4 us) - G_ac): the transient against .ac (integrator error or a slow settling tail)
 .control
 op
 ac lin 1 1.5e9 1.5e9
-write enable_ac.raw v(outp) v(outn)
+write enable_0000_ac.raw v(outp) v(outn)
 alter vens dc = 0
 save v(outp) v(outn) v(sp) v(sn) v(en)
 tran 20p 4.1u 0 50p
-write enable_tran.raw v(outp) v(outn) v(sp) v(sn) v(en)
+write enable_0000_tran.raw v(outp) v(outn) v(sp) v(sn) v(en)
+* trim 1111: reset restores VENS
+destroy all
+alterparam t3=1
+alterparam t2=1
+alterparam t1=1
+alterparam t0=1
+reset
+op
+ac lin 1 1.5e9 1.5e9
+write enable_1111_ac.raw v(outp) v(outn)
+alter vens dc = 0
+save v(outp) v(outn) v(sp) v(sn) v(en)
+tran 20p 4.1u 0 50p
+write enable_1111_tran.raw v(outp) v(outn) v(sp) v(sn) v(en)
 .endc
 .end

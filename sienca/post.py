@@ -81,43 +81,73 @@ def ac(folder):
     say("out_dc_v", float(op["v(outp)"][0].real))
 
 
-def stab_z(folder):
-    """(freq, Z): the stab deck's two-port, Z (N, 2, 2) from its two AC runs."""
-    p1 = rf.plot(rf.read_raw(folder / "stab_p1.raw"), "ac analysis")
-    p2 = rf.plot(rf.read_raw(folder / "stab_p2.raw"), "ac analysis")
+ENDS = ("0000", "1111")                   # the trim range's ends: stab and enable judge the worse (R38)
+
+
+def stab_z(folder, code):
+    """(freq, Z): the stab deck's two-port at one trim code, Z (N, 2, 2) from its two AC runs."""
+    p1 = rf.plot(rf.read_raw(folder / f"stab_{code}_p1.raw"), "ac analysis")
+    p2 = rf.plot(rf.read_raw(folder / f"stab_{code}_p2.raw"), "ac analysis")
     freq = rf.frequency(p1)
     if not np.array_equal(freq, rf.frequency(p2)):
-        raise rf.MeasurementError("the two stab runs have different frequencies")
+        raise rf.MeasurementError(f"the two stab runs at {code} have different frequencies")
     return freq, rf.z_from_runs(p1, p2)
 
 
+def worse(values, how):
+    """(code, value) of the worse end: {code: value}, how 'min' or 'max'."""
+    pick = min if how == "min" else max
+    code = pick(values, key=values.get)
+    return code, values[code]
+
+
 def stab(folder):
-    freq, z = stab_z(folder)
-    mu = rf.mu_from_z(z)
-    say("mu_min", rf.worst(mu, "min"))
-    say("mu_min_at_ghz", float(freq[int(np.argmin(mu))]) / 1e9)
+    mu, at_ghz = {}, {}
+    for code in ENDS:
+        freq, z = stab_z(folder, code)
+        m = rf.mu_from_z(z)
+        mu[code], at_ghz[code] = rf.worst(m, "min"), float(freq[int(np.argmin(m))]) / 1e9
+    code, value = worse(mu, "min")
+    say("mu_min", value)
+    say("mu_min_at_ghz", at_ghz[code])
+    say("mu_min_code", int(code, 2))
+    for c in ENDS:
+        say(f"mu_min_{c}", mu[c])
 
 
-def enable(folder, edge=0.1e-6):
-    """settle_db = |G(1 us) - G_ac|: the tone's gain in the 20 cycles ending 1 us after the edge against the AC gain
-    at the started operating point (same corner, trim). The tone's EMF is read from the same run, v(sp, sn)."""
-    sweep = rf.plot(rf.read_raw(folder / "enable_ac.raw"), "ac analysis")
-    g_ac = float(at(sweep, rf.gain_db(sweep), F_RF))
-    tran = rf.plot(rf.read_raw(folder / "enable_tran.raw"), "transient")
+def enable_gains(folder, code, edge=0.1e-6):
+    """{ac, 1, 3, 4}: the AC gain at the started operating point and the tone's gain in the 20 cycles ending 1, 3 and
+    4 us after the edge, dB, at one trim code. The tone's EMF is read from the same run, v(sp, sn)."""
+    sweep = rf.plot(rf.read_raw(folder / f"enable_{code}_ac.raw"), "ac analysis")
+    g = {"ac": float(at(sweep, rf.gain_db(sweep), F_RF))}
+    tran = rf.plot(rf.read_raw(folder / f"enable_{code}_tran.raw"), "transient")
     t = tran["time"].real
     out = (tran["v(outp)"] - tran["v(outn)"]).real
     emf = (tran["v(sp)"] - tran["v(sn)"]).real
-    g = {}
     for us in (1, 3, 4):
         t_end = edge + us * 1e-6
         g[us] = 20 * math.log10(rf.tone_amplitude(t, out, F_RF, t_end) / (rf.tone_amplitude(t, emf, F_RF, t_end) / 2))
-    say("settle_db", abs(g[1] - g_ac))
-    say("gain_ac_db", g_ac)
-    say("gain_1us_db", g[1])
-    say("gain_3us_db", g[3])
-    say("gain_4us_db", g[4])
-    say("drift_db", abs(g[3] - g[4]))
-    say("final_db", abs(g[4] - g_ac))
+    return g
+
+
+def enable(folder):
+    """settle_db = |G(1 us) - G_ac| and final_db = |G(4 us) - G_ac|, each the worse of codes 0000 and 1111: the tone's
+    gain against the AC gain at the started operating point (same corner, same code); each code's figures too."""
+    g = {code: enable_gains(folder, code) for code in ENDS}
+    settle = {c: abs(g[c][1] - g[c]["ac"]) for c in ENDS}
+    final = {c: abs(g[c][4] - g[c]["ac"]) for c in ENDS}
+    code, value = worse(settle, "max")
+    say("settle_db", value)
+    say("settle_code", int(code, 2))
+    say("final_db", worse(final, "max")[1])
+    for c in ENDS:
+        say(f"settle_{c}_db", settle[c])
+        say(f"final_{c}_db", final[c])
+        say(f"gain_ac_{c}_db", g[c]["ac"])
+        say(f"gain_1us_{c}_db", g[c][1])
+        say(f"gain_3us_{c}_db", g[c][3])
+        say(f"gain_4us_{c}_db", g[c][4])
+        say(f"drift_{c}_db", abs(g[c][3] - g[c][4]))
 
 
 def supply(folder):

@@ -13,6 +13,7 @@ from sienca import bench, crossings, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = 100.0                                 # ohm, each port, differential
+CODE = "1111"                              # of the stab bench's two codes: the code held at typical
 CORNERS = {
     "typical": "the nominal corner",
     "fast": "the corner of worst NF: the nf row, 3.327 dB at fast (README, signoff run at 2995e5b)",
@@ -29,7 +30,7 @@ def comment_lines(corner, commit, core_label, freq, z):
     mu = rf.mu_from_z(z, Z0)
     return [
         f"SIENCA differential two-port, corner {corner} ({process}, {vdd:g} V, {temp:g} C, {passives}), "
-        f"trim 1000: {CORNERS[corner]}",
+        f"trim {CODE}: {CORNERS[corner]}",
         f"Made by `make touchstone` (sienca/touchstone.py) at commit {commit}, generated: do not edit",
         "Bench benches/stab.sp by hand (sienca/bench.py): two AC runs, 1 A differential into each port, Z-parameters;",
         f"S by scikit-rf at {Z0:g} ohm at each port (differential)",
@@ -56,7 +57,7 @@ def write(freq, z, path, lines):
 def run(args):
     corner, core = args
     folder = bench.run("stab", corner, core, tag="_ext" if core else "")
-    return corner, *post.stab_z(folder)
+    return corner, *post.stab_z(folder, CODE)
 
 
 def main(argv=None):

@@ -5,6 +5,7 @@
 noise share one mismatch draw (R12); the noise model (sienca/model.py) picks the code."""
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,32 +16,66 @@ from sienca.post import at_freq
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [format(c, "04b") for c in range(16)]
 NOMINAL = "1000"           # the nominal code
-HEADROOM_MIN = 50.0        # mV over V_DSsat that every one of M1-M8 keeps at a code the pick may take (R6)
+LOWEST, HIGHEST = CODES[0], CODES[-1]
+HEADROOM_MIN = 50.0        # mV over V_DSsat of M1-M8: rows headroom, headroom_low_supply
 F_PICK = 1.5e9             # Hz, the pick's frequency (row trim_pick)
 BAND = (0.8e9, 2.5e9, 18)  # lin sweep: 0.1 GHz steps
 WRITE_ARGS = 400           # vectors a write command takes (ngspice 45: 600 pass, 1,000 give 'too many args')
 
+# ---------------------------------------------------------------- the trim procedure at test
+# the test condition: the die's own process and passives, 1.2 V, 27 C; a tester reads the supply current
+TEST_VDD, TEST_TEMP = 1.2, 27.0
+# I_MAX: the supply-current cap of a code at the test condition (doc/datasheet.md, section on the trim)
+#   power: 20 mW at 1.2 V is 16.67 mA; 16.5 mA leaves 1 % for the tester's current reading
+I_MAX = 16.5e-3            # A
+
 
 class NoCodeError(RuntimeError):
-    """No trim code keeps every one of M1-M8 HEADROOM_MIN over V_DSsat."""
+    """No trim code draws at most I_MAX at the test condition."""
 
 
-def probe_chunks(groups, net=None):
-    """The device probes of the groups and the model's (net), in writes of WRITE_ARGS vectors
-    (trim_op_CODE_K.raw, K from 0)."""
-    probes = list(dict.fromkeys(devices.probes(groups) + (net.probes() if net else [])))
+@dataclass
+class Phase:
+    """One pass over the codes in a run: tag, supply and temperature (None: the header's own), and what it takes:
+    the model's operating point and AC runs, or the transistors' noise and device figures."""
+    tag: str
+    vdd: float = None
+    temp: float = None
+    model: bool = False
+    noise: bool = True
+
+
+def test_phase():
+    return Phase("test", TEST_VDD, TEST_TEMP, model=True, noise=False)
+
+
+def probe_chunks(vectors):
+    """Operating-point vectors in writes of WRITE_ARGS (trim_op_TAG_CODE_K.raw, K from 0)."""
+    probes = list(dict.fromkeys(vectors))
     return [probes[i:i + WRITE_ARGS] for i in range(0, len(probes), WRITE_ARGS)]
 
 
-def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT / "netlist" / "sienca.sp"):
-    """The trim deck; params {name: value} are set by alterparam before the first code (a record's L_IN, say).
-    With net (model.Netlist) it also writes the model's operating point and a second AC run, 1 A into each
-    coupled gate net (IDRV1-4) and the source's EMF at 0: the two drives that the couplings need."""
+def phase_probes(phase, groups, net=None, extra=()):
+    """The op vectors of a phase: the model's (net) where it takes the model, the devices' where it takes noise."""
+    out = []
+    if phase.model and net:
+        out += net.probes()
+    if phase.noise:
+        out += devices.probes(groups) + list(extra)
+    return out
+
+
+def deck(header_includes, groups, phases, params=None, net=None, codes=CODES, top=ROOT / "netlist" / "sienca.sp",
+         extra=()):
+    """The trim deck: each phase sets its supply (alterparam vdd) and temperature (option temp, after each reset)
+    and runs every code: op, AC and, as the phase asks, .noise; with the model (net) also its operating point and,
+    where net.gates is not empty, a second AC run with 1 A into each of them and the source's EMF at 0. params
+    {name: value} are set by alterparam before the first code (a record's L_IN, say). One run: every phase shares
+    one mismatch draw (R12)."""
     f0, f1, n = BAND
-    chunks = probe_chunks(groups, net)
-    drives = list(net.gates.values()) if net else []              # 1 A each in the couplings' AC run
+    drives = list(net.gates.values()) if net else []
     ac_vectors = " ".join(net.ac_vectors() if net else ["v(inp) v(inn) v(outp) v(outn) i(vsrc)"])
-    lines = ["* SIENCA trim bench: 16 codes, one run"] + header_includes + [
+    lines = ["* SIENCA trim bench: 16 codes a phase, one run"] + header_includes + [
         f".include {top}",
         ".param t3=1 t2=0 t1=0 t0=0",
         ".param va=0 fa=1.5e9 vb=0 fb=1.51e9",
@@ -53,65 +88,82 @@ def deck(header_includes, groups, params=None, net=None, codes=CODES, top=ROOT /
         ".control",
         *[f"alterparam {k}={v}" for k, v in (params or {}).items()],
     ]
-    for code in codes:
-        lines += [
-            "destroy all",                    # so that this code's noise plot is noise1 again
-            *[f"alterparam t{3 - i}={b}" for i, b in enumerate(code)],   # one parameter per alterparam
-            "reset",
-            "op",
-            f"write trim_op_{code}.raw i(vdd)",
-            *[f"write trim_op_{code}_{k}.raw {' '.join(c)}" for k, c in enumerate(chunks)],
-            f"ac lin {n} {f0} {f1}",
-            f"write trim_ac_{code}.raw {ac_vectors}",
-            f"noise v(outp,outn) vsrc lin {n} {f0} {f1} 1",
-            "setplot noise1",
-            f"write trim_noise_{code}.raw all",
-        ]
-        if drives:
+    for ph in phases:
+        chunks = probe_chunks(phase_probes(ph, groups, net, extra))
+        for code in codes:
+            name = f"{ph.tag}_{code}"
             lines += [
-                "alter vsrc acmag=0",
-                *[f"alter idrv{k} acmag=1" for k in range(1, len(drives) + 1)],
+                "destroy all",                    # so that this code's noise plot is noise1 again
+                *[f"alterparam t{3 - i}={b}" for i, b in enumerate(code)],   # one parameter per alterparam
+                *([f"alterparam vdd={ph.vdd:g}"] if ph.vdd is not None else []),
+                "reset",
+                *([f"option temp={ph.temp:g}"] if ph.temp is not None else []),   # reset restores .temp
+                "op",
+                f"write trim_op_{name}.raw i(vdd)",
+                *[f"write trim_op_{name}_{k}.raw {' '.join(c)}" for k, c in enumerate(chunks)],
                 f"ac lin {n} {f0} {f1}",
-                f"write trim_acse_{code}.raw {ac_vectors}",
-                *[f"alter idrv{k} acmag=0" for k in range(1, len(drives) + 1)],
-                "alter vsrc acmag=1",
+                f"write trim_ac_{name}.raw {ac_vectors}",
             ]
+            if ph.noise:
+                lines += [f"noise v(outp,outn) vsrc lin {n} {f0} {f1} 1", "setplot noise1",
+                          f"write trim_noise_{name}.raw all"]
+            if ph.model and drives:
+                lines += [
+                    "alter vsrc acmag=0",
+                    *[f"alter idrv{k} acmag=1" for k in range(1, len(drives) + 1)],
+                    f"ac lin {n} {f0} {f1}",
+                    f"write trim_acse_{name}.raw {ac_vectors}",
+                    *[f"alter idrv{k} acmag=0" for k in range(1, len(drives) + 1)],
+                    "alter vsrc acmag=1",
+                ]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def figures(folder, temp_c, groups, net=None, codes=CODES):
-    """Per code: NF, gain and S11 over the band (dB), the least headroom of M1-M8 (mV) and its device, the
-    supply current (A), each device group's operating point (devices.figures), and with net the model's circuit
-    ('circuit') and result ('model')."""
-    out, n_chunks = {}, len(probe_chunks(groups, net))
-    for code in codes:
-        op = rf.plot(rf.read_raw(folder / f"trim_op_{code}.raw"), "operating point")
-        for k in range(n_chunks):
-            op.vectors.update(rf.plot(rf.read_raw(folder / f"trim_op_{code}_{k}.raw"), "operating point").vectors)
-        ac = rf.plot(rf.read_raw(folder / f"trim_ac_{code}.raw"), "ac analysis")
-        noise = rf.plot(rf.read_raw(folder / f"trim_noise_{code}.raw"), "noise spectral density")
-        freq, nf = rf.noise_figure_db(noise, temp_c=temp_c)
-        if not np.allclose(freq, rf.frequency(ac)):
-            raise rf.MeasurementError(f"code {code}: AC and noise frequencies differ")
-        headroom, worst = devices.headroom_mv(groups, op)
-        out[code] = dict(freq=freq, nf=nf, gain=rf.gain_db(ac), s11=rf.s11_db(rf.zin(ac)), headroom=headroom,
-                         worst=worst, idd=-float(op["i(vdd)"][0].real), devices=devices.figures(groups, op),
-                         ac=ac, noise=noise)
-        if net:
-            runs = [ac] + ([rf.plot(rf.read_raw(folder / f"trim_acse_{code}.raw"), "ac analysis")] if net.gates else [])
-            out[code].update(model=model.evaluate(net, op, runs, temp_c, freq))
+def figures(folder, phases, temp_c, groups, net=None, codes=CODES, extra=()):
+    """{phase tag: {code: figures}}: the supply current (A), the AC run and its band gain and S11 (dB); with noise,
+    NF over the band (dB), the least headroom of M1-M8 (mV) and its device, each device group's operating point
+    (devices.figures) and the op vectors ('op'); with the model, its Result ('model'). temp_c: the header's
+    temperature, for a phase that keeps it."""
+    out = {}
+    for ph in phases:
+        t = ph.temp if ph.temp is not None else temp_c
+        n_chunks = len(probe_chunks(phase_probes(ph, groups, net, extra)))
+        out[ph.tag] = {}
+        for code in codes:
+            name = f"{ph.tag}_{code}"
+            op = rf.plot(rf.read_raw(folder / f"trim_op_{name}.raw"), "operating point")
+            for k in range(n_chunks):
+                op.vectors.update(rf.plot(rf.read_raw(folder / f"trim_op_{name}_{k}.raw"),
+                                          "operating point").vectors)
+            ac = rf.plot(rf.read_raw(folder / f"trim_ac_{name}.raw"), "ac analysis")
+            freq = rf.frequency(ac)
+            f = dict(freq=freq, gain=rf.gain_db(ac), s11=rf.s11_db(rf.zin(ac)), idd=-float(op["i(vdd)"][0].real),
+                     ac=ac, op=op, temp=t)
+            if ph.noise:
+                noise = rf.plot(rf.read_raw(folder / f"trim_noise_{name}.raw"), "noise spectral density")
+                nf_freq, nf = rf.noise_figure_db(noise, temp_c=t)
+                if not np.allclose(nf_freq, freq):
+                    raise rf.MeasurementError(f"{name}: AC and noise frequencies differ")
+                headroom, worst = devices.headroom_mv(groups, op)
+                f.update(nf=nf, noise=noise, headroom=headroom, worst=worst, devices=devices.figures(groups, op))
+            if ph.model and net:
+                runs = [ac] + ([rf.plot(rf.read_raw(folder / f"trim_acse_{name}.raw"), "ac analysis")]
+                               if net.gates else [])
+                f["model"] = model.evaluate(net, op, runs, t, freq)
+            out[ph.tag][code] = f
     return out
 
 
-def pick(fig):
-    """The code of least model NF at F_PICK among the codes that keep HEADROOM_MIN (mV) on every one of M1-M8;
-    NoCodeError where none does (never a fallback code)."""
-    allowed = [c for c in fig if fig[c]["headroom"] >= HEADROOM_MIN]
+def pick(test):
+    """The code held by the die: the least model NF at F_PICK among the codes whose supply current at the test
+    condition is at most I_MAX (test: {code: figures of the test phase}); NoCodeError where none is (never a
+    fallback code)."""
+    allowed = [c for c in test if test[c]["idd"] <= I_MAX]
     if not allowed:
-        least = max(fig, key=lambda c: fig[c]["headroom"])
-        raise NoCodeError(f"no trim code keeps {HEADROOM_MIN:g} mV over V_DSsat on M1-M8: the most is "
-                          f"{fig[least]['headroom']:.4g} mV at code {least} ({fig[least]['worst'][1:]})")
-    predicted = {c: at(fig[c]["freq"], fig[c]["model"].nf_db, F_PICK) for c in allowed}
+        least = min(test, key=lambda c: test[c]["idd"])
+        raise NoCodeError(f"no trim code draws at most {1e3 * I_MAX:g} mA at the test condition ({TEST_VDD:g} V, "
+                          f"{TEST_TEMP:g} C): the least is {1e3 * test[least]['idd']:.4g} mA at code {least}")
+    predicted = {c: at(test[c]["freq"], test[c]["model"].nf_db, F_PICK) for c in allowed}
     best = min(predicted, key=predicted.get)
     return best, predicted[best]
 
@@ -126,14 +178,29 @@ def cell_files(includes):
     return [f for f in files if Path(f) != ngspice.STDCELL_SPICE]
 
 
-def measure(includes, core_netlist, folder, temp_c, params=None, codes=CODES, with_model=True,
-            top=ROOT / "netlist" / "sienca.sp"):
-    """One run of the codes with the model and cell includes given; M1-M8 found in core_netlist (the file that
+def run_phases(includes, core_netlist, folder, temp_c, phases, params=None, codes=CODES,
+               top=ROOT / "netlist" / "sienca.sp", extra=()):
+    """One run of the phases with the model and cell includes given; M1-M8 found in core_netlist (the file that
     holds the sienca_core the run simulates). Returns figures() of the run."""
     groups = devices.core_groups(core_netlist)
-    net = model.netlist_for_run(cell_files(includes), groups, top) if with_model else None
-    ngspice.run(deck(includes, groups, params, net, codes, top), folder, "trim")
-    return figures(folder, temp_c, groups, net, codes)
+    net = model.netlist_for_run(cell_files(includes), groups, top) if any(p.model for p in phases) else None
+    ngspice.run(deck(includes, groups, phases, params, net, codes, top, extra), folder, "trim")
+    return figures(folder, phases, temp_c, groups, net, codes, extra)
+
+
+def measure(includes, core_netlist, folder, temp_c, params=None, codes=CODES, with_model=True,
+            top=ROOT / "netlist" / "sienca.sp"):
+    """The codes at the header's own supply and temperature, with the model where asked: {code: figures}."""
+    phase = Phase("corner", model=with_model, noise=True)
+    return run_phases(includes, core_netlist, folder, temp_c, [phase], params, codes, top)["corner"]
+
+
+def measure_trim(includes, core_netlist, folder, vdd, temp_c, params=None, top=ROOT / "netlist" / "sienca.sp",
+                 extra=()):
+    """The trim procedure in one run: the 16 codes at the test condition (the pick), then at the corner's own vdd
+    and temp (the figures judged at the held code). {'test': {code: ...}, 'corner': {code: ...}}."""
+    phases = [test_phase(), Phase("corner", vdd, temp_c, model=False, noise=True)]
+    return run_phases(includes, core_netlist, folder, temp_c, phases, params, CODES, top, extra)
 
 
 EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.merged.spice"   # written by `make extract`
@@ -159,52 +226,83 @@ def hand_inputs(corner, core=None, tag=""):
     return includes, core, ROOT / "build" / "trim" / (corner + tag), ngspice.CORNERS[corner][2]
 
 
+def hand_corner(argv):
+    return next((a for a in argv if not a.startswith("-")), "typical")
+
+
 def by_hand(argv):
-    """`python -m sienca.trim CORNER [--extracted]`."""
-    corner = next((a for a in argv if not a.startswith("-")), "typical")
+    """`python -m sienca.trim CORNER [--extracted]`: hand_inputs() of that corner."""
     core, _ = core_choice("extracted" if "--extracted" in argv else "schematic")
-    return hand_inputs(corner, core, "_extracted" if core else "")
+    return hand_inputs(hand_corner(argv), core, "_extracted" if core else "")
 
 
-def main(argv):
-    if "SIGNOFF_HEADER" in os.environ:
-        includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                    f".include {ngspice.STDCELL_SPICE}"]   # the kit's sg13g2_buf_1 of the fixture
-        fig = measure(includes, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
-                      float(os.environ["SIGNOFF_TEMP"]))
-    else:
-        fig = measure(*by_hand(argv))
-    nf15 = {code: at(f["freq"], f["nf"], F_PICK) for code, f in fig.items()}
+def signoff_inputs():
+    """(includes, core netlist, folder, vdd, temp) of a run under signoff (its header, netlist and corner)."""
+    env = os.environ
+    includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                f".include {ngspice.STDCELL_SPICE}"]   # the kit's sg13g2_buf_1 of the fixture
+    return (includes, env["SIGNOFF_NETLIST"], Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"]),
+            float(env["SIGNOFF_TEMP"]))
+
+
+def report(fig, vdd, temp_c):
+    """The trim command's lines: the test run (each code's current and predicted NF, the held code), then the
+    corner's figures at the held code. NoCodeError where no code qualifies."""
+    test, corner = fig["test"], fig["corner"]
+    print(f"test condition: the run's process and passives at {TEST_VDD:g} V and {TEST_TEMP:g} C; "
+          f"I_max {1e3 * I_MAX:g} mA")
+    for code in CODES:
+        print(f"test_idd_code_{code}_ma = {1e3 * test[code]['idd']:.4g}")
+        print(f"model_nf_code_{code}_db = {at(test[code]['freq'], test[code]['model'].nf_db, F_PICK):.4g}")
+    held, predicted = pick(test)
+    print(f"held code {held}: least model NF at 1.5 GHz among the codes that draw at most {1e3 * I_MAX:g} mA "
+          "at the test condition")
+    print(f"held_code = {int(held, 2)}")
+    print(f"i_max_ma = {1e3 * I_MAX:.4g}")
+    print(f"test_idd_held_ma = {1e3 * test[held]['idd']:.4g}")
+    print(f"test_power_held_mw = {1e3 * TEST_VDD * test[held]['idd']:.4g}")
+    print(f"model_nf_held_db = {predicted:.4g}")
+    print(f"corner condition: {vdd:g} V, {temp_c:g} C, code {held} held")
+    nf15 = {code: at(f["freq"], f["nf"], F_PICK) for code, f in corner.items()}
     for code in CODES:
         print(f"nf_code_{code}_db = {nf15[code]:.4g}")
-        print(f"model_nf_code_{code}_db = {at(fig[code]['freq'], fig[code]['model'].nf_db, F_PICK):.4g}")
-        print(f"headroom_code_{code}_mv = {fig[code]['headroom']:.4g}")
-        print(f"idd_code_{code}_ma = {1e3 * fig[code]['idd']:.4g}")
-    picked, predicted = pick(fig)
-    p = fig[picked]
-    steps = [fig[b]["idd"] - fig[a]["idd"] for a, b in zip(CODES, CODES[1:])]
-    print(f"picked code {picked}: least model NF at 1.5 GHz among the codes with {HEADROOM_MIN:g} mV of headroom")
-    print(f"picked_code = {int(picked, 2)}")
-    print(f"model_nf_picked_db = {predicted:.4g}")
+        print(f"headroom_code_{code}_mv = {corner[code]['headroom']:.4g}")
+        print(f"idd_code_{code}_ma = {1e3 * corner[code]['idd']:.4g}")
+    p = corner[held]
     print(f"nf_max_db = {rf.worst(p['nf'], 'max'):.4g}")
     print(f"gain_min_db = {rf.worst(p['gain'], 'min'):.4g}")
     print(f"s11_max_db = {rf.worst(p['s11'], 'max'):.4g}")
     for f, name in ((0.8e9, "0p8"), (1.5e9, "1p5"), (2.5e9, "2p5")):
         print(f"nf_{name}_db = {at(p['freq'], p['nf'], f):.4g}")
-    print(f"headroom_picked_mv = {p['headroom']:.4g}")
-    print(f"least headroom at code {picked}: {p['worst'][1:]}")
-    print(f"headroom_mv = {fig[NOMINAL]['headroom']:.4g}")
-    print(f"least headroom at code {NOMINAL}: {fig[NOMINAL]['worst'][1:]}")
+    print(f"headroom_mv = {p['headroom']:.4g}")
+    print(f"least headroom at code {held}: {p['worst'][1:]}")
     for name, d in p["devices"].items():
         print(f"{name[1:].lower()}_gm_ms = {1e3 * d['gm']:.4g}")
         print(f"{name[1:].lower()}_ids_ma = {1e3 * d['ids']:.4g}")
         print(f"{name[1:].lower()}_headroom_mv = {1e3 * d['headroom']:.4g}")
     print(f"idd_ma = {1e3 * p['idd']:.4g}")
+    print(f"power_mw = {1e3 * vdd * p['idd']:.4g}")
+    steps = [corner[b]["idd"] - corner[a]["idd"] for a, b in zip(CODES, CODES[1:])]
     print(f"idd_step_min_ma = {1e3 * rf.worst(steps, 'min'):.4g}")
-    print(f"nf_gap_db = {nf15[picked] - min(nf15.values()):.4g}")
+    print(f"nf_gap_db = {nf15[held] - min(nf15.values()):.4g}")
     best = min(nf15, key=nf15.get)
-    print(f"least transistor NF at 1.5 GHz of the 16 codes: code {best}")
+    print(f"least transistor NF at 1.5 GHz of the 16 codes at the corner: code {best}")
+    return held
+
+
+def main(argv):
+    if "SIGNOFF_HEADER" in os.environ:
+        includes, core, folder, vdd, temp_c = signoff_inputs()
+    else:
+        includes, core, folder, temp_c = by_hand(argv)
+        vdd = ngspice.CORNERS[hand_corner(argv)][1]
+    try:
+        report(measure_trim(includes, core, folder, vdd, temp_c), vdd, temp_c)
+    except NoCodeError as err:
+        print(f"trim: {err}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main(sys.argv[1:]))

@@ -29,19 +29,20 @@ CROSSINGS = {
     "sf_1v2_27c_typ":   ("sf", 1.2,  27,  "typ"),
     "fs_1v2_27c_typ":   ("fs", 1.2,  27,  "typ"),
 }
-CODES = ("1000", "1111")
+TOP = "1111"           # the top code, run beside the held one (the power row's code)
 
-# judged at every crossing: the specification's rows nf, gain, s11, startup and pd_current (limits read from
-# signoff/sienca.limits.toml), the plan's headroom at the nominal code 1000, and the model's pick (trim.pick:
-# its code's nf, gain, s11 and headroom; a crossing where no code keeps the headroom misses the pick)
-# printed only: 1111's headroom; power (a limit at typical and 27 C only)
+# judged at every crossing, at the code the trim holds there (trim.pick at the crossing's own test condition,
+# 1.2 V and 27 C with its process and passives): the specification's rows nf, gain, s11, trim_pick, startup and
+# pd_current (limits read from signoff/sienca.limits.toml) and the headroom of M1-M8; startup and pd_current also
+# at 1111. A crossing where no code qualifies misses the pick. Printed only: 1111's NF, gain, S11 and headroom;
+# power (a limit at typical and 27 C only)
 HEADROOM_MIN_MV = trim.HEADROOM_MIN    # V_DS - V_DSsat of M1-M8, at least 50 mV
 
 
 def spec_limits(path=ROOT / "signoff" / "sienca.limits.toml"):
     """(min, max) of each [[spec]] row of the limits file, by name (None where a side has no limit)."""
     rows = {r["name"]: (r.get("min"), r.get("max")) for r in tomllib.loads(Path(path).read_text())["spec"]}
-    for name in ("nf", "gain", "s11", "startup", "pd_current"):
+    for name in ("nf", "gain", "s11", "startup", "pd_current", "trim_pick"):
         if name not in rows:
             raise KeyError(f"{path}: no [[spec]] row {name}")
     return rows
@@ -53,6 +54,7 @@ GAIN_MIN_DB = LIMITS["gain"][0]
 S11_MAX_DB = LIMITS["s11"][1]
 START_RATIO = LIMITS["startup"]
 PD_MAX_UA = LIMITS["pd_current"][1]
+GAP_MAX_DB = LIMITS["trim_pick"][1]
 
 
 # ---------------------------------------------------------------- decks
@@ -83,23 +85,27 @@ def run_bench(bench, header_lines, code, folder):
     return post.read_figures(buf.getvalue())
 
 
-# ---------------------------------------------------------------- the model's pick
+# ---------------------------------------------------------------- the held code
 def code_figures(f):
-    """One code of a trim run (trim.figures): transistor NF max and at F_PICK, gain min and S11 max over the
-    band (dB), the least headroom (mV, device), the supply current (mA)."""
+    """One code of a trim run's corner phase (trim.figures): transistor NF max and at F_PICK, gain min and S11 max
+    over the band (dB), the least headroom (mV, device), the supply current (mA)."""
     return dict(nf_max_db=rf.worst(f["nf"], "max"), nf_pick_db=trim.at(f["freq"], f["nf"], trim.F_PICK),
                 gain_min_db=rf.worst(f["gain"], "min"), s11_max_db=rf.worst(f["s11"], "max"),
                 headroom=(f["headroom"], f["worst"][1:]), idd_ma=1e3 * f["idd"])
 
 
-def pick_figures(fig):
-    """The model's pick of a trim run (trim.pick): its code, predicted NF at F_PICK and code_figures();
-    {'error': NoCodeError's reason} where no code keeps the headroom (never a fallback code)."""
+def held_figures(fig):
+    """The code a die holds (trim.pick on the test phase) with its predicted NF, its supply current at the test
+    condition, code_figures() at the corner and the NF gap to the best of the 16 codes there (row trim_pick);
+    {'error': NoCodeError's reason} where no code qualifies (never a fallback code)."""
     try:
-        code, predicted = trim.pick(fig)
+        code, predicted = trim.pick(fig["test"])
     except trim.NoCodeError as err:
         return {"error": str(err)}
-    return dict(code=code, model_nf_db=predicted, **code_figures(fig[code]))
+    corner = fig["corner"]
+    nf15 = {c: trim.at(f["freq"], f["nf"], trim.F_PICK) for c, f in corner.items()}
+    return dict(code=code, model_nf_db=predicted, test_idd_ma=1e3 * fig["test"][code]["idd"],
+                nf_gap_db=nf15[code] - min(nf15.values()), **code_figures(corner[code]))
 
 
 # ---------------------------------------------------------------- one crossing
@@ -107,41 +113,50 @@ TRIM_ERRORS = (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, de
                model.ModelError, OSError)
 
 
+def bench_figures(bench, header_lines, code, folder):
+    """The supply or off bench's figures at one code: start ratios and power, or power-down current and level."""
+    got = run_bench(bench, header_lines, code, folder)
+    if bench == "supply":
+        if len(got["start_ratio"]) != 2:
+            raise rf.MeasurementError(f"{len(got['start_ratio'])} start ratios printed, not 2")
+        return dict(start_ratio=got["start_ratio"], power_mw=got["power_mw"][0])
+    return dict(pd_ua=got["idd_ua"][0], out_off_v=got["out_off_v"][0])
+
+
 def run_crossing(crossing, folder, core=None):
-    """Every bench of one crossing. Returns a dict of figures by code, the model's pick ('pick', absent where the
-    trim run gave no figures), and the errors of benches that could not run or be measured (a bench that fails
-    is recorded, never skipped)."""
+    """Every bench of one crossing: the trim procedure (the held code, 'held'; {'error': ...} where no code
+    qualifies, absent where the trim run gave no figures), each code's headroom, test current and model NF, and
+    the supply and off benches at the held code and at 1111. Benches that could not run or be measured are listed
+    in 'errors' (recorded, never skipped)."""
     header_lines = includes(crossing, core)
-    temp_c = CROSSINGS[crossing][2]
-    result = {"crossing": crossing, "codes": {c: {} for c in CODES}, "errors": [], "headroom_codes": {},
-              "model_nf_codes": {}}
+    _, vdd, temp_c, _ = CROSSINGS[crossing]
+    result = {"crossing": crossing, "codes": {TOP: {}}, "errors": [], "headroom_codes": {}, "model_nf_codes": {},
+              "test_idd_codes": {}}
     try:
-        fig = trim.measure(header_lines, core or ROOT / "netlist" / "sienca_core.sp", folder / "trim", temp_c)
-        for code, f in fig.items():
+        fig = trim.measure_trim(header_lines, core or ROOT / "netlist" / "sienca_core.sp", folder / "trim", vdd,
+                                temp_c)
+        for code, f in fig["corner"].items():
             result["headroom_codes"][code] = (f["headroom"], f["worst"][1:])
+        for code, f in fig["test"].items():
             result["model_nf_codes"][code] = trim.at(f["freq"], f["model"].nf_db, trim.F_PICK)
-            if code in CODES:
-                result["codes"][code].update(code_figures(f))
-        result["pick"] = pick_figures(fig)
+            result["test_idd_codes"][code] = 1e3 * f["idd"]
+        result["codes"][TOP].update(code_figures(fig["corner"][TOP]))
+        result["held"] = held_figures(fig)
     except TRIM_ERRORS as err:
         result["errors"].append(f"trim: {err}")
-    for code in CODES:
+    held = result.get("held", {})
+    runs = [(TOP, result["codes"][TOP])] + ([(held["code"], held)] if "code" in held else [])
+    for code, into in runs:
         for bench in ("supply", "off"):
             try:
-                got = run_bench(bench, header_lines, code, folder / f"{bench}_{code}")
-                if bench == "supply":
-                    if len(got["start_ratio"]) != 2:
-                        raise rf.MeasurementError(f"{len(got['start_ratio'])} start ratios printed, not 2")
-                    result["codes"][code].update(start_ratio=got["start_ratio"], power_mw=got["power_mw"][0])
-                else:
-                    result["codes"][code].update(pd_ua=got["idd_ua"][0], out_off_v=got["out_off_v"][0])
+                into.update(bench_figures(bench, header_lines, code, folder / f"{bench}_{code}"))
             except (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, OSError, KeyError) as err:
                 result["errors"].append(f"{bench} {code}: {err}")
     return result
 
 
-def _trim_misses(label, f, out, headroom_judged):
-    """Misses of one code's trim figures (NF, gain, S11 and, where judged, headroom), labelled."""
+def _need(label, f, out):
+    """need(key): True where f holds a finite figure under key; a miss recorded otherwise."""
     def need(key):
         if key not in f:
             out.append(f"{label}: no {key} (its bench did not run)")
@@ -151,43 +166,50 @@ def _trim_misses(label, f, out, headroom_judged):
             out.append(f"{label}: {key} is not a number: {f[key]}")
             return False
         return True
-    if need("nf_max_db") and f["nf_max_db"] > NF_MAX_DB:
-        out.append(f"{label}: NF {f['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
-    if need("gain_min_db") and f["gain_min_db"] < GAIN_MIN_DB:
-        out.append(f"{label}: gain {f['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
-    if need("s11_max_db") and f["s11_max_db"] > S11_MAX_DB:
-        out.append(f"{label}: S11 {f['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
-    if need("headroom") and headroom_judged and f["headroom"][0] < HEADROOM_MIN_MV:
-        out.append(f"{label}: {f['headroom'][1]} {f['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
     return need
 
 
-def pick_misses(result):
-    """Misses of the model's pick: none made (no trim figures), no code with the headroom (NoCodeError's reason),
-    or the picked code's trim figures."""
-    p = result.get("pick")
+def _bench_misses(label, f, out, need):
+    if need("start_ratio"):
+        for run, r in zip(("ramp", "enable edge"), f["start_ratio"]):
+            if not START_RATIO[0] <= r <= START_RATIO[1]:
+                out.append(f"{label}: start ratio after the {run} {r:.4f} outside {START_RATIO}")
+    if need("pd_ua") and f["pd_ua"] > PD_MAX_UA:
+        out.append(f"{label}: power-down current {f['pd_ua']:.3g} uA over {PD_MAX_UA} uA")
+
+
+def held_misses(result):
+    """Misses of the held code: none made (no trim figures), no code qualifies (NoCodeError's reason), or the
+    held code's figures against nf, gain, s11, trim_pick, the headroom, startup and pd_current."""
+    p = result.get("held")
     if p is None:
-        return ["pick: none made (the trim run gave no figures)"]
+        return ["held code: none (the trim run gave no figures)"]
     if "error" in p:
-        return [f"pick: {p['error']}"]
-    out = [] if "code" in p else ["pick: no code"]
-    need = _trim_misses(f"pick {p.get('code', '?')}", p, out, headroom_judged=True)
+        return [f"held code: {p['error']}"]
+    out = [] if "code" in p else ["held code: no code"]
+    label = f"held {p.get('code', '?')}"
+    need = _need(label, p, out)
+    if need("nf_max_db") and p["nf_max_db"] > NF_MAX_DB:
+        out.append(f"{label}: NF {p['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
+    if need("gain_min_db") and p["gain_min_db"] < GAIN_MIN_DB:
+        out.append(f"{label}: gain {p['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
+    if need("s11_max_db") and p["s11_max_db"] > S11_MAX_DB:
+        out.append(f"{label}: S11 {p['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
+    if need("nf_gap_db") and p["nf_gap_db"] > GAP_MAX_DB:
+        out.append(f"{label}: NF {p['nf_gap_db']:.3f} dB above the best code, over {GAP_MAX_DB} dB")
+    if need("headroom") and p["headroom"][0] < HEADROOM_MIN_MV:
+        out.append(f"{label}: {p['headroom'][1]} {p['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
     need("model_nf_db")
+    _bench_misses(label, p, out, need)
     return out
 
 
 def misses(result):
     """The rows that a crossing's figures miss, as plain sentences (a missing figure is a miss too)."""
-    out = list(result["errors"])
-    for code, f in result["codes"].items():
-        need = _trim_misses(code, f, out, headroom_judged=code == "1000")
-        if need("start_ratio"):
-            for run, r in zip(("ramp", "enable edge"), f["start_ratio"]):
-                if not START_RATIO[0] <= r <= START_RATIO[1]:
-                    out.append(f"{code}: start ratio after the {run} {r:.4f} outside {START_RATIO}")
-        if need("pd_ua") and f["pd_ua"] > PD_MAX_UA:
-            out.append(f"{code}: power-down current {f['pd_ua']:.3g} uA over {PD_MAX_UA} uA")
-    return out + pick_misses(result)
+    out = list(result["errors"]) + held_misses(result)
+    top = result["codes"][TOP]
+    _bench_misses(TOP, top, out, _need(TOP, top, out))
+    return out
 
 
 # ---------------------------------------------------------------- doc/crossings.md
@@ -211,10 +233,10 @@ def cell(f, key, fmt):
     return fmt.format(v)
 
 
-ROWS = [("least V_DS - V_DSsat of M1-M8", "headroom", "", f">= {HEADROOM_MIN_MV:g} mV at 1000"),
-        ("NF max over 0.8-2.5 GHz", "nf_max_db", "{:.3f} dB", f"<= {NF_MAX_DB:g} dB"),
-        ("gain min over 0.8-2.5 GHz", "gain_min_db", "{:.2f} dB", f">= {GAIN_MIN_DB:g} dB"),
-        ("S11 max over 0.8-2.5 GHz", "s11_max_db", "{:.2f} dB", f"<= {S11_MAX_DB:g} dB"),
+ROWS = [("least V_DS - V_DSsat of M1-M8", "headroom", "", f">= {HEADROOM_MIN_MV:g} mV at the held code"),
+        ("NF max over 0.8-2.5 GHz", "nf_max_db", "{:.3f} dB", f"<= {NF_MAX_DB:g} dB at the held code"),
+        ("gain min over 0.8-2.5 GHz", "gain_min_db", "{:.2f} dB", f">= {GAIN_MIN_DB:g} dB at the held code"),
+        ("S11 max over 0.8-2.5 GHz", "s11_max_db", "{:.2f} dB", f"<= {S11_MAX_DB:g} dB at the held code"),
         ("start ratio (ramp, enable edge)", "start_ratio", "{:.4f}", f"{START_RATIO[0]:g}-{START_RATIO[1]:g}"),
         ("power (supply bench, run 2)", "power_mw", "{:.2f} mW", "printed (limit at typical only)"),
         ("supply current at the operating point (trim bench)", "idd_ma", "{:.2f} mA", "printed"),
@@ -222,76 +244,89 @@ ROWS = [("least V_DS - V_DSsat of M1-M8", "headroom", "", f">= {HEADROOM_MIN_MV:
         ("output level when off", "out_off_v", "{:.3f} V", "printed")]
 
 
-PICK_COLUMNS = [("model NF 1.5 GHz", "model_nf_db", "{:.3f} dB"), ("NF 1.5 GHz", "nf_pick_db", "{:.3f} dB"),
+HELD_COLUMNS = [("test current", "test_idd_ma", "{:.2f} mA"), ("model NF 1.5 GHz", "model_nf_db", "{:.3f} dB"),
+                ("NF 1.5 GHz", "nf_pick_db", "{:.3f} dB"), ("gap to the best code", "nf_gap_db", "{:.3f} dB"),
                 ("NF max", "nf_max_db", "{:.3f} dB"), ("gain min", "gain_min_db", "{:.2f} dB"),
                 ("S11 max", "s11_max_db", "{:.2f} dB"), ("least headroom", "headroom", "")]
 
 
-def pick_cells(r):
-    """The model's pick of a crossing as table cells: its code, then PICK_COLUMNS; where there is no pick, the
-    reason in the code's cell and '-' in the others."""
-    p = r.get("pick")
+def held_cells(r):
+    """The held code of a crossing as table cells: its code, then HELD_COLUMNS; where there is none, the reason
+    in the code's cell and '-' in the others."""
+    p = r.get("held")
     if p is None:
-        return ["none made (the trim run gave no figures)"] + ["-"] * len(PICK_COLUMNS)
+        return ["none made (the trim run gave no figures)"] + ["-"] * len(HELD_COLUMNS)
     if "error" in p:
-        return [f"none: {p['error']}"] + ["-"] * len(PICK_COLUMNS)
-    return [p.get("code", "no code")] + [cell(p, key, fmt) for _, key, fmt in PICK_COLUMNS]
+        return [f"none: {p['error']}"] + ["-"] * len(HELD_COLUMNS)
+    return [p.get("code", "no code")] + [cell(p, key, fmt) for _, key, fmt in HELD_COLUMNS]
 
 
-def pick_short(r):
-    p = r.get("pick")
+def held_short(r):
+    p = r.get("held")
     if p is None or "error" in p or "code" not in p:
         return "none (section 2)"
-    return f"{p['code']}, model NF {cell(p, 'model_nf_db', '{:.3f} dB')}"
+    return f"{p['code']} ({cell(p, 'test_idd_ma', '{:.2f} mA')} at test)"
 
 
 def write_doc(results, path, commit, core_label):
     lines = ["# SIENCA: corner crossings", "",
              f"Made by `make crossings` (sienca/crossings.py) at commit {commit}, core netlist: {core_label}.",
-             "Each crossing runs the trim command's deck once (all 16 codes: headroom, NF, gain, S11, and the noise",
-             "model, sienca/model.py, at each code's operating point), takes the model's pick from that run",
-             f"(trim.pick: the code of least model NF at 1.5 GHz among the codes with {HEADROOM_MIN_MV:g} mV of headroom), and runs",
-             "the supply and off benches at trim 1000 and 1111, with the kit's MOS, res, cap and hbt corner sections",
-             "named. Outside CI; the core is the one the line above names, the other blocks are their schematics.", "",
+             "Each crossing runs the trim command's deck once: the 16 codes at the crossing's test condition (its",
+             f"process and passives at {trim.TEST_VDD:g} V and {trim.TEST_TEMP:g} C: each code's supply current and the noise "
+             "model's NF, sienca/model.py),",
+             f"which gives the held code (trim.pick: least model NF at 1.5 GHz among the codes drawing at most "
+             f"{1e3 * trim.I_MAX:g} mA),",
+             "then the 16 codes at the crossing's own supply and temperature (headroom, NF, gain, S11), where the",
+             "held code is judged; the supply and off benches run at the held code and at 1111, with the kit's MOS,",
+             "res, cap and hbt corner sections named. Outside CI; the core is the one the line above names, the other",
+             "blocks are their schematics.", "",
              "## 1. Summary", "",
-             "Each crossing with the rows it misses (none: every row met; the pick is judged on NF, gain, S11 and",
-             f"headroom, and a crossing where no code keeps {HEADROOM_MIN_MV:g} mV misses it), the trim codes left with less than",
-             f"{HEADROOM_MIN_MV:g} mV of headroom (judged at 1000 only; the pick skips them), the model's pick with its predicted",
-             "NF at 1.5 GHz, and the power at 1111, a record: the power row holds at typical with typical passives, while",
-             "the constant-gm bias's current follows 1/R_S^2, so bcs passives (rppd 10 % low) raise it.",
-             "", "| crossing | process, vdd, temp, passives | misses | codes under the headroom | model's pick | power at 1111 |",
-             "|---|---|---|---|---|---|"]
+             "Each crossing with the rows it misses (none: every row met at the held code), the held code with its",
+             f"supply current at the test condition, the codes left with less than {HEADROOM_MIN_MV:g} mV of headroom at the",
+             "crossing (judged at the held code only), the power of the trimmed die at the test condition, and the",
+             "supply bench's power at the crossing at the held code and at 1111, records: the power row holds at",
+             "typical with typical passives.",
+             "", "| crossing | process, vdd, temp, passives | misses | held code | codes under the headroom | "
+                 "power at test, held | power, held | power, 1111 |",
+             "|---|---|---|---|---|---|---|---|"]
     for r in results:
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         m = misses(r)
         short = [c for c, v in sorted(r["headroom_codes"].items()) if v[0] < HEADROOM_MIN_MV]
+        held = r.get("held", {})
+        test_mw = (f"{trim.TEST_VDD * held['test_idd_ma']:.2f} mW" if "test_idd_ma" in held else "-")
         lines.append(f"| {r['crossing']} | {process}, {vdd:g} V, {temp:g} C, {passives} | "
-                     f"{'; '.join(m) if m else 'none'} | {', '.join(short) if short else 'none'} | "
-                     f"{pick_short(r)} | {cell(r['codes']['1111'], 'power_mw', '{:.2f} mW')} |")
-    lines += ["", "## 2. The model's pick", "",
-              "At each crossing, the code the model picks from that crossing's trim run, its predicted NF (model NF)",
-              "and the picked code's transistor figures from the same run: NF at 1.5 GHz, NF max, gain min and S11 max",
-              "over 0.8-2.5 GHz, and the least V_DS - V_DSsat of M1-M8. Where no code keeps the headroom the reason",
-              "stands in place of a code.", "",
-              "| crossing | picked code | " + " | ".join(c for c, _, _ in PICK_COLUMNS) + " |",
-              "|---|---|" + "---|" * len(PICK_COLUMNS)]
+                     f"{'; '.join(m) if m else 'none'} | {held_short(r)} | {', '.join(short) if short else 'none'} | "
+                     f"{test_mw} | {cell(held, 'power_mw', '{:.2f} mW') if 'code' in held else '-'} | "
+                     f"{cell(r['codes'][TOP], 'power_mw', '{:.2f} mW')} |")
+    lines += ["", "## 2. The held code", "",
+              "At each crossing, the code the trim holds, its supply current at the test condition, its predicted NF",
+              "(model NF, at the test condition) and its transistor figures at the crossing: NF at 1.5 GHz and its gap",
+              "to the best of the 16 codes there (row trim_pick), NF max, gain min and S11 max over 0.8-2.5 GHz, and",
+              "the least V_DS - V_DSsat of M1-M8. Where no code qualifies the reason stands in place of a code.", "",
+              "| crossing | held code | " + " | ".join(c for c, _, _ in HELD_COLUMNS) + " |",
+              "|---|---|" + "---|" * len(HELD_COLUMNS)]
     for r in results:
-        lines.append(f"| {r['crossing']} | " + " | ".join(pick_cells(r)) + " |")
+        lines.append(f"| {r['crossing']} | " + " | ".join(held_cells(r)) + " |")
     for i, r in enumerate(results, start=3):
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
+        held = r.get("held", {})
+        name = f"held ({held['code']})" if "code" in held else "held (none)"
         lines += ["", f"## {i}. {r['crossing']}: {process}, {vdd:g} V, {temp:g} C, {passives} passives", "",
-                  "The figures at trim 1000 and 1111, with the row each is held to.", "",
-                  "| figure | 1000 | 1111 | row |", "|---|---|---|---|"]
+                  f"The figures at the held code and at {TOP}, with the row each is held to.", "",
+                  f"| figure | {name} | {TOP} | row |", "|---|---|---|---|"]
         for label, key, fmt, row in ROWS:
-            lines.append(f"| {label} | {cell(r['codes']['1000'], key, fmt)} | "
-                         f"{cell(r['codes']['1111'], key, fmt)} | {row} |")
-        if r["headroom_codes"]:
-            lines += ["", "Least headroom of every code (trim run): " + ", ".join(
-                f"{c} {v[0]:.0f} mV ({v[1]})" for c, v in sorted(r["headroom_codes"].items())) + "."]
+            lines.append(f"| {label} | {cell(held, key, fmt) if 'code' in held else '-'} | "
+                         f"{cell(r['codes'][TOP], key, fmt)} | {row} |")
+        if r["test_idd_codes"]:
+            lines += ["", "Supply current of every code at the test condition: " + ", ".join(
+                f"{c} {v:.2f} mA" for c, v in sorted(r["test_idd_codes"].items())) + "."]
         if r.get("model_nf_codes"):
-            lines += ["", "Model NF at 1.5 GHz of every code (trim run): " + ", ".join(
+            lines += ["", "Model NF at 1.5 GHz of every code at the test condition: " + ", ".join(
                 f"{c} {v:.3f} dB" for c, v in sorted(r["model_nf_codes"].items())) + "."]
-        lines += ["", f"The model's pick: {pick_short(r)}."]
+        if r["headroom_codes"]:
+            lines += ["", "Least headroom of every code at the crossing: " + ", ".join(
+                f"{c} {v[0]:.0f} mV ({v[1]})" for c, v in sorted(r["headroom_codes"].items())) + "."]
         m = misses(r)
         lines += ["", "Misses: " + ("; ".join(m) + "." if m else "none.")]
     Path(path).parent.mkdir(parents=True, exist_ok=True)

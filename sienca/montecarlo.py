@@ -119,35 +119,39 @@ def netlist_source(text, cell, where):
 
 # ---------------------------------------------------------------- one sample
 
-def code_figures(f):
-    """The record's figures of one code of trim.figures()."""
+def code_figures(f, test):
+    """The record's figures of one code: the corner phase's (trim.figures) and the supply current at the test
+    condition (test: that code's test-phase figures)."""
     return dict(nf=rf.worst(f["nf"], "max"), gain=rf.worst(f["gain"], "min"), s11=rf.worst(f["s11"], "max"),
-                idd=1e3 * f["idd"], headroom=f["headroom"], headroom_device=f["worst"][1:])
+                idd=1e3 * f["idd"], headroom=f["headroom"], headroom_device=f["worst"][1:], test_idd=1e3 * test["idd"])
 
 
 def read_sample(folder):
-    """Seed, picked code, core source and the figures at the picked code and at 1111 of one sample's run.
+    """Seed, held code, core source and the figures at the held code and at 1111 of one sample's run.
 
-    The figures come from the raw files; the log's nf_code_XXXX_db (all 16 codes, 1.5 GHz) and nf_max_db (the
-    picked code) must agree with them, so a raw file of another run cannot pass unseen."""
+    The figures come from the raw files; the log's test_idd_code_XXXX_ma and nf_code_XXXX_db (all 16 codes) and
+    nf_max_db (the held code) must agree with them, so a raw file of another run cannot pass unseen."""
     folder = Path(folder)
     head = header_figures(folder)
     figs = printed(folder)
-    code = int(one(figs, "picked_code", folder))
-    if not 0 <= code < len(trim.CODES) or code != one(figs, "picked_code", folder):
-        raise RecordError(f"{folder}: picked_code {code} is no trim code")
-    picked = trim.CODES[code]
+    code = one(figs, "held_code", folder)
+    if code != int(code) or not 0 <= code < len(trim.CODES):
+        raise RecordError(f"{folder}: held_code {code} is no trim code")
+    held = trim.CODES[int(code)]
     try:
         groups = devices.core_groups(folder / "cells.spice")
-        fig = trim.figures(folder, head["temp"], groups)
+        fig = trim.figures(folder, trim.trim_phases(head["vdd"], head["temp"]), head["temp"], groups,
+                           extra=trim.EXTRA)
     except (OSError, devices.NetlistError, rf.RawFileError, rf.MeasurementError) as err:
         raise RecordError(f"{folder}: {err}") from err
-    for c, f in fig.items():
+    for c, f in fig["corner"].items():
         check(folder, f"nf_code_{c}_db", one(figs, f"nf_code_{c}_db", folder), trim.at(f["freq"], f["nf"], 1.5e9))
-    out = {"seed": head["seed"], "vdd": head["vdd"], "sections": head["sections"], "picked": picked,
+    for c, f in fig["test"].items():
+        check(folder, f"test_idd_code_{c}_ma", one(figs, f"test_idd_code_{c}_ma", folder), 1e3 * f["idd"])
+    out = {"seed": head["seed"], "vdd": head["vdd"], "sections": head["sections"], "held": held,
            "core": core_source(folder), "folder": folder,
-           "codes": {c: code_figures(fig[c]) for c in {picked, TOP_CODE}}}
-    check(folder, "nf_max_db", one(figs, "nf_max_db", folder), out["codes"][picked]["nf"])
+           "codes": {c: code_figures(fig["corner"][c], fig["test"][c]) for c in {held, TOP_CODE}}}
+    check(folder, "nf_max_db", one(figs, "nf_max_db", folder), out["codes"][held]["nf"])
     return out
 
 
@@ -174,25 +178,27 @@ FIGURES = [("nf", "NF, worst over 0.8-2.5 GHz", "dB", "{:.3f}", "max"),
            ("gain", "gain, least over 0.8-2.5 GHz", "dB", "{:.2f}", "min"),
            ("s11", "S11, worst over 0.8-2.5 GHz", "dB", "{:.2f}", "max"),
            ("idd", "supply current at the operating point", "mA", "{:.2f}", "max"),
+           ("test_idd", "supply current at the test condition", "mA", "{:.2f}", "max"),
            ("headroom", "least V_DS - V_DSsat of M1-M8", "mV", "{:.0f}", "min")]
 
 
 def summary(samples, where):
-    """{(figure, 'picked' or '1111'): spread} over the samples; a sample's label is its seed."""
+    """{(figure, 'held' or '1111'): spread} over the samples; a sample's label is its seed."""
     labels = [s["seed"] for s in samples]
     if any(x is None for x in labels):
         raise RecordError("a sample has no seed in its header")
     out = {}
     for key, *_, sense in FIGURES:
-        for which in ("picked", TOP_CODE):
-            values = [s["codes"][s["picked"] if which == "picked" else TOP_CODE][key] for s in samples]
+        for which in ("held", TOP_CODE):
+            values = [s["codes"][s["held"] if which == "held" else TOP_CODE][key] for s in samples]
             out[key, which] = spread(values, labels, sense)
     return out
 
 
-def over_power(samples, code_of, vdd, limit_mw):
-    """Seeds whose supply current (mA) at the code code_of(sample) times vdd (V) is over limit_mw."""
-    return [s["seed"] for s in samples if s["codes"][code_of(s)]["idd"] * vdd > limit_mw]
+def over_power(samples, code_of, vdd, limit_mw, key="idd"):
+    """Seeds whose supply current (mA, key: 'idd' at the corner, 'test_idd' at the test condition) at the code
+    code_of(sample) times vdd (V) is over limit_mw."""
+    return [s["seed"] for s in samples if s["codes"][code_of(s)][key] * vdd > limit_mw]
 
 
 def limits(path=ROOT / "signoff" / "sienca.limits.toml"):
@@ -234,56 +240,67 @@ def write_doc(samples, nominal, run, commit, path=DOC, reader=None):
     lim = limits()
     core, vdd = the_same(samples, "core", "their core netlist"), the_same(samples, "vdd", "vdd")
     sections = the_same(samples, "sections", "their model sections")
-    picks = Counter(s["picked"] for s in samples)
+    helds = Counter(s["held"] for s in samples)
     seeds = sorted(s["seed"] for s in samples)
-    code_of = {"picked": lambda s: s["picked"], TOP_CODE: lambda s: TOP_CODE}
+    code_of = {"held": lambda s: s["held"], TOP_CODE: lambda s: TOP_CODE}
     over = {w: over_power(samples, f, vdd, lim["power"]) for w, f in code_of.items()}
-    misses = [f"seed {s['seed']} ({s['picked']}): {k}" for s in samples for k, bad in (
-        ("NF", s["codes"][s["picked"]]["nf"] > lim["nf"]), ("gain", s["codes"][s["picked"]]["gain"] < lim["gain"]),
-        ("S11", s["codes"][s["picked"]]["s11"] > lim["s11"])) if bad]
+    over_test = {w: over_power(samples, f, trim.TEST_VDD, lim["power"], "test_idd") for w, f in code_of.items()}
+    test_mw = [trim.TEST_VDD * s["codes"][s["held"]]["test_idd"] for s in samples]
+    misses = [f"seed {s['seed']} ({s['held']}): {k}" for s in samples for k, bad in (
+        ("NF", s["codes"][s["held"]]["nf"] > lim["nf"]), ("gain", s["codes"][s["held"]]["gain"] < lim["gain"]),
+        ("S11", s["codes"][s["held"]]["s11"] > lim["s11"])) if bad]
     shown = Path(run).relative_to(ROOT) if Path(run).is_relative_to(ROOT) else Path(run)
     lines = [f"# SIENCA: mismatch spread over {n} seeds at typical", ""]
     read = f" (read again at {reader})" if reader and reader != commit else ""
     lines += para(f"""Made by `make montecarlo` (sienca/montecarlo.py) at commit {commit}{read}: `signoff sim
         signoff/sienca.toml trim --corner typical --samples {n}` into {shown}/, then each sample's run folder read
         again (its raw files through sienca/trim.py's figures(), M1-M8 found in its own cells.spice; the log's
-        nf_code_XXXX_db and nf_max_db must agree with them). Core netlist: sienca_core {core} (as each sample's
-        cells.spice names it); the other four blocks are their schematics. Model sections:
-        {", ".join(dict.fromkeys(sections))}; seeds {seeds[0]}-{seeds[-1]} as signoff numbers them.
-        Every figure is from the
-        transistors: the trim command's .noise (source at 290 K), AC and operating points, one run per seed. Outside
-        CI.""")
-    lines += ["## 1. Trim codes picked", ""]
-    lines += para("The code that the trim command printed (picked_code) and the number of seeds that got it.")
-    lines += ["| code | seeds |", "|---|---|"] + [f"| {c} | {k} |" for c, k in sorted(picks.items())] + [""]
-    lines += ["## 2. Spread at the picked code and at 1111", ""]
+        test_idd_code_XXXX_ma, nf_code_XXXX_db and nf_max_db must agree with them). Core netlist: sienca_core {core}
+        (as each sample's cells.spice names it); the other four blocks are their schematics. Model sections:
+        {", ".join(dict.fromkeys(sections))}; seeds {seeds[0]}-{seeds[-1]} as signoff numbers them. Each seed is one
+        die: the trim command runs the 16 codes at the test condition ({trim.TEST_VDD:g} V, {trim.TEST_TEMP:g} C; at
+        typical the corner's own), holds the code of least model NF among those drawing at most
+        {1e3 * trim.I_MAX:g} mA there, and reads the corner's figures at it, all in one run (one draw). Every figure
+        but the held code's model NF is from the transistors: .noise (source at 290 K), AC and operating points.
+        Outside CI.""")
+    lines += ["## 1. Trim codes held", ""]
+    lines += para("The code that the trim command held (held_code) and the number of seeds that hold it.")
+    lines += ["| code | seeds |", "|---|---|"] + [f"| {c} | {k} |" for c, k in sorted(helds.items())] + [""]
+    lines += ["## 2. Power of each trimmed die at test", ""]
+    lines += para(f"""The supply current at the test condition of the code each seed holds, times
+        {trim.TEST_VDD:g} V: mean {np.mean(test_mw):.2f} mW, least {min(test_mw):.2f} mW, most {max(test_mw):.2f} mW
+        (the cap I_max {1e3 * trim.I_MAX:g} mA is {1e3 * trim.I_MAX * trim.TEST_VDD:.2f} mW). Seeds over
+        {lim['power']:g} mW: {seed_list(over_test['held'])} at the held code, {seed_list(over_test[TOP_CODE])} had
+        they held {TOP_CODE}.""")
+    lines += ["## 3. Spread at the held code and at 1111", ""]
     lines += para(f"""Mean, sigma (n - 1) and worst of each figure over the {n} seeds, with the seed of the worst,
-        at the picked code of each seed and at {TOP_CODE}; the nominal column is the same command's run without
-        mismatch, at its own pick.""")
+        at the code each seed holds and at {TOP_CODE}; the nominal column is the same command's run without
+        mismatch, at its own held code.""")
     lines += ["| figure | code | nominal | mean | sigma | worst | worst seed | row |",
               "|---|---|---|---|---|---|---|---|"]
-    rows = {"nf": f"nf_mismatch: <= {lim['nf']:g} dB", "gain": f"gain: >= {lim['gain']:g} dB",
-            "s11": f"s11: <= {lim['s11']:g} dB", "idd": "printed", "headroom": "printed (headroom: >= 50 mV at 1000)"}
+    rows = {"nf": f"nf_mismatch: <= {lim['nf']:g} dB", "gain": f"gain_mismatch: >= {lim['gain']:g} dB",
+            "s11": f"s11: <= {lim['s11']:g} dB (not judged on seeds)", "idd": "printed",
+            "test_idd": f"printed (held: at most I_max {1e3 * trim.I_MAX:g} mA)",
+            "headroom": "printed (headroom: >= 50 mV at the held code, nominal draw)"}
     for key, label, unit, fmt, _ in FIGURES:
         for which, code in code_of.items():
             mean, sigma, w, seed = stats[key, which]
             nom = nominal["codes"][code(nominal)][key]
             lines.append(f"| {label} | {which} | {fmt.format(nom)} {unit} ({code(nominal)}) | {fmt.format(mean)} "
                          f"{unit} | {fmt.format(sigma)} {unit} | {fmt.format(w)} {unit} | {seed} | "
-                         f"{rows[key] if which == 'picked' else 'printed'} |")
-    lines += ["", "## 3. Against the rows", ""]
-    lines += para("""What the seeds show against the specification's rows, which judge the picked code (1111 is a
+                         f"{rows[key] if which == 'held' else 'printed'} |")
+    lines += ["", "## 4. Against the rows", ""]
+    lines += para("""What the seeds show against the specification's rows, which judge the held code (1111 is a
         record):""")
     for which, code in code_of.items():
         devs = Counter(s["codes"][code(s)]["headroom_device"] for s in samples)
-        lines += para(f"- The least headroom at {'the picked code' if which == 'picked' else which}: "
+        lines += para(f"- The least headroom at {'the held code' if which == 'held' else which}: "
                       + ", ".join(f"{d} in {plural(k, 'seed')}" for d, k in devs.most_common()) + ".")[:-1]
-    lines += para("- Seeds that miss NF, gain or S11 at the picked code: " + ("; ".join(misses) if misses else "none")
+    lines += para("- Seeds that miss NF, gain or S11 at the held code: " + ("; ".join(misses) if misses else "none")
                   + ".")[:-1]
-    lines += para(f"""- Seeds over {lim['power']:g} mW at the operating point (supply current x {vdd:g} V):
-        {seed_list(over['picked'])} at the picked code, {seed_list(over[TOP_CODE])} at {TOP_CODE}; the power row
-        itself is the supply bench's, without
-        mismatch.""")
+    lines += para(f"""- Seeds over {lim['power']:g} mW at the corner's operating point (supply current x {vdd:g} V):
+        {seed_list(over['held'])} at the held code, {seed_list(over[TOP_CODE])} at {TOP_CODE}; the power row
+        itself is the supply bench's at {TOP_CODE}, without mismatch.""")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return stats
@@ -336,11 +353,11 @@ def main(argv=None):
         print(f"montecarlo: {err}", file=sys.stderr)
         return 1
     for key, label, unit, fmt, _ in FIGURES:
-        for which in ("picked", TOP_CODE):
+        for which in ("held", TOP_CODE):
             mean, sigma, w, seed = stats[key, which]
             print(f"{label} at {which}: mean {fmt.format(mean)}, sigma {fmt.format(sigma)}, worst {fmt.format(w)} "
                   f"{unit} (seed {seed})")
-    print(f"picked codes: {dict(Counter(s['picked'] for s in got))}; written {a.out}")
+    print(f"held codes: {dict(Counter(s['held'] for s in got))}; written {a.out}")
     return 0
 
 

@@ -45,8 +45,15 @@ class Phase:
     noise: bool = True
 
 
-def test_phase():
-    return Phase("test", TEST_VDD, TEST_TEMP, model=True, noise=False)
+def trim_phases(vdd, temp_c):
+    """The trim procedure's two phases: the 16 codes at the test condition with the model (the pick), then at the
+    corner's own vdd and temp with the transistors' noise (the figures judged at the held code)."""
+    return [Phase("test", TEST_VDD, TEST_TEMP, model=True, noise=False),
+            Phase("corner", vdd, temp_c, model=False, noise=True)]
+
+
+# op vectors the corner phase writes beside M1-M8's (the bias devices' own headroom)
+EXTRA = ()
 
 
 def probe_chunks(vectors):
@@ -196,11 +203,10 @@ def measure(includes, core_netlist, folder, temp_c, params=None, codes=CODES, wi
 
 
 def measure_trim(includes, core_netlist, folder, vdd, temp_c, params=None, top=ROOT / "netlist" / "sienca.sp",
-                 extra=()):
+                 extra=EXTRA):
     """The trim procedure in one run: the 16 codes at the test condition (the pick), then at the corner's own vdd
     and temp (the figures judged at the held code). {'test': {code: ...}, 'corner': {code: ...}}."""
-    phases = [test_phase(), Phase("corner", vdd, temp_c, model=False, noise=True)]
-    return run_phases(includes, core_netlist, folder, temp_c, phases, params, CODES, top, extra)
+    return run_phases(includes, core_netlist, folder, temp_c, trim_phases(vdd, temp_c), params, CODES, top, extra)
 
 
 EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.merged.spice"   # written by `make extract`

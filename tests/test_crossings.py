@@ -60,31 +60,30 @@ def good_code():
                 pd_ua=0.7)
 
 
-def good_pick():
-    return dict(code="1010", model_nf_db=3.1, nf_pick_db=3.2, nf_max_db=3.4, gain_min_db=12.5, s11_max_db=-8.0,
-                headroom=(60.0, "M3"))
+def good_held():
+    return dict(code="1010", model_nf_db=3.1, test_idd_ma=15.2, nf_pick_db=3.2, nf_gap_db=0.05, nf_max_db=3.4,
+                gain_min_db=12.5, s11_max_db=-8.0, headroom=(60.0, "M3"), start_ratio=[1.0, 0.999], pd_ua=0.7)
 
 
-def test_misses_judge_each_row_and_headroom_at_1000_only():
-    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1000": good_code(), "1111": good_code()},
-         "pick": good_pick()}
+def test_misses_judge_the_held_code_and_only_bench_rows_at_1111():
+    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "held": good_held()}
     assert crossings.misses(r) == []
-    r["codes"]["1111"]["headroom"] = (-25.0, "M5")             # printed at 1111, not judged
+    r["codes"]["1111"].update(headroom=(-25.0, "M5"), nf_max_db=3.6)   # printed at 1111, not judged
     assert crossings.misses(r) == []
-    r["codes"]["1000"]["headroom"] = (44.0, "M3")
-    r["codes"]["1111"]["nf_max_db"] = 3.51
-    r["codes"]["1000"]["start_ratio"] = [0.0017, 1.0]
+    r["held"]["headroom"] = (44.0, "M3")
+    r["held"]["nf_gap_db"] = 0.25
+    r["codes"]["1111"]["start_ratio"] = [0.0017, 1.0]
     got = " | ".join(crossings.misses(r))
-    assert "1000: M3 44 mV" in got and "1111: NF 3.510 dB" in got and "1000: start ratio after the ramp 0.0017" in got
+    assert "held 1010: M3 44 mV" in got and "held 1010: NF 0.250 dB above the best code" in got
+    assert "1111: start ratio after the ramp 0.0017" in got
 
 
 def test_misses_count_a_bench_that_did_not_run():
-    code = good_code()
-    del code["pd_ua"]
-    r = {"crossing": "x", "errors": ["off 1111: ngspice failed"], "codes": {"1000": code, "1111": good_code()},
-         "pick": good_pick()}
+    held = good_held()
+    del held["pd_ua"]
+    r = {"crossing": "x", "errors": ["off 1111: ngspice failed"], "codes": {"1111": good_code()}, "held": held}
     got = crossings.misses(r)
-    assert "off 1111: ngspice failed" in got and "1000: no pd_ua (its bench did not run)" in got
+    assert "off 1111: ngspice failed" in got and "held 1010: no pd_ua (its bench did not run)" in got
 
 
 def test_spec_limits_read_and_missing_row_fails(tmp_path):
@@ -96,11 +95,10 @@ def test_spec_limits_read_and_missing_row_fails(tmp_path):
 
 
 def test_misses_count_a_nan_figure():
-    code = good_code()
-    code["nf_max_db"] = float("nan")
-    r = {"crossing": "x", "errors": [], "codes": {"1000": code, "1111": good_code()},
-         "pick": good_pick()}
-    assert crossings.misses(r) == ["1000: nf_max_db is not a number: nan"]
+    held = good_held()
+    held["nf_max_db"] = float("nan")
+    r = {"crossing": "x", "errors": [], "codes": {"1111": good_code()}, "held": held}
+    assert crossings.misses(r) == ["held 1010: nf_max_db is not a number: nan"]
 
 
 def test_core_choice_needs_the_extraction(tmp_path, monkeypatch):
@@ -114,81 +112,94 @@ def test_core_choice_needs_the_extraction(tmp_path, monkeypatch):
         trim.core_choice("nokit")
 
 
-# ---------------------------------------------------------------- the model's pick at a crossing
-def trim_fig(nf_model, headroom, nf=(3.0, 3.2)):
-    """A trim run of codes 1000 and 1111 over 0.8, 1.5 and 2.5 GHz: model NF at 1.5 GHz, headroom (mV)."""
+# ---------------------------------------------------------------- the held code at a crossing
+def trim_fig(nf_model, test_ma, nf=(3.0, 3.2)):
+    """A trim run of codes 1000 and 1111 over 0.8, 1.5 and 2.5 GHz: model NF at 1.5 GHz and supply current (mA) at
+    the test phase; transistor NF (1.5 GHz) at the corner phase."""
     freq = np.array([0.8e9, 1.5e9, 2.5e9])
-    return {code: {"freq": freq, "nf": np.array([n - 0.2, n, n + 0.1]), "gain": np.array([14.0, 13.5, 12.8]),
-                   "s11": np.array([-9.0, -10.0, -8.5]), "headroom": h, "worst": "XM5", "idd": 0.015,
-                   "model": model.Result(freq, np.array([m + 0.3, m, m + 0.2]), {}, np.zeros(3), {})}
-            for code, m, h, n in zip(("1000", "1111"), nf_model, headroom, nf)}
+    test = {code: {"freq": freq, "idd": 1e-3 * i, "model": model.Result(freq, np.array([m + 0.3, m, m + 0.2]), {},
+                                                                         np.zeros(3), {})}
+            for code, m, i in zip(("1000", "1111"), nf_model, test_ma)}
+    corner = {code: {"freq": freq, "nf": np.array([n - 0.2, n, n + 0.1]), "gain": np.array([14.0, 13.5, 12.8]),
+                     "s11": np.array([-9.0, -10.0, -8.5]), "headroom": h, "worst": "XM5", "idd": 0.017}
+              for code, n, h in zip(("1000", "1111"), nf, (100, 80))}
+    return {"test": test, "corner": corner}
 
 
-def test_pick_figures_take_the_picked_code_in_both_orders():
-    p = crossings.pick_figures(trim_fig((2.9, 2.8), (100, 80)))
-    assert p["code"] == "1111" and p["model_nf_db"] == pytest.approx(2.8)
+def test_held_figures_take_the_held_code_in_both_orders():
+    p = crossings.held_figures(trim_fig((2.9, 2.8), (14.0, 16.0)))
+    assert p["code"] == "1111" and p["model_nf_db"] == pytest.approx(2.8) and p["test_idd_ma"] == pytest.approx(16)
     assert p["nf_pick_db"] == pytest.approx(3.2) and p["nf_max_db"] == pytest.approx(3.3)
+    assert p["nf_gap_db"] == pytest.approx(0.2)                 # 3.2 dB against 1000's 3.0 dB at the corner
     assert p["gain_min_db"] == pytest.approx(12.8) and p["s11_max_db"] == pytest.approx(-8.5)
     assert p["headroom"] == (80, "M5")
-    p = crossings.pick_figures(trim_fig((2.8, 2.9), (100, 80)))
-    assert p["code"] == "1000" and p["nf_pick_db"] == pytest.approx(3.0) and p["headroom"] == (100, "M5")
+    p = crossings.held_figures(trim_fig((2.8, 2.9), (14.0, 16.0)))
+    assert p["code"] == "1000" and p["nf_pick_db"] == pytest.approx(3.0) and p["nf_gap_db"] == pytest.approx(0)
 
 
-def test_pick_figures_without_a_code_give_the_reason_and_a_miss():
-    p = crossings.pick_figures(trim_fig((2.9, 2.8), (49.9, 10)))
-    assert set(p) == {"error"} and "no trim code keeps 50 mV" in p["error"] and "49.9 mV at code 1000" in p["error"]
-    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1000": good_code(), "1111": good_code()},
-         "headroom_codes": {}, "pick": p}
-    assert crossings.misses(r) == [f"pick: {p['error']}"]
-    cells = crossings.pick_cells(r)
+def test_held_figures_skip_a_code_over_the_cap():
+    p = crossings.held_figures(trim_fig((2.9, 2.8), (14.0, 1e3 * trim.I_MAX + 0.01)))
+    assert p["code"] == "1000"
+
+
+def test_held_figures_without_a_code_give_the_reason_and_a_miss():
+    p = crossings.held_figures(trim_fig((2.9, 2.8), (17.0, 18.0)))
+    assert set(p) == {"error"} and "no trim code draws at most 16.5 mA" in p["error"] and "17 mA at code 1000" in p["error"]
+    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "headroom_codes": {},
+         "held": p}
+    assert crossings.misses(r) == [f"held code: {p['error']}"]
+    cells = crossings.held_cells(r)
     assert cells[0] == f"none: {p['error']}" and set(cells[1:]) == {"-"}
 
 
-def test_a_missing_pick_is_a_miss():
-    r = {"crossing": "x", "errors": ["trim: ngspice failed"], "codes": {"1000": good_code(), "1111": good_code()},
-         "headroom_codes": {}}
-    assert crossings.misses(r) == ["trim: ngspice failed", "pick: none made (the trim run gave no figures)"]
-    assert crossings.pick_cells(r)[0].startswith("none made")
-    r["pick"] = {"model_nf_db": 3.0}                                       # garbled: no code, no figures
+def test_a_missing_held_code_is_a_miss():
+    r = {"crossing": "x", "errors": ["trim: ngspice failed"], "codes": {"1111": good_code()}, "headroom_codes": {}}
+    assert crossings.misses(r) == ["trim: ngspice failed", "held code: none (the trim run gave no figures)"]
+    assert crossings.held_cells(r)[0].startswith("none made")
+    r["held"] = {"model_nf_db": 3.0}                                       # garbled: no code, no figures
     got = crossings.misses(r)
-    assert "pick: no code" in got and "pick ?: no nf_max_db (its bench did not run)" in got
+    assert "held code: no code" in got and "held ?: no nf_max_db (its bench did not run)" in got
 
 
-def test_the_pick_is_judged_on_its_figures():
-    p = good_pick()
+def test_the_held_code_is_judged_on_its_figures():
+    p = good_held()
     p.update(nf_max_db=3.6, s11_max_db=-6.5, headroom=(45.0, "M6"), model_nf_db=float("nan"))
-    r = {"crossing": "x", "errors": [], "codes": {"1000": good_code(), "1111": good_code()}, "pick": p}
+    r = {"crossing": "x", "errors": [], "codes": {"1111": good_code()}, "held": p}
     got = " | ".join(crossings.misses(r))
-    assert "pick 1010: NF 3.600 dB" in got and "pick 1010: S11 -6.50 dB" in got and "pick 1010: M6 45 mV" in got
-    assert "pick 1010: model_nf_db is not a number" in got and "gain" not in got
+    assert "held 1010: NF 3.600 dB" in got and "held 1010: S11 -6.50 dB" in got and "held 1010: M6 45 mV" in got
+    assert "held 1010: model_nf_db is not a number" in got and "gain" not in got
 
 
-def test_doc_shows_the_pick_and_its_failure(tmp_path):
-    good = {"crossing": "tt_1v2_27c_wcs", "errors": [], "codes": {"1000": good_code(), "1111": good_code()},
-            "headroom_codes": {"1000": (60.0, "M3")}, "model_nf_codes": {"1000": 3.1}, "pick": good_pick()}
-    bad = dict(good, crossing="ff_1v08_85c_bcs", pick={"error": "no trim code keeps 50 mV over V_DSsat"})
+def test_doc_shows_the_held_code_and_its_failure(tmp_path):
+    good = {"crossing": "tt_1v2_27c_wcs", "errors": [], "codes": {"1111": good_code()},
+            "headroom_codes": {"1000": (60.0, "M3")}, "model_nf_codes": {"1000": 3.1},
+            "test_idd_codes": {"1000": 15.2}, "held": good_held()}
+    bad = dict(good, crossing="ff_1v08_85c_bcs", held={"error": "no trim code draws at most 16.5 mA"})
     out = tmp_path / "crossings.md"
     crossings.write_doc([good, bad], out, "abc1234", "schematic")
     text = out.read_text()
-    assert "| tt_1v2_27c_wcs | 1010 | 3.100 dB | 3.200 dB | 3.400 dB | 12.50 dB | -8.00 dB | 60 mV (M3) |" in text
-    assert "| ff_1v08_85c_bcs | none: no trim code keeps 50 mV over V_DSsat | - |" in text
-    assert "pick: no trim code keeps 50 mV over V_DSsat" in text and "1000 3.100 dB" in text
+    assert ("| tt_1v2_27c_wcs | 1010 | 15.20 mA | 3.100 dB | 3.200 dB | 0.050 dB | 3.400 dB | 12.50 dB | -8.00 dB | "
+            "60 mV (M3) |") in text
+    assert "| ff_1v08_85c_bcs | none: no trim code draws at most 16.5 mA | - |" in text
+    assert "held code: no trim code draws at most 16.5 mA" in text and "1000 3.100 dB" in text
+    assert "| 18.24 mW |" in text                                # the trimmed die at test: 1.2 V x 15.2 mA
 
 
-# ---------------------------------------------------------------- the board record's pick
-def test_board_rows_add_the_pick_or_leave_it_out():
-    out, pick = board.rows(trim_fig((2.9, 2.8), (100, 80)))
-    assert list(out) == ["1000", "1111", "pick 1111"] and pick["code"] == "1111"
-    assert out["pick 1111"]["nf"] == pytest.approx([3.0, 3.2, 3.3]) and out["1000"]["model_nf_db"] == pytest.approx(2.9)
-    out, pick = board.rows(trim_fig((2.9, 2.8), (40, 30)))
-    assert list(out) == ["1000", "1111"] and "no trim code keeps" in pick["error"]
+# ---------------------------------------------------------------- the board record's held code
+def test_board_rows_add_the_held_code_or_leave_it_out():
+    out, held = board.rows(trim_fig((2.9, 2.8), (14.0, 16.0)))
+    assert list(out) == ["1000", "1111", "held 1111"] and held["code"] == "1111"
+    assert out["held 1111"]["nf"] == pytest.approx([3.0, 3.2, 3.3]) and out["1000"]["model_nf_db"] == pytest.approx(2.9)
+    assert out["1000"]["test_idd_ma"] == pytest.approx(14.0)
+    out, held = board.rows(trim_fig((2.9, 2.8), (17.0, 18.0)))
+    assert list(out) == ["1000", "1111"] and "no trim code draws" in held["error"]
 
 
-def test_board_doc_names_a_run_without_a_pick(tmp_path):
-    out_a, pick_a = board.rows(trim_fig((2.9, 2.8), (100, 80)))
-    out_b, pick_b = board.rows(trim_fig((2.9, 2.8), (40, 30)))
+def test_board_doc_names_a_run_without_a_held_code(tmp_path):
+    out_a, held_a = board.rows(trim_fig((2.9, 2.8), (14.0, 16.0)))
+    out_b, held_b = board.rows(trim_fig((2.9, 2.8), (17.0, 18.0)))
     path = tmp_path / "board.md"
-    board.write_doc([("typical", "16n", out_a, pick_a), ("fast", "16n", out_b, pick_b)], path, "abc1234", "schematic")
+    board.write_doc([("typical", "16n", out_a, held_a), ("fast", "16n", out_b, held_b)], path, "abc1234", "schematic")
     text = path.read_text()
-    assert "| typical | 16 nH | 1111 (pick) | 2.800 |" in text and "| typical | 1111, model NF 2.800 dB |" in text
-    assert "| fast | none: no trim code keeps 50 mV" in text and "| fast | 16 nH | 1111 (pick)" not in text
+    assert "| typical | 16 nH | 1111 (held) | 16.00 mA | 2.800 |" in text and "| typical | 1111, model NF 2.800 dB |" in text
+    assert "| fast | none: no trim code draws at most 16.5 mA" in text and "| fast | 16 nH | 1111 (held)" not in text

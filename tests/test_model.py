@@ -102,28 +102,6 @@ def test_one_ac_run_is_not_enough():
         model.couplings(c, [{}])
 
 
-# ---------------------------------------------------------------- the pick
-def fig(nf_model, headroom):
-    f = np.array([1.5e9])
-    return {code: {"freq": f, "headroom": h, "worst": (0, "XM3"),
-                   "model": model.Result(f, np.array([nf]), {}, np.zeros(1), {})}
-            for code, nf, h in zip(("1000", "1111"), nf_model, headroom)}
-
-
-def test_pick_least_model_nf_in_both_orders():
-    assert trim.pick(fig((3.0, 2.9), (100, 80)))[0] == "1111"
-    assert trim.pick(fig((2.9, 3.0), (100, 80)))[0] == "1000"
-
-
-def test_pick_skips_codes_without_headroom():
-    assert trim.pick(fig((3.0, 2.9), (100, 49.9))) == ("1000", 3.0)
-
-
-def test_pick_fails_where_no_code_has_headroom():
-    with pytest.raises(trim.NoCodeError):
-        trim.pick(fig((3.0, 2.9), (10, 20)))
-
-
 # ---------------------------------------------------------------- against .noise, typical, a deck of its own
 @pytest.fixture(scope="module")
 def case_run(tmp_path_factory):

@@ -1,9 +1,11 @@
 # SIENCA make targets. Python runs from .venv (made here); ngspice and signoff come from the machine.
 #   make tables   gm/ID, fT and gamma tables of sg13_lv at typical (build/tables/)
 #   make size     widths from the plan's targets, each device's simulated gm, k and k_c, the noise table
-#   make sim      every bench once at CORNER (default typical) through `signoff sim`
-#   make trim     the trim bench by hand at CORNER on the extracted core (CORE=schematic: the schematic): every
-#                 code's transistor and model NF, the model's pick, its predicted NF and its transistor figures
+#   make sim      every bench once at CORNER (default typical) through `signoff sim`, after building what they
+#                 simulate (the venv, the core's drawing and its extraction: make extract)
+#   make trim     the trim bench by hand at CORNER on the extracted core (CORE=schematic: the schematic): the 16
+#                 codes at the test condition (1.2 V, 27 C: each code's supply current and model NF), the held code,
+#                 then the 16 codes at the corner's own supply and temperature and the figures at the held code
 #   make model    the model bench by hand at CORNER (CORE as for trim): the model against .noise at code 1000
 #   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
 #                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
@@ -48,8 +50,8 @@ tables: venv
 size: tables
 	python -m sienca.size
 
-sim: venv
-	for b in $(BENCHES); do signoff sim signoff/sienca.toml $$b --corner $(CORNER) || exit 1; done
+sim: extract
+	for b in $(BENCHES); do signoff sim signoff/sienca.toml $$b --corner $(CORNER) --samples 0 || exit 1; done
 
 trim: extract
 	python -m sienca.trim $(CORNER) $(if $(filter extracted,$(CORE)),--extracted)

@@ -270,16 +270,17 @@ def temp_of(folder, deck=None):
 
 
 def trim_corner(folder):
-    """The trim command's figures at one corner: the picked code, NF, gain and S11 against frequency at it (from
-    its raw files, checked against the log), and the transistors' NF at 1.5 GHz of every code."""
+    """The trim command's figures at one corner: the held code, NF, gain and S11 against frequency at it at the
+    corner's condition (from its raw files, checked against the log), the transistors' NF at 1.5 GHz of every code
+    there and each code's supply current at the test condition."""
     figs = printed(folder, "command.log")
-    code = one(figs, "picked_code", folder)
+    code = one(figs, "held_code", folder)
     if code != int(code) or not 0 <= code < 16:
-        raise DatasheetError(f"{folder}: picked_code {code} is no trim code")
-    picked = trim.CODES[int(code)]
+        raise DatasheetError(f"{folder}: held_code {code} is no trim code")
+    held = trim.CODES[int(code)]
     try:
-        ac = rf.plot(rf.read_raw(Path(folder) / f"trim_ac_{picked}.raw"), "ac analysis")
-        noise = rf.plot(rf.read_raw(Path(folder) / f"trim_noise_{picked}.raw"), "noise spectral density")
+        ac = rf.plot(rf.read_raw(Path(folder) / f"trim_ac_corner_{held}.raw"), "ac analysis")
+        noise = rf.plot(rf.read_raw(Path(folder) / f"trim_noise_corner_{held}.raw"), "noise spectral density")
         freq, nf = rf.noise_figure_db(noise, temp_c=temp_of(folder))
         if not np.allclose(freq, rf.frequency(ac)):
             raise rf.MeasurementError("AC and noise frequencies differ")
@@ -293,18 +294,20 @@ def trim_corner(folder):
         if abs(logged - got) > 2e-3 * abs(got):
             raise DatasheetError(f"{folder}: the log prints {name} = {logged:.4g}, the raw files give {got:.4g}")
     nf_code = {c: one(figs, f"nf_code_{c}_db", folder) for c in trim.CODES}
-    return dict(picked=picked, freq=freq, nf=nf, gain=gain, s11=s11, nf_code=nf_code, figs=figs)
+    test_idd = {c: one(figs, f"test_idd_code_{c}_ma", folder) for c in trim.CODES}
+    return dict(held=held, freq=freq, nf=nf, gain=gain, s11=s11, nf_code=nf_code, test_idd=test_idd, figs=figs)
 
 
 def trim_model(figs, where):
-    """The model's NF at 1.5 GHz of every code and at the pick, as the trim command prints them."""
+    """The model's NF at 1.5 GHz of every code at the test condition and at the held code, as the trim command
+    prints them."""
     got = {c: figs.get(f"model_nf_code_{c}_db") for c in trim.CODES}
     lacking = [c for c, v in got.items() if not v]
     if lacking:
         codes = "any code" if len(lacking) == 16 else "codes " + ", ".join(lacking)
         raise Missing(f"{where}: prints no model_nf_code_XXXX_db for {codes} (the model's NF at 1.5 GHz by code, "
                       "from sienca/model.py through the trim command)")
-    return {c: one(figs, f"model_nf_code_{c}_db", where) for c in trim.CODES}, one(figs, "model_nf_picked_db", where)
+    return {c: one(figs, f"model_nf_code_{c}_db", where) for c in trim.CODES}, one(figs, "model_nf_held_db", where)
 
 
 def read_model_csv(path):
@@ -335,13 +338,16 @@ def model_corner(run, corner):
     return dict(figs={n: one(figs, n, folder) for n in MODEL_FIGURES}, curve=read_model_csv(folder / MODEL_CSV))
 
 
+ENABLE_WAVE_CODE = "1111"          # of the enable bench's two codes, the one drawn
+
+
 def enable_wave(folder):
-    """(time s, en, outp, outn V) of the enable bench's transient."""
+    """(time s, en, outp, outn V) of the enable bench's transient at ENABLE_WAVE_CODE."""
     try:
-        tran = rf.plot(rf.read_raw(Path(folder) / "enable_tran.raw"), "transient")
+        tran = rf.plot(rf.read_raw(Path(folder) / f"enable_{ENABLE_WAVE_CODE}_tran.raw"), "transient")
         return tuple(tran[v].real for v in ("time", "v(en)", "v(outp)", "v(outn)"))
     except FileNotFoundError as err:
-        raise Missing(f"{folder}: enable_tran.raw is not there") from err
+        raise Missing(f"{folder}: enable_{ENABLE_WAVE_CODE}_tran.raw is not there") from err
     except (rf.RawFileError, rf.MeasurementError) as err:
         raise DatasheetError(f"{folder}: {err}") from err
 
@@ -442,7 +448,7 @@ def plot_curves(curves, key, ylabel, limit, sense, path, title):
     """One curve a corner against frequency (GHz), and the limit line."""
     plt, fig, ax = new_figure(title)
     for corner, c in curves.items():
-        ax.plot(c["freq"] / 1e9, c[key], color=COLOURS.get(corner), label=f"{corner} ({c['picked']})")
+        ax.plot(c["freq"] / 1e9, c[key], color=COLOURS.get(corner), label=f"{corner} ({c['held']})")
     if limit is not None:
         ax.axhline(limit, color="k", ls="--", lw=1, label=f"limit ({'max' if sense == 'max' else 'min'})")
     ax.set_xlabel("frequency (GHz)")
@@ -461,10 +467,10 @@ def plot_codes(curves, models, path, title):
         if corner in models:
             ax.plot(x, [models[corner][0][k] for k in trim.CODES], "--", color=COLOURS.get(corner),
                     label=f"{corner}, model")
-        p = trim.CODES.index(c["picked"])
-        ax.plot([p], [c["nf_code"][c["picked"]]], "k*", ms=8)
+        p = trim.CODES.index(c["held"])
+        ax.plot([p], [c["nf_code"][c["held"]]], "k*", ms=8)
     ax.set_xticks(x, trim.CODES, rotation=90, fontsize=7)
-    ax.set_xlabel("trim code (star: picked)")
+    ax.set_xlabel("trim code (star: held)")
     ax.set_ylabel("NF at 1.5 GHz (dB)")
     ax.legend(fontsize=6, ncol=2)
     save(plt, fig, path)
@@ -714,21 +720,24 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
 
     trims = {c: trim_corner(corner_folder(run, "trim", c)) for c in names}
     L += ["### 4.4 Other figures of the run", ""]
-    L += para(f"""Figures that the benches print beside their rows, at each corner ({runlabel}; the ac, stab and
-        supply benches at trim 1000 or 1111 as named, the trim figures at the picked code).""")
+    L += para(f"""Figures that the benches print beside their rows, at each corner ({runlabel}; the ac and supply
+        benches at trim 1000 or 1111 as named, the stab bench the worse of 0000 and 1111, the trim figures at the
+        held code at the corner's own supply and temperature).""")
     other = []
     for label, bench, name, unit, digits in (
             ("Rin at 1.5 GHz, differential (ac, 1000)", "ac", "rin_ohm", "ohm", 4),
             ("output DC level when on (ac, 1000)", "ac", "out_dc_v", "V", 3),
             ("supply current (ac, 1000)", "ac", "idd_ma", "mA", 4),
             ("power (supply, 1111)", "supply", "power_mw", "mW", 4),
-            ("least mu, 10 MHz-20 GHz (stab)", "stab", "mu_min", "", 4),
-            ("NF at 0.8 GHz (trim, picked)", "trim", "nf_0p8_db", "dB", 4),
-            ("NF at 1.5 GHz (trim, picked)", "trim", "nf_1p5_db", "dB", 4),
-            ("NF at 2.5 GHz (trim, picked)", "trim", "nf_2p5_db", "dB", 4),
-            ("supply current (trim, picked)", "trim", "idd_ma", "mA", 4),
-            ("least V_DS - V_DSsat of M1-M8 (trim, picked)", "trim", "headroom_picked_mv", "mV", 4),
-            ("least V_DS - V_DSsat of M1-M8 (trim, 1000)", "trim", "headroom_mv", "mV", 4)):
+            ("least mu, 10 MHz-20 GHz (stab, 0000)", "stab", "mu_min_0000", "", 4),
+            ("least mu, 10 MHz-20 GHz (stab, 1111)", "stab", "mu_min_1111", "", 4),
+            ("held code (trim)", "trim", "held_code", "", 2),
+            ("supply current at the test condition (trim, held)", "trim", "test_idd_held_ma", "mA", 4),
+            ("NF at 0.8 GHz (trim, held)", "trim", "nf_0p8_db", "dB", 4),
+            ("NF at 1.5 GHz (trim, held)", "trim", "nf_1p5_db", "dB", 4),
+            ("NF at 2.5 GHz (trim, held)", "trim", "nf_2p5_db", "dB", 4),
+            ("supply current at the corner (trim, held)", "trim", "idd_ma", "mA", 4),
+            ("least V_DS - V_DSsat of M1-M8 (trim, held)", "trim", "headroom_mv", "mV", 4)):
         cells = []
         for c in names:
             f = trims[c]["figs"] if bench == "trim" else printed(corner_folder(run, bench, c), "post.log")
@@ -738,7 +747,7 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
 
     # 5 curves
     L += ["## 5. Typical performance curves", ""]
-    L += para(f"""NF, gain and S11 against frequency at every corner, at the code that the trim picked there (in
+    L += para(f"""NF, gain and S11 against frequency at every corner, at the code that the trim holds there (in
         brackets), from the trim bench's raw files in each corner's run folder ({runlabel}; source: {core_src}).
         NF counts the source at 290 K.""")
     lim = {r["name"]: r for r in rows}
@@ -748,17 +757,33 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         path, rel = png(key)
         sense = "max" if "max" in lim[row] else "min"
         plot_curves(trims, key, f"{label} ({unit})", lim[row].get(sense), sense, path,
-                    f"{label} at the picked code, {core_src}, {runlabel}")
+                    f"{label} at the held code, {core_src}, {runlabel}")
         L += [f"### 5.{i} {label} against frequency", ""]
-        L += para(f"Figure 5.{i}: {label} at every corner, at the picked code ({core_src}, {runlabel}).")
+        L += para(f"Figure 5.{i}: {label} at every corner, at the held code ({core_src}, {runlabel}).")
         L += [f"![{label} against frequency, {core_src}, {runlabel}]({Path(rel).name})", ""]
 
     # 6 trim
     L += ["## 6. Trim", ""]
-    L += para("""The trim pins set the common-source current in 16 steps. The trim command runs every code's
-        operating point, AC and .noise in one ngspice run per corner, evaluates the noise model on each code's
-        operating points, and picks the least predicted NF at 1.5 GHz among the codes that keep every one of
-        M1-M8 50 mV above V_DSsat.""")
+    L += para(f"""The trim pins set the common-source current in 16 steps, (24 + code) units of 5 uA into the CS
+        replica. A die's code is chosen once, at test, and held over supply and temperature. The procedure uses
+        what a tester measures, the supply current of each of the 16 codes at the test condition (the die's own
+        process and passives at {trim.TEST_VDD:g} V and {trim.TEST_TEMP:g} C), and the noise model's NF at 1.5 GHz on
+        that condition's operating points; it holds the code of least predicted NF among the codes whose supply
+        current is at most I_max = {1e3 * trim.I_MAX:g} mA, and where no code qualifies the procedure fails and says
+        so. The trim command does both runs in one ngspice run per corner and mismatch sample (one draw): the 16
+        codes at the test condition, then the 16 codes at the corner's own supply and temperature, where the rows
+        after trim are judged at the held code and trim_pick compares its transistor NF at 1.5 GHz with the best of
+        the 16 there.""")
+    L += para(f"""I_max is a design constant, {1e3 * trim.I_MAX:g} mA, set by the least of its reasons:""")
+    L += [f"- Power: 20 mW at {trim.TEST_VDD:g} V is {20 / trim.TEST_VDD:.2f} mA; {1e3 * trim.I_MAX:g} mA leaves 1 % "
+          f"for the tester's current reading, so every trimmed die draws at most {1e3 * trim.I_MAX * trim.TEST_VDD:.1f} "
+          "mW at test (doc/montecarlo.md, section 2).",
+          "- Metal current at 85 C: the core's wires are sized for the currents of a recorded run at fast, 1.32 V, "
+          "85 C, at the code held there, plus three sigma of mismatch (doc/core_currents.csv, read by the layout "
+          "script; section 9).",
+          "- Headroom at 1.08 V and 85 C: at the fast process the cap holds a code below 1111, which leaves the load "
+          "drop and M3's and M5's V_DS their room at the low-supply crossing (row headroom_low_supply, on 20 seeds; "
+          "doc/crossings.md).", ""]
     models = {}
     for c in names:
         got = s.need(trim_model, trims[c]["figs"], f"trim at {c}")
@@ -769,14 +794,16 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         t = trims[c]
         best = min(t["nf_code"], key=t["nf_code"].get)
         model_pick = fmt(models[c][1]) + " dB" if c in models else "missing"
-        pick_rows.append((c, t["picked"], model_pick, f"{fmt(t['nf_code'][t['picked']])} dB", best,
-                          f"{fmt(t['nf_code'][best])} dB", f"{fmt(one(t['figs'], 'nf_gap_db', c))} dB"))
-    L += para(f"""The pick at each corner: the model's predicted NF at the picked code (model), the transistors' NF
-        there and the best of the 16 codes by the transistors ({core_src}), {runlabel}:""")
-    L += table(["corner", "picked", "model NF at 1.5 GHz", "transistor NF at 1.5 GHz", "best code",
-                "its NF", "gap (row trim_pick)"], pick_rows)
+        pick_rows.append((c, t["held"], f"{fmt(t['test_idd'][t['held']])} mA", model_pick,
+                          f"{fmt(t['nf_code'][t['held']])} dB", best, f"{fmt(t['nf_code'][best])} dB",
+                          f"{fmt(one(t['figs'], 'nf_gap_db', c))} dB"))
+    L += para(f"""The held code at each corner: its supply current and the model's predicted NF at the test
+        condition, the transistors' NF at the corner and the best of the 16 codes there by the transistors
+        ({core_src}), {runlabel}:""")
+    L += table(["corner", "held", "current at test", "model NF at 1.5 GHz (test)", "transistor NF at 1.5 GHz",
+                "best code", "its NF", "gap (row trim_pick)"], pick_rows)
     if len(models) < len(names):
-        L += s.gap("the model's NF by code (model_nf_code_XXXX_db, model_nf_picked_db) from the trim command at "
+        L += s.gap("the model's NF by code (model_nf_code_XXXX_db, model_nf_held_db) from the trim command at "
                    + ", ".join(c for c in names if c not in models))
     path, rel = png("nf_code")
     plot_codes(trims, models, path, f"NF at 1.5 GHz by code: transistors ({core_src})"
@@ -812,14 +839,27 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L += ["## 8. Enable, start-up and power-down", ""]
     L += para("""en rises at 0.1 us through the kit's buffer; the enable bench reads a small 1.5 GHz tone's gain in
         the 20 cycles ending 1 us after the edge (row enable) and 4 us after it (row enable_final), each against
-        the AC gain at the started operating point.""")
+        the AC gain at the started operating point, at both ends of the trim range, 0000 and 1111; the rows judge
+        the worse.""")
     erows = []
     for c in names:
         f = printed(corner_folder(run, "enable", c), "post.log")
-        erows.append((c, *[f"{fmt(one(f, n, f'enable at {c}'))} dB" for n in
-                           ("gain_ac_db", "gain_1us_db", "settle_db", "final_db")]))
+        for code in ("0000", "1111"):
+            erows.append((c, code, *[f"{fmt(one(f, n, f'enable at {c}'))} dB" for n in
+                                     (f"gain_ac_{code}_db", f"gain_1us_{code}_db", f"settle_{code}_db",
+                                      f"final_{code}_db")]))
     L += para(f"The enable figures at each corner ({bench_sources['enable']}, {runlabel}):")
-    L += table(["corner", "AC gain", "gain 1 us after en", "settle (row enable)", "4 us (row enable_final)"], erows)
+    L += table(["corner", "code", "AC gain", "gain 1 us after en", "settle (row enable)", "4 us (row enable_final)"],
+               erows)
+    strows = []
+    for c in names:
+        f = printed(corner_folder(run, "stab", c), "post.log")
+        strows.append((c, *[fmt(one(f, n, f"stab at {c}")) for n in ("mu_min_0000", "mu_min_1111", "mu_min")],
+                       f"{fmt(one(f, 'mu_min_at_ghz', c))} GHz"))
+    L += para(f"""Stability (row stability): the least Edwards-Sinsky mu of the differential two-port with its
+        mixer load over 10 MHz-20 GHz at codes 0000 and 1111, and the worse with its frequency
+        ({bench_sources['stab']}, {runlabel}):""")
+    L += table(["corner", "mu at 0000", "mu at 1111", "worse (row)", "at"], strows)
     path, rel = png("enable")
     plot_enable(enable_wave(corner_folder(run, "enable", "typical")), path,
                 f"Enable at typical: en and the outputs, {bench_sources['enable']}, {runlabel}")
@@ -837,9 +877,10 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         edge, over the operating point's, at trim 1111, with the power of the second run ({bench_sources['supply']},
         {runlabel}):""")
     L += table(["corner", "after the ramp", "after en", "power"], srows)
-    L += para("""The power row is the supply bench's without mismatch. At 1111, the code the trim picks, the supply
-        current spreads with the bias's mismatch, and some seeds at typical draw more than 20 mW at 1.2 V (their count
-        is in doc/montecarlo.md, section 3; doc/design_review.rst R34).""")
+    L += para(f"""The power row is the supply bench's at 1111 without mismatch. With mismatch the supply current
+        of a code spreads; the trim's cap holds each die's code at or under I_max = {1e3 * trim.I_MAX:g} mA at test,
+        so no trimmed die draws more than {1e3 * trim.I_MAX * trim.TEST_VDD:.1f} mW at {trim.TEST_VDD:g} V
+        (doc/montecarlo.md, section 2; doc/design_review.rst R34, R37).""")
     off_dir = Path(run) / "spec" / "off"
     offs = sorted(d.name for d in off_dir.iterdir() if d.is_dir()) if off_dir.is_dir() else []
     if not offs:
@@ -919,7 +960,7 @@ def record_quote(rel, at, tables, maker):
     name = Path(rel).name
     if rel == "doc/montecarlo.md":
         out = para(f"""The trim command on 100 mismatch seeds at typical ({maker}, at commit {at}); the spread at
-            the picked code and at 1111, quoted from [{name}]({name}) section 2:""")
+            the held code and at 1111, quoted from [{name}]({name}) section 3:""")
         return out + quote_table(tables, 1)
     if rel == "doc/crossings.md":
         out = para(f"""The trim, supply and off benches at the corner crossings outside CI ({maker}, at commit {at}),

@@ -41,9 +41,9 @@ def test_missing_model_csv_is_named(tmp_path):
 
 def test_trim_model_figures_known_answer():
     figs = datasheet.printed(CASES, "datasheet_trim_model.log")
-    by_code, picked = datasheet.trim_model(figs, "case")
+    by_code, held = datasheet.trim_model(figs, "case")
     assert by_code["0000"] == 3.05 and by_code["1111"] == pytest.approx(3.05 - 0.3)
-    assert picked == pytest.approx(2.83)
+    assert held == pytest.approx(2.83)
 
 
 def test_trim_model_names_the_codes_it_lacks():
@@ -54,8 +54,8 @@ def test_trim_model_names_the_codes_it_lacks():
     with pytest.raises(datasheet.Missing, match="any code"):
         datasheet.trim_model({k: v for k, v in figs.items() if not k.startswith("model_")}, "case")
     figs = datasheet.printed(CASES, "datasheet_trim_model.log")
-    del figs["model_nf_picked_db"]
-    with pytest.raises(datasheet.Missing, match="model_nf_picked_db"):
+    del figs["model_nf_held_db"]
+    with pytest.raises(datasheet.Missing, match="model_nf_held_db"):
         datasheet.trim_model(figs, "case")
 
 
@@ -96,10 +96,10 @@ def test_a_model_figure_printed_twice_fails(tmp_path):
 
 # ---------------------------------------------------------------- the trim bench at a corner
 
-def trim_folder(tmp_path, picked="1011"):
+def trim_folder(tmp_path, held="1011"):
     """A trim run folder (tests/test_montecarlo.py writes its raw files) with the figures the command prints."""
-    folder = write_sample(tmp_path / "spec" / "trim" / "typical", None, picked)
-    k = figures_of(picked, 1.0)
+    folder = write_sample(tmp_path / "spec" / "trim" / "typical", None, held)
+    k = figures_of(held, 1.0)
     gain = 20 * math.log10(2 * k["g"] * (1 - 0.05 * 1.7))                 # least at 2.5 GHz
     s11 = 20 * math.log10((k["z"] - 100) / (k["z"] + 100))
     with open(folder / "command.log", "a") as log:
@@ -110,7 +110,8 @@ def trim_folder(tmp_path, picked="1011"):
 def test_trim_corner_known_curves(tmp_path):
     folder, k = trim_folder(tmp_path)
     t = datasheet.trim_corner(folder)
-    assert t["picked"] == "1011"
+    assert t["held"] == "1011"
+    assert t["test_idd"]["0011"] == pytest.approx(9.81)           # 0.9 x (10 + 0.3 x 3) mA, the test phase
     i15 = int(np.argmin(abs(t["freq"] - 1.5e9)))
     assert t["nf"][i15] == pytest.approx(10 * math.log10(1 + k["a"]), abs=1e-9)
     assert t["nf"][-1] == pytest.approx(10 * math.log10(1 + 2 * k["a"]), abs=1e-9)
@@ -129,12 +130,12 @@ def test_trim_corner_log_against_raw_fails(tmp_path):
 
 def test_trim_corner_missing_or_cut_raw_fails(tmp_path):
     folder, _ = trim_folder(tmp_path)
-    raw = folder / "trim_noise_1011.raw"
+    raw = folder / "trim_noise_corner_1011.raw"
     raw.write_text(raw.read_text()[:300])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.trim_corner(folder)
     raw.unlink()
-    with pytest.raises(datasheet.Missing, match="trim_noise_1011.raw"):
+    with pytest.raises(datasheet.Missing, match="trim_noise_corner_1011.raw"):
         datasheet.trim_corner(folder)
 
 

@@ -2,7 +2,9 @@
 # modelbench: command bench, the model against the transistors
 # ==============================================================================================================
 """`python -m sienca.modelbench` under signoff (bench model), or `python -m sienca.modelbench CORNER [--extracted]`
-by hand (folder build/model/CORNER)."""
+by hand (folder build/model/CORNER). At code 1000: the closed-form model's NF (sienca/model.py) beside .noise's of
+the same run, Rin and C_IN beside the AC run's, k, k_c and x per side, each term of F at 0.8, 1.5 and 2.5 GHz, and
+each term's counterpart in .noise's per-element list at 1.5 GHz."""
 import csv
 import os
 import sys
@@ -14,7 +16,9 @@ from sienca import model, ngspice, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = ((0.8e9, "0p8"), (1.5e9, "1p5"), (2.5e9, "2p5"))
-F_RIN = 1.5e9               # Hz: Rin, C_IN, k and k_c
+F_RIN = 1.5e9               # Hz: Rin, C_IN, k, k_c, x and the terms against .noise
+TERM_TAGS = {"F_CG": "cg", "F_CS": "cs", "F_L": "l", "F_RG": "rg", "F_LIN": "lin", "F_CAS": "cas"}
+CHANNEL_SKIP = ("rgate",)   # a device's .noise parts that are not its channel's: the gate electrode
 
 
 # ---------------------------------------------------------------- one run at code 1000
@@ -41,6 +45,36 @@ def write_curve(folder, freq, model_nf, nf):
             out.writerow([f"{row[0]:.6g}", f"{row[1]:.5f}", f"{row[2]:.5f}"])
 
 
+# ---------------------------------------------------------------- .noise's list in the model's terms
+def noise_parts(noise_plot, owners, temp_c):
+    """Each part of F - 1 (model.PARTS) from .noise's per-element list: {part: array}, and the part of F - 1 from
+    elements that no part models. owners: model.Run.owners(); a device's 'channel' is every .noise part of it but
+    its gate electrode's (rgate), 'rgate' that one, None the whole element. Densities over the source's at T0."""
+    n_tot, n_src, n_src0 = rf._source_at_t0(noise_plot, rf.SOURCES, temp_c)
+    vectors = noise_plot.vectors
+
+    def density(name):
+        key = f"onoise_{name}"
+        if key not in vectors:
+            raise rf.MeasurementError(f".noise lists no element {name}")
+        return np.asarray(vectors[key]) ** 2
+
+    out, used = {}, set()
+    for part, elements in owners.items():
+        total = np.zeros(n_tot.shape)
+        for name, sub in elements:
+            whole = density(name)
+            gate = sum(np.asarray(vectors[f"onoise_{name}_{s}"]) ** 2 for s in CHANNEL_SKIP
+                       if f"onoise_{name}_{s}" in vectors)
+            total = total + {None: whole, "channel": whole - gate, "rgate": gate}[sub]
+            used.add(name)
+        out[part] = total / n_src0
+    shares = rf.noise_shares(noise_plot)                  # fractions of F - 1 a top-level element
+    f_minus_1 = (n_tot - n_src) / n_src0
+    rest = sum(s for name, s in shares.items() if name not in used) * f_minus_1
+    return out, rest
+
+
 # ---------------------------------------------------------------- figures
 def say(name, value):
     if not np.isfinite(value):
@@ -51,51 +85,61 @@ def say(name, value):
 def main(argv):
     p, folder = measure(argv)
     res = p["model"]
-    circ = res.circuit
+    run = res.run
     freq = p["freq"]
-    print(f"model at code {trim.NOMINAL} (the nominal code), against .noise of the same run")
+    print(f"model at code {trim.NOMINAL} (the nominal code): closed form, against .noise of the same run")
     for f, tag in POINTS:
         say(f"model_nf_{tag}_db", trim.at(freq, res.nf_db, f))
         say(f"nf_{tag}_db", trim.at(freq, p["nf"], f))
         err = abs(trim.at(freq, res.nf_db, f) - trim.at(freq, p["nf"], f))
         say("nf_error_db" if tag == "1p5" else f"nf_error_{tag}_db", err)
     i = int(np.argmin(abs(freq - F_RIN)))
-    y_ac = model.ac_y_lna(circ, p["ac"])
+    w = 2 * np.pi * freq[i]
     rin = {}
     for side, tag in (("inp", "p"), ("inn", "n")):
+        y_ac = run.y_ac(side)[i]
         rin[tag] = float(res.rin(side)[i])
         say(f"rin_{tag}_ohm", rin[tag])
-        say(f"rin_ac_{tag}_ohm", float(1 / y_ac[side][i].real))
-        say(f"cin_{tag}_ff", 1e15 * float(res.cin(side)[i]))
-        say(f"cin_ac_{tag}_ff", 1e15 * float(y_ac[side][i].imag / (2 * np.pi * freq[i])))
+        say(f"rin_ac_{tag}_ohm", float(1 / y_ac.real))
+        say(f"cin_{tag}_ff", 1e15 * float(res.halves[side].y_in[i].imag) / w)   # Im(g1 + Y_C) / w
+        say(f"cin_ac_{tag}_ff", 1e15 * float(y_ac.imag) / w)
+        say(f"c_in_{tag}_ff", 1e15 * float(res.cin(side)[i]))                   # C_IN: the capacitances alone
     say("rin_min_ohm", min(rin.values()))
     say("rin_max_ohm", max(rin.values()))
-    k = model.k_factors(circ, p["ac"], i)
-    for name, tag in (("XM1", "k_p"), ("XM2", "k_n"), ("XM3", "kc_p"), ("XM4", "kc_n")):
-        say(tag, k[name].real)
-    w = 2 * np.pi * freq[i]
-    for name, gate in circ.gates.items():                # coupling found from the AC runs, beside the kit's value
-        y_p, y_n = circ.couplings[gate]
-        found = (y_n if model.OPPOSITE[name] == "inn" else y_p)[i].imag / w
-        kit = [c for plus, minus, c in circ.cmim.values() if gate in (plus, minus)]
-        say(f"coupling_{name[1:].lower()}_ff", 1e15 * found)
-        if kit:
-            say(f"cmim_{name[1:].lower()}_ff", 1e15 * sum(kit))
+    for side, tag in (("inp", "p"), ("inn", "n")):
+        h, t, roles = res.inputs[side], res.halves[side], model.SIDES[side]
+        opp = run.volts(roles["opp"])[i]                     # k, k_c: the gate over the opposite input
+        say(f"k_{tag}", float((run.volts(run.nets(roles["cg"])[1])[i] / opp).real))
+        say(f"kc_{tag}", float((run.volts(run.nets(roles["cs"])[1])[i] / opp).real))
+        say(f"x_{tag}", float(t.x[i].real))                  # x = Z_s G_cs, its real part
+        say(f"x_{tag}_im", float(t.x[i].imag))
+        say(f"a5_{tag}", float(abs(t.a5[i])))
+        say(f"a7_{tag}", float(abs(t.a7[i])))
+    for side, roles in model.SIDES.items():             # the kit's cap_cmim from each gate to the inputs (Cx, Cc)
+        for role in ("cg", "cs"):
+            gate = run.nets(roles[role])[1]
+            kit = sum(c for e, c in run.capacitors() if e.kind == "cmim" and gate in e.nodes)
+            say(f"cmim_{roles[role][1:].lower()}_ff", 1e15 * kit)
     for name in sorted(p["devices"]):                    # the kit model's own gate electrode, members in parallel
-        rg = [m.op["rg"] for m in circ.mosfets if m.group == name]
-        if rg and min(rg) > 0:
-            say(f"rg_{name[1:].lower()}_ohm", 1 / sum(1 / r for r in rg))
-    gm_cs = p["devices"]["XM3"]["gm"]
-    say("cancel_ratio", k["XM3"].real * gm_cs * circ.r_source / 2)   # k_c gm_CS Z_s: 1 cancels M1's noise (R4)
+        rg = run.group(name).rg
+        if rg > 0:
+            say(f"rg_{name[1:].lower()}_ohm", rg)
+    h = res.inputs["inp"]
+    say("cancel_ratio", float(h.k_c[i].real) * h.cs.gm * run.values["rsp"])   # k_c gm_CS R_s/2 (R4)
     say("model_gain_1p5_db", trim.at(freq, res.gain_db, 1.5e9))
     say("gain_1p5_db", trim.at(freq, p["gain"], 1.5e9))
-    shares = {name: float(s[i]) for name, s in res.shares.items()}
-    for name in sorted(shares, key=shares.get, reverse=True)[:12]:
-        print(f"part of F - 1 at 1.5 GHz: {name} {shares[name]:.4f}")
-    noise = rf.noise_shares(p["noise"])
-    modelled = {m.name for m in circ.mosfets} | {n for n, *_ in circ.passives}
-    rest = sum(float(s[i]) for name, s in noise.items() if name not in modelled)
-    say("unmodelled_fraction", rest)          # .noise's fraction of F - 1 from elements the model leaves out
+    for f, tag in POINTS:
+        for term, short in TERM_TAGS.items():
+            say(f"f_{short}_{tag}", trim.at(freq, res.terms[term], f))
+    listed, rest = noise_parts(p["noise"], run.owners(), run.temp_c)
+    for term, short in TERM_TAGS.items():
+        ref = sum(listed[part] for part, t in model.PARTS.items() if t == term)
+        say(f"f_{short}_1p5_noise", trim.at(freq, ref, 1.5e9))
+    for part in model.PARTS:
+        print(f"part of F at 1.5 GHz: {part} model {trim.at(freq, res.parts[part], 1.5e9):.5f} "
+              f".noise {trim.at(freq, listed[part], 1.5e9):.5f}")
+    f_minus_1 = 10 ** (p["nf"] / 10) - 1
+    say("unmodelled_fraction", trim.at(freq, rest / f_minus_1, 1.5e9))   # of F - 1, elements no term models
     write_curve(folder, freq, res.nf_db, p["nf"])
 
 

@@ -34,9 +34,10 @@ input, from the operating point and the differential AC run of the same netlist:
     Rin  = 1 / Re(g1 + Y_C) per side: 1 / (gm (1 + k)) in the ideal case
 
 Each channel noise also moves its own drain net (M1's, M3's), and the output's swing moves it again through the
-cascode's gds; M3's drain reaches its gate through 188 fF, and the gate the opposite input through Cc: that path
-(drain_feedback) is 7 % of F_CS and half of F_CAS at 1.5 GHz, typical. Admittances with far ends held count the
-net's mirror on the other side at -1 V (the CG gates' 25 fF to each other: 50 fF in the half circuit).
+cascodes' gds; M3's drain reaches its gate through 188 fF, and the gate the opposite input through Cc: that path
+(drain_feedback) takes 6 % off F_CS and doubles F_CAS at 1.5 GHz, typical (doc/attempts/model.md, with the other
+steps from the paper's equations to these and their figures). Admittances with far ends held count the net's
+mirror on the other side at -1 V (the extraction's 25 fF between the CG gates: 50 fF in the half circuit).
 a5 = a7 = b1 = 1, Y_C = Y_LIN = 0 and no drain feedback give the paper's (5) with R4's condition."""
 import math
 from dataclasses import dataclass, field
@@ -395,7 +396,7 @@ def drain_feedback(dr, d_total, z_l, h_gate, h_input, jw, inject, direct):
         dv = (inject - y_out Z_L direct) / D           (the output's swing -Z_L direct fed back by y_out)
     drives the gate net through c_gate (h_gate: i_od per unit current into the net), the inputs through ext, and
     through g_in the swing's part (-y_out Z_L direct / D; the rest is in b1). M3's drain: 188 fF to its gate, whose
-    net Cc ties to the opposite input; 7 % of F_CS at 1.5 GHz, half of F_CAS, typical."""
+    net Cc ties to the opposite input (doc/attempts/model.md, step 2)."""
     swing = dr.y_out * z_l * direct / d_total
     dv = inject / d_total - swing
     total = h_gate * jw * dr.c_gate * dv

@@ -124,8 +124,9 @@ def main(argv):
         rg = run.group(name).rg
         if rg > 0:
             say(f"rg_{name[1:].lower()}_ohm", rg)
-    h = res.inputs["inp"]
-    say("cancel_ratio", float(h.k_c[i].real) * h.cs.gm * run.values["rsp"])   # k_c gm_CS R_s/2 (R4)
+    kc = run.volts(run.nets("XM3")[1])[i] / run.volts("inn")[i]
+    r_s = run.values["rsp"] + run.values["rsn"]
+    say("cancel_ratio", float(kc.real) * res.inputs["inp"].cs.gm * r_s / 2)    # k_c gm_CS R_s/2 (R4)
     say("model_gain_1p5_db", trim.at(freq, res.gain_db, 1.5e9))
     say("gain_1p5_db", trim.at(freq, p["gain"], 1.5e9))
     for f, tag in POINTS:

@@ -222,8 +222,8 @@ def case_run(request, tmp_path_factory):
 
 
 def operating_point(folder):
-    op = rf.plot(rf.read_raw(folder / "trim_op_1000.raw"), "operating point")
-    for path in sorted(folder.glob("trim_op_1000_*.raw")):
+    op = rf.plot(rf.read_raw(folder / "trim_op_corner_1000.raw"), "operating point")
+    for path in sorted(folder.glob("trim_op_corner_1000_*.raw")):
         op.vectors.update(rf.plot(rf.read_raw(path), "operating point").vectors)
     return dict(op.vectors)
 

@@ -222,7 +222,7 @@ def test_the_record_names_its_run_and_held_codes(tmp_path):
     montecarlo.write_doc(samples, nominal, run, "abc1234", doc, "abc1234")
     text = doc.read_text()
     assert "at commit abc1234:" in text and "(read again at" not in text
-    assert "| 1011 | 2 |" in text and "sienca_core extracted" in text
+    assert "| 1011 | 2 |" in text and "sienca_core extracted" in " ".join(text.split())
     assert "| NF, worst over 0.8-2.5 GHz | held |" in text
     # the test condition's power of each die: 1.2 V x 0.9 x (10 + 0.3 x 11) mA = 14.36 mW
     assert "most 14.36 mW" in text

@@ -45,7 +45,10 @@ COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red", "slow_
 # The model bench's figures (sienca/model.py) and the trim command's model figures.
 MODEL_FIGURES = ("model_nf_0p8_db", "model_nf_1p5_db", "model_nf_2p5_db", "nf_0p8_db", "nf_1p5_db", "nf_2p5_db",
                  "nf_error_db", "nf_error_0p8_db", "nf_error_2p5_db", "rin_p_ohm", "rin_n_ohm", "rin_min_ohm",
-                 "rin_max_ohm", "cin_p_ff", "cin_n_ff", "cin_ac_p_ff", "cin_ac_n_ff")
+                 "rin_max_ohm", "cin_p_ff", "cin_n_ff", "cin_ac_p_ff", "cin_ac_n_ff", "k_p", "k_n", "kc_p", "kc_n",
+                 "x_p", "x_n") + tuple(f"f_{t}_{at}" for t in ("cg", "cs", "l", "rg", "lin", "cas")
+                                        for at in ("0p8", "1p5", "2p5", "1p5_noise"))
+MODEL_TERMS = ("cg", "cs", "l", "rg", "lin", "cas")    # F_CG ... F_CAS, as the model bench prints them
 MODEL_CSV = "model_nf.csv"
 MODEL_CSV_COLUMNS = ("freq_hz", "model_nf_db", "nf_db")
 
@@ -815,11 +818,32 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
 
     # 7 model
     L += ["## 7. Noise model against the transistors", ""]
-    L += para("""The model (sienca/model.py) computes the noise factor of the differential circuit by nodal
-        analysis with Z_IN and Z_s off resonance, from each device's gm, gds and capacitances at the operating
-        point of the same corner and netlist, and the couplings of the CG and CS gates to the inputs that two AC
-        runs of that netlist show. Its command bench `model`, at trim 1000, prints the model's NF beside the
-        transistors' .noise NF; the row model_nf holds them within 0.3 dB at 1.5 GHz.""")
+    L += para("""The model (sienca/model.py) is the closed-form noise factor of the reference paper on the
+        wideband noise-cancelling LNA with capacitive cross-coupling (section 2, equations (1)-(6)), one half
+        circuit a side under differential drive, with the differential cancellation condition of review case R4
+        in place of the paper's half-circuit one. Its inputs are each device group's operating point (gm, gmb,
+        gds, sid, sfl, rg and the capacitances at the input and drain nets), the passives' values (R_L, L_IN with
+        its loss, the gate-bias resistors, Cx, Cc) and, from the differential AC run of the same corner and
+        netlist, k and k_c per side and the far-end voltages of the capacitances at the input and drain nets:""")
+    L += ["```",
+          "k, k_c = -v(CG gate)/v(inp), -v(CS gate)/v(inp)      G_cs = k_c gm3",
+          "g1 = gm1 (1 + k) + gmb1 + gds1 (1 - v(n1p)/v(inp))  a5, a7: the cascodes' current gains",
+          "Y_LIN = 1/(R_ls + jwL) + 1/R_p    Y_C = jw C_IN, C_IN = sum C (1 - v(far end)/v(inp))",
+          "Z_s = 1/(1/R + Y_LIN + Y_C)       Z_IN = 1/(g1 + Y_LIN + Y_C)       R = R_s/2 = 50 ohm",
+          "A = (a5 g1 + a7 G_cs) Z_IN/(R + Z_IN)                          the paper's (2)",
+          "F_CG = S_M1 |(a5 - a7 b1 G_cs Z_s)/(1 + b1 g1 Z_s)|^2 / (4 k T0 R |A|^2)   (3): nil near x = Z_s G_cs = 1",
+          "F_CS = S_M3 |a7|^2 / (4 k T0 R |A|^2)                          (4)",
+          "F_L = (4 k T/R_L) / (4 k T0 R |A|^2)        F_LIN = (T/T0) R Re(Y_LIN)",
+          "F_RG: gate-bias resistors and PSP's rg     F_CAS: M5-M8 through 1 - a",
+          "F = 1 + F_CG + F_CS + F_L + F_RG + F_LIN + F_CAS    Rin = 1/Re(g1 + Y_C) per side",
+          "```", ""]
+    L += para("""With a5 = a7 = 1, Y_C = Y_LIN = 0 and the drain nets held, these reduce to the paper's equation
+        (5) with R4's condition; the steps from there to the committed form and the error each left are in
+        doc/attempts/model.md (the paper's form alone reads 0.13-0.26 dB high). Its command bench `model`, at
+        trim 1000 at each corner's own condition, prints the model's NF beside the transistors' .noise NF (rows
+        model_nf, model_nf_0p8, model_nf_2p5: within 0.3 dB), its Rin per side (rows model_rin_min,
+        model_rin_max: 19-131 ohm), each term beside .noise's per-element list, and x per side; the trim command
+        evaluates it at the test condition to pick the code.""")
     mods = {c: s.need(model_corner, run, c) for c in names}
     if all(mods.values()):
         model_src = bench_sources.get("model", "?")
@@ -827,6 +851,25 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         L += para(f"The model bench's figures at each corner (model_*: model; nf_*, cin_ac_*: {model_src}), "
                   f"{runlabel}:")
         L += table(["figure", *names], mrows)
+        term_rows = []
+        for term in MODEL_TERMS:
+            cells = []
+            for c in ("typical", "fast"):
+                if c not in mods:
+                    continue
+                f = mods[c]["figs"]
+                cells += [" / ".join(fmt(f[f"f_{term}_{at}"]) for at in ("0p8", "1p5", "2p5")),
+                          fmt(f[f"f_{term}_1p5_noise"])]
+            term_rows.append((f"F_{term.upper()}", *cells))
+        L += para(f"""Each term as a part of F, at 0.8 / 1.5 / 2.5 GHz at typical and at fast, beside .noise's
+            per-element list at 1.5 GHz ({model_src}, {runlabel}):""")
+        L += table(["term", "typical, model", "typical, .noise", "fast, model", "fast, .noise"], term_rows)
+        xs = {c: (mods[c]["figs"]["x_p"], mods[c]["figs"]["x_n"]) for c in names}
+        L += para("""Where the design sits against cancellation: x = Z_s G_cs (its real part at 1.5 GHz, inp / inn) is
+            """ + ", ".join(f"{fmt(a, 3)} / {fmt(b, 3)} at {c}" for c, (a, b) in xs.items()) + """, far past x = 1,
+            where M1's channel noise would cancel. So F_CG is the residue of an over-cancelled CG noise, and F_CS,
+            the largest term, falls only as 1/gm_CS once G_cs dominates the output current: the noise falls with
+            every trim code, and the trim's pick is the highest code under its current cap.""")
         path, rel = png("model")
         plot_model(mods, path, f"NF: model (dashed) and transistors ({model_src}), {runlabel}")
         L += para(f"Figure 7.1: NF against frequency, model and transistors ({model_src}), {runlabel}.")

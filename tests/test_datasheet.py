@@ -72,6 +72,7 @@ def test_model_bench_known_answer(tmp_path):
     m = datasheet.model_corner(tmp_path, "typical")
     assert m["figs"]["nf_error_db"] == 0.039 and m["figs"]["rin_p_ohm"] == 57.1 and m["figs"]["cin_ac_n_ff"] == 657.0
     assert list(m["curve"][1]) == [2.91, 2.70, 2.83]
+    assert m["figs"]["x_n"] == 3.23 and m["figs"]["f_cs_1p5"] == 0.52 and m["figs"]["f_lin_0p8"] == 0.0319
 
 
 def test_model_bench_missing_or_short_is_named(tmp_path):

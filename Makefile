@@ -94,6 +94,16 @@ layout: extract
 extract: gds
 	signoff extract -D merged= signoff/sienca_core.toml sienca_core
 	python -m sienca.merge build/extracted/sienca_core.spice build/extracted/sienca_core.merged.spice
+	python layout/sienca_core.py --symmetry build/extracted/sienca_core.spice
+
+# make currents: the drain currents of M1-M8 at fast over 20 mismatch seeds (trim bench, the held code), outside
+# CI: doc/core_currents.csv (sienca/currents.py), which layout/sienca_core.py checks every wire against
+currents: extract
+	status=0; \
+	signoff sim signoff/sienca.toml trim --corner fast --samples 20 -j 2 --out build/currents || status=1; \
+	python -m sienca.currents build/currents --stamp && \
+	python -m sienca.currents build/currents || status=1; \
+	exit $$status
 
 gate-r: extract
 	python -m sienca.gate_r

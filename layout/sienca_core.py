@@ -1,18 +1,26 @@
 # ==============================================================================================================
 # sienca_core: the drawn core M1-M8 in plain polygons, gdstk
 # ==============================================================================================================
-"""Draws build/gds/sienca_core.gds; --gate-r prints each device's gate path resistance."""
+"""Draws build/gds/sienca_core.gds after checking every wire's current against the kit's limits at the device
+currents of doc/core_currents.csv; --gate-r prints each device's gate path resistance; --symmetry checks the
+differential pairs' wiring capacitance in the extraction (make extract)."""
 import argparse
 import pathlib
+import sys
 import warnings
 
 import gdstk
 import numpy as np
 import scipy.sparse
+import scipy.sparse.csgraph
 import scipy.sparse.linalg
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sienca_core.gds"
+CURRENTS = ROOT / "doc" / "core_currents.csv"     # the device currents (make currents, sienca/currents.py)
+EXTRACTED = ROOT / "build" / "extracted" / "sienca_core.spice"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 # ---------------------------------------------------------------- kit layers and rules, nm
 # (GDS layer, datatype); rules used here: SG13G2 Layout Rules, rev. 0.4, sect. 5
@@ -34,15 +42,16 @@ R_M1 = 0.110         # ohm/sq  Metal1 (section 2.13: RSMET1)
 R_MN = 0.088         # ohm/sq  Metal2-5 (RSMET2-5)
 R_CNT = 15.0         # ohm     Metal1 to silicided GatPoly, per contact (section 2.14: RCM1NPLY)
 R_VIA = 9.0          # ohm     Via1-4, per via (RVIA1-4)
+R_TM1 = 0.018        # ohm/sq  TopMetal1 (RSTM1)
+R_TV = 2.2           # ohm     TopVia1, per via (RTV1)
 TC_SIL, TC_M = 3100e-6, 3500e-6        # /K (TC1NRSIL, TC1RSMET2-5); contacts and vias: no TC given
 # current limits, section 2.15 (11 years at 105 C, so they hold at 85 C):
-#   Metal1 0.36 mA up to 0.36 um wide; Metal2-5 2 mA/um; TopMetal1 15 mA/um
-#   contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA
-# currents at trim 1111 and 85 C:
-#   each CS pair side 7.2 mA (M3 0.051 mA a finger, M7 0.103)
-#   each CG side 1.1 mA (M1 0.1 mA a finger, M5 0.085)
-#   each output 8.3 mA, vss 14.4 mA
-I_M1_NARROW, I_CNT, I_VIA, I_MN = 0.36, 0.3, 0.4, 2.0
+#   Metal1 0.36 mA up to 0.36 um wide, 1 mA/um wider; Metal2-5 0.6 mA up to 0.3 um wide, 2 mA/um wider;
+#   TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA
+I_M1_NARROW, J_M1, I_MN_NARROW, J_MN, J_TM1 = 0.36, 1.0, 0.6, 2.0, 15.0
+I_CNT, I_VIA, I_TV = 0.3, 0.4, 1.4
+# every wire's current: the design currents of doc/core_currents.csv (fast, the held code, mean + 3 sigma of
+# 20 seeds) through the drawn metal's resistor network (check_currents)
 
 # ---------------------------------------------------------------- device grid
 # every gate on one slot grid, 0.51 um apart: facing rows line up
@@ -127,6 +136,13 @@ class Layout:
     def vias(self, layer, x0, y0, x1, y1, net=None, **kw):
         return len(self.via_array(layer, x0, y0, x1, y1, net, **kw))
 
+    def pair_vias(self, layer, x0, y0, x1, y1, net=None, **kw):
+        """A via array left of the axis and its mirror image, via for via (net mirrored)."""
+        vs = self.via_array(layer, x0, y0, x1, y1, net, **kw)
+        for a0, b0, a1, b1 in vs:
+            self.rect(layer, XC2 - a1, b0, XC2 - a0, b1, mnet(net))
+        return len(vs)
+
     # ---------------------------------------------------------------- gate wiring
     def line(self, layer, x0, y0, x1, y1, net, pin=False):
         """Draw a rectangle; on a gate net also register it as a line of the resistor network."""
@@ -198,18 +214,23 @@ class Row:
         self.name, self.y0 = name, y0
         self.tracks = tracks             # [(y0, y1, [(x0, x1, net)])] in local y
         self.nr = {"bottom": rows_bottom, "top": rows_top}
-        self.regions = []                # (x, net, mA): S/D strips and their current
+        self.regions = []                # (x, net, devices): S/D strips and the devices beside them
         self.gates = []                  # (slot, net, device)
         self.islands = []                # (slot_first, slot_last)
         self.dummies = []                # (slot, outer_x, inner_x)
         self.bars = {"bottom": [], "top": []}
 
-    def island(self, first, gate_nets, region_nets, devices, currents):
+    def island(self, first, gate_nets, region_nets, devices):
+        """Fingers side by side from slot FIRST, a S/D region before, between and after them."""
+        if len(region_nets) != len(gate_nets) + 1 or len(devices) != len(gate_nets):
+            raise ValueError(f"row {self.name}: island at {first}: {len(gate_nets)} gates, "
+                             f"{len(region_nets)} regions, {len(devices)} devices")
         self.islands.append((first, first + len(gate_nets) - 1))
         for i, (g, d) in enumerate(zip(gate_nets, devices)):
             self.gates.append((first + i, g, d))
-        for j, (r, ma) in enumerate(zip(region_nets, currents)):
-            self.regions.append((x_slot(first + j - 0.5), r, ma))
+        for j, r in enumerate(region_nets):
+            beside = tuple(devices[i] for i in (j - 1, j) if 0 <= i < len(devices) and devices[i] != "dummy")
+            self.regions.append((x_slot(first + j - 0.5), r, beside))
 
     def runs(self):
         """Gates of one net side by side in an island: (net, device, first, last)."""
@@ -295,16 +316,16 @@ def draw_row(L, row, ring_x):
     for ty0, ty1, segs in row.tracks:
         for sx0, sx1, net in segs:
             L.rect(M2, sx0, y0 + ty0, sx1, y0 + ty1, net)
-    for x, net, ma in row.regions:
+    for x, net, _ in row.regions:
         nv = 0
         for ty0, ty1, segs in row.tracks:
             for sx0, sx1, snet in segs:
                 if snet == net and sx0 <= x - 145 and x + 145 <= sx1:
                     va, vb = max(ty0, STRIP_Y[0] + 40), min(ty1, STRIP_Y[1] - 40)
                     nv += L.vias(VIA1, x - 105, y0 + va, x + 105, y0 + vb, net, enc=10, encx=10)
-        # a strip: Metal1 0.21 um (0.36 mA), 9 contacts (2.7 mA), its Via1 (0.4 mA each)
-        if net != "vss" and nv == 0 or ma > min(I_M1_NARROW, len(CONT_Y) * I_CNT, max(nv, 1) * I_VIA):
-            raise ValueError(f"row {row.name}: strip of {net} at x = {x} nm: {nv} Via1 for {ma} mA")
+        # a strip: Metal1 0.21 um, 9 contacts, its Via1 to the track (currents: check_currents)
+        if net != "vss" and nv == 0:
+            raise ValueError(f"row {row.name}: strip of {net} at x = {x} nm has no Via1 to a track")
     # dummies: gate pads tied to the outer strip; inner strip tied by Metal2; outer strip to the ring
     for slot, xo, xi in row.dummies:
         x = x_slot(slot)
@@ -362,8 +383,9 @@ RING = (X_RING, Y_PIN[0], XC2 - X_RING, B4_PIN[1])
 
 # Metal3 lanes over the CS rows, left half (the right half is the mirror image):
 #   gate lanes of the column's device
-#   vss stacks to TopMetal1, 9 um apart: at most 0.9 mA along the 0.5 um vss track
-#   n3 lanes, 1.8 um, 3.6 mA each: a device's drain current up to its cascode
+#   vss stacks to TopMetal1, 9 um apart; under and over each stack an n3 island (Metal3) that joins the
+#   row's Metal2 n3 track to its Metal4 one
+#   n3 lanes, 1.8 um of Metal3 and a Metal4 lane: a device's drain current up to its cascode
 # A's n3p lanes: the left A quarter (under M7); B's n3n lanes: the right B quarter (under M8)
 # quarters without n3 lanes: that room to the gate
 # gate lanes 1 um from n3 lanes (Miller)
@@ -393,31 +415,42 @@ CS_LANES = {"A": quarter_lanes(Q_A, True) + mirror_lanes(quarter_lanes(Q_A, Fals
             "B": quarter_lanes(Q_B, False) + mirror_lanes(quarter_lanes(Q_B, True))}
 
 
+# CS rows, local y: Metal2 tracks (vss 0.82 um: two rows of Via2 at each stack; n3p 0.53 um from the gate bars'
+# Metal2, n3n 0.39 um); Metal4 and Metal5 n3 tracks over them, joined by the n3 islands and lanes, where the drain
+# current crosses the other device's columns; the vss stacks' Metal3 and Metal4 between the Metal4 tracks, their
+# Metal5 between the Metal5 tracks, two rows of TopVia1 into a 2.2 um TopMetal1 vss bar
+# the Metal4 and Metal5 tracks add drain-gate capacitance over the gate lanes: no wider than the current needs
+CS_N3P, CS_VSS, CS_N3N = (440, 1350), (1590, 2410), (2650, 3700)
+CS_M4 = {"n3p": (150, 1300), "n3n": (2700, 3850)}
+CS_M5 = {"n3p": (150, 980), "n3n": (3020, 3850)}
+V_STACK, V_M5 = (1540, 2460), (1220, 2780)
+N3P_M4_WIDEN = 1000                  # the n3p lanes' Metal4, widened towards the g2 lane between them
+N3N_WIDEN = 600                      # n3n lanes above the gcsn pin, each side: both devices' current
+
+
 def cs_row(name, y0, runs):
     """CS row: dummies at slots 0 and 141 share the vss diffusion; each run of fingers starts and
     ends on a source, drains between pairs of fingers (A: n3p, B: n3n)."""
     b_lo = min(a for d, a, b in runs if d == "B")
     b_hi = max(b for d, a, b in runs if d == "B")
-    # n3p 1.07 um (2.14 mA): the right A column's 1.85 mA crosses to the left column's n3p lanes;
-    # vss 0.5 um (1.0 mA): at most 0.9 mA between two vss stacks 9 um apart; n3n 1.07 um over B
-    row = Row(name, y0, [(440, 1510, [(XL, XR, "n3p")]),
-                         (1750, 2250, [(XL, XR, "vss")]),
-                         (2490, 3560, [(x_slot(b_lo - 0.5) - 150, x_slot(b_hi + 0.5) + 150, "n3n")])],
+    # n3p the whole row (the right A column's current crosses B to the left column's lanes), vss, n3n over B;
+    # Metal4 and Metal5 over each n3 track (cs_drains)
+    row = Row(name, y0, [(*CS_N3P, [(XL, XR, "n3p")]),
+                         (*CS_VSS, [(XL, XR, "vss")]),
+                         (*CS_N3N, [(x_slot(b_lo - 0.5) - 150, x_slot(b_hi + 0.5) + 150, "n3n")])],
               NR["cs"], NR["cs"])
     gates, devs = ["vss"], ["dummy"]
-    reg, cur = ["vss", "vss"], [0, 0.103]          # regions -0.5 (outer) and 0.5, then one a gate
+    reg = ["vss", "vss"]                           # regions -0.5 (outer) and 0.5, then one a gate
     for d, a, b in runs:
         g, dev, dr = ("gcsp", "M3", "n3p") if d == "A" else ("gcsn", "M4", "n3n")
         for k in range(a, b + 1):
             gates.append(g)
             devs.append(dev)
             reg.append(dr if (k - a) % 2 == 0 else "vss")
-            cur.append(0.103)
     gates.append("vss")
     devs.append("dummy")
     reg.append("vss")
-    cur.append(0)
-    row.island(0, gates, reg, devs, cur)
+    row.island(0, gates, reg, devs)
     row.dummies = [(0, x_slot(-0.5), None), (141, x_slot(141.5), None)]
     return row
 
@@ -428,17 +461,15 @@ C_SRC, C_DRN = (200, 1640), (2360, 3800)   # the cascodes' source and drain trac
 def cascode_row(y0):
     """M7 (slots 0-69) and M8 (72-141), 70 fingers each; separate dummy islands at -2 and 143."""
     src = (x_slot(-0.5) - 150, x_slot(69.5) + 150)
-    # n3p 1.44 um (2.88 mA): at most 1.8 mA between two n3p lanes; outp 1.44 um: M7's drains right
-    # of the last outp trunk, 2.4 mA, flow left to it
+    # source tracks (n3p, n3n) under the n3 straps (cs_drains); drain tracks (outp, outn), Metal3 and Metal4
+    # over them beyond the last outp trunk (cascode_block)
     row = Row("C", y0, [(*C_SRC, [(src[0], src[1], "n3p"), (XC2 - src[1], XC2 - src[0], "n3n")]),
                         (*C_DRN, [(src[0], src[1], "outp"), (XC2 - src[1], XC2 - src[0], "outn")])],
               NR["c"], NR["c"])
-    row.island(-2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
-    row.island(0, ["vcas"] * 70, ["n3p" if j % 2 == 0 else "outp" for j in range(71)], ["M7"] * 70,
-               [0.103 if j in (0, 70) else 0.206 for j in range(71)])
-    row.island(72, ["vcas"] * 70, ["n3n" if j % 2 == 0 else "outn" for j in range(71)], ["M8"] * 70,
-               [0.103 if j in (0, 70) else 0.206 for j in range(71)])
-    row.island(143, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
+    row.island(-2, ["vss"], ["vss", "vss"], ["dummy"])
+    row.island(0, ["vcas"] * 70, ["n3p" if j % 2 == 0 else "outp" for j in range(71)], ["M7"] * 70)
+    row.island(72, ["vcas"] * 70, ["n3n" if j % 2 == 0 else "outn" for j in range(71)], ["M8"] * 70)
+    row.island(143, ["vss"], ["vss", "vss"], ["dummy"])
     row.dummies = [(-2, x_slot(-2.5), x_slot(-1.5)), (143, x_slot(143.5), x_slot(142.5))]
     return row
 
@@ -447,6 +478,7 @@ def cascode_row(y0):
 CG_LEFT = [("A", 54, 1), ("B", 56, 2), ("A", 59, 2), ("B", 62, 2), ("A", 65, 2), ("B", 68, 2)]
 CG = CG_LEFT + [("B" if d == "A" else "A", 141 - s - n + 1, n) for d, s, n in reversed(CG_LEFT)]
 M5_SLOTS = (40, 52)                  # 13 fingers beside the CG pair; M6 at 89-101 (mirror)
+G_TRACKS = {"inp": (320, 920), "n1p": (1160, 1880), "n1n": (2120, 2840), "inn": (3080, 3680)}   # local y
 
 
 def cg_row(y0):
@@ -455,30 +487,29 @@ def cg_row(y0):
     m5 = (x_slot(a5 - 0.5) - 150, x_slot(b5 - 0.5) + 150)       # M5 drains (outp)
     n1p = (x_slot(a5 + 0.5) - 150, x_slot(84.5) + 150)           # M5 sources to the last M1 drain
     inp = (x_slot(54.5) - 150, x_slot(85.5) + 150)               # M1 sources
-    # 0.6 um tracks (1.2 mA): outp (M5's 1.1 mA), n1p (M1's 1.1 mA into M5), inp (M1's 1.1 mA)
-    row = Row("G", y0, [(440, 1040, [(m5[0], m5[1], "outp"), (inp[0], inp[1], "inp"),
-                                      (XC2 - m5[1], XC2 - m5[0], "outn")]),
-                        (1280, 1880, [(n1p[0], n1p[1], "n1p")]),
-                        (2120, 2720, [(XC2 - n1p[1], XC2 - n1p[0], "n1n")]),
-                        (2960, 3560, [(XC2 - inp[1], XC2 - inp[0], "inn")])],
+    # tracks: outp (M5's drains), inp (M1's sources), n1p (M1's drains into M5's sources), n1n, inn; the n1
+    # tracks wider (the whole CG current along them), the row symmetric about its middle
+    row = Row("G", y0, [(*G_TRACKS["inp"], [(m5[0], m5[1], "outp"), (inp[0], inp[1], "inp"),
+                                            (XC2 - m5[1], XC2 - m5[0], "outn")]),
+                        (*G_TRACKS["n1p"], [(n1p[0], n1p[1], "n1p")]),
+                        (*G_TRACKS["n1n"], [(XC2 - n1p[1], XC2 - n1p[0], "n1n")]),
+                        (*G_TRACKS["inn"], [(XC2 - inp[1], XC2 - inp[0], "inn")])],
               NR["g"], NR["g"])
     n5 = b5 - a5 + 1
-    row.island(a5 - 2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
-    row.island(a5, ["vcas"] * n5, ["outp" if j % 2 == 0 else "n1p" for j in range(n5 + 1)], ["M5"] * n5,
-               [0.085 if j in (0, n5) else 0.17 for j in range(n5 + 1)])
+    row.island(a5 - 2, ["vss"], ["vss", "vss"], ["dummy"])
+    row.island(a5, ["vcas"] * n5, ["outp" if j % 2 == 0 else "n1p" for j in range(n5 + 1)], ["M5"] * n5)
     for dev, first, n in CG:
         g, d, sn, dn = ("gcgp", "M1", "inp", "n1p") if dev == "A" else ("gcgn", "M2", "inn", "n1n")
         if n == 2:
-            regions, ma = [sn, dn, sn], [0.1, 0.2, 0.1]
+            regions = [sn, dn, sn]
         elif first < 70:
-            regions, ma = [dn, sn], [0.1, 0.1]
+            regions = [dn, sn]
         else:
-            regions, ma = [sn, dn], [0.1, 0.1]
-        row.island(first, [g] * n, regions, [d] * n, ma)
+            regions = [sn, dn]
+        row.island(first, [g] * n, regions, [d] * n)
     a6 = 141 - b5
-    row.island(a6, ["vcas"] * n5, ["n1n" if j % 2 == 0 else "outn" for j in range(n5 + 1)], ["M6"] * n5,
-               [0.085 if j in (0, n5) else 0.17 for j in range(n5 + 1)])
-    row.island(141 - a5 + 2, ["vss"], ["vss", "vss"], ["dummy"], [0, 0])
+    row.island(a6, ["vcas"] * n5, ["n1n" if j % 2 == 0 else "outn" for j in range(n5 + 1)], ["M6"] * n5)
+    row.island(141 - a5 + 2, ["vss"], ["vss", "vss"], ["dummy"])
     row.dummies = [(a5 - 2, x_slot(a5 - 2.5), x_slot(a5 - 1.5)),
                    (141 - a5 + 2, x_slot(141 - a5 + 2.5), x_slot(141 - a5 + 1.5))]
     return row
@@ -500,8 +531,8 @@ CG_LANES = [(27100, 28600, "gcgp"), (29000, 30200, "inp"), (30600, 32100, "gcgn"
             (34100, 35600, "gcgp")]
 # Metal4 pin bars over the G row: inp over its source track, vcas (full width), inn over its track
 BAR_TOP = {"inp": (Y_G + 320, Y_G + 1120), "vcas": (Y_G + 1720, Y_G + 2520), "inn": (Y_G + 2800, Y_G + 3800)}
-TM1_VSS = (1200, 2840)                       # vss pins over R2 and R1 (local y): 7.2 mA each, 1.64 um carries 24.6 mA
-TM1_OUT = (Y_C + WF + 50, Y_C + WF + 1690)   # outp/outn pins: 8.3 mA each, 1.64 um carries 24.6 mA
+TM1_VSS = (900, 3100)                        # vss pins over R2 and R1 (local y), 2.2 um: two rows of TopVia1
+TM1_OUT = (Y_C + WF + 50, Y_C + WF + 2250)   # outp/outn pins, 2.2 um: two rows of TopVia1 a trunk
 
 
 def cross_vias(L, layer, vlayer, x0, x1, y0, y1, net):
@@ -545,7 +576,7 @@ def build():
 def n3_cuts():
     """Where the n3 lanes' Metal3 runs (x0, x1, y0, y1), widened by SP_M: gate Metal3 stays out."""
     out = []
-    for dev, lo in (("A", Y_R2 + 440), ("B", Y_R2 + 2490)):
+    for dev, lo in (("A", Y_R2 + CS_N3P[0]), ("B", Y_R2 + CS_N3N[0])):
         hi = Y_C + C_SRC[1] if dev == "A" else GCSN_PIN[0] - SP_M
         out += [(x0 - SP_M, x1 + SP_M, lo, hi) for k, x0, x1 in CS_LANES[dev] if k == "n"]
     return out
@@ -629,47 +660,94 @@ def cs_gates(L, r2, r1):
 
 
 def cs_drains(L, r2, r1):
-    """n3 lanes from the CS rows' drain tracks to the cascodes' source tracks (n3n hops the gcsn pin
-    on Metal4), vss stacks from each row's vss track to its TopMetal1 bar."""
+    """n3 lanes from the CS rows' drain tracks to the cascodes' source tracks (n3n's Metal3 hops the gcsn pin
+    on its Metal4), each row's Metal4 n3 tracks with their islands, the straps over the cascodes' source tracks,
+    and the vss stacks from each row's vss track to its TopMetal1 bar."""
     c_src = (Y_C + C_SRC[0], Y_C + C_SRC[1])
+    strap = (c_src[0] - SP_M, c_src[1])                     # Metal3, Metal4 and Metal5 over the source track,
+    # 0.24 um lower (the outp trunks and drain strap stay 0.72 um above)
+    via_top = strap[0] - 200                                # a lane's Via3 end below the strap's
+    n3n_track = {}
+    for row in (r2, r1):
+        for ty0, ty1, segs in row.tracks:
+            for sx0, sx1, net in segs:
+                if net == "n3n":
+                    n3n_track[row.name] = (sx0, sx1)
+    # each row's Metal4 and Metal5 n3 tracks: n3p the whole row, n3n over its Metal2 track (over only the
+    # crossings: the lanes then carry more than they may)
+    n3p_lanes = [(x0, x1) for k, x0, x1 in CS_LANES["A"] if k == "n"]
+    band = {}
+    for row in (r2, r1):
+        band[row.name] = {"n3p": (XL, XR), "n3n": n3n_track[row.name]}
+        for net, (a, b) in band[row.name].items():
+            L.rect(M4, a, row.y0 + CS_M4[net][0], b, row.y0 + CS_M4[net][1], net)
+            L.rect(M5, a, row.y0 + CS_M5[net][0], b, row.y0 + CS_M5[net][1], net)
+            L.vias(VIA4, a, row.y0 + max(CS_M4[net][0], CS_M5[net][0]), b,
+                   row.y0 + min(CS_M4[net][1], CS_M5[net][1]), net)
+    if len(n3p_lanes) != 2 or not n3p_lanes[0][1] + 2 * N3P_M4_WIDEN + SP_M <= n3p_lanes[1][0]:
+        raise ValueError(f"n3p lanes {n3p_lanes}: no room for their Metal4 between them")
     for dev, net in (("A", "n3p"), ("B", "n3n")):
         for kind, x0, x1 in CS_LANES[dev]:
             if kind != "n":
                 continue
-            if net == "n3p":             # straight up through B1 and B2 (gaps in A's covers there)
-                L.rect(M3, x0, Y_R2 + 440, x1, c_src[1], net)
-                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + 440, Y_C, net)
-            else:                        # up to R1's top, Metal4 over the gcsn pin, Metal3 into C
+            if net == "n3p":             # straight up through B1 and B2 (gaps in A's covers there), Metal4 over it
+                L.rect(M3, x0, Y_R2 + CS_N3P[0], x1, c_src[1], net)
+                wa, wb = (x0, x1 + N3P_M4_WIDEN) if (x0, x1) == n3p_lanes[0] else (x0 - N3P_M4_WIDEN, x1)
+                L.rect(M4, wa, Y_R2 + CS_M4[net][0], wb, c_src[1], net)
+                nv = (L.vias(VIA3, x0, Y_R2 + CS_N3P[0], x1, via_top, net),)
+                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + CS_N3P[0], Y_C, net)
+            else:                        # Metal3 up to R1's top, Metal4 from R1's n3n track over the gcsn pin,
+                # Metal3 again into C; above the pin both 1.2 um wider (the whole drain current)
                 lo_top, hi_bot = GCSN_PIN[0] - SP_M, GCSN_PIN[1] + SP_M
-                L.rect(M3, x0, Y_R2 + 2490, x1, lo_top, net)
-                L.rect(M3, x0, hi_bot, x1, c_src[1], net)
-                L.rect(M4, x0, lo_top - 1400, x1, hi_bot + 1400, net)
-                nv = (L.vias(VIA3, x0, lo_top - 1400, x1, lo_top, net),
-                      L.vias(VIA3, x0, hi_bot, x1, hi_bot + 1400, net))
-                if min(nv) * I_VIA < 3.6:
-                    raise ValueError(f"n3n hop: {nv} Via3 for 3.6 mA")
-                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + 2490, Y_C, net)
-            # each lane: half its device's 7.2 mA; each row's track gives it 1.8 mA
-            if len(hits) != 2 or min(hits) * I_VIA < 1.8 or (x1 - x0) * I_MN / 1000 < 3.6:
-                raise ValueError(f"{net} lane at {x0}: Via2 {hits}")
-    # a Metal3 strap over each cascode's source track, from its n3 lanes across the cascode: the
-    # track (2.88 mA) and the strap (2.88 mA) carry the 4.8 mA that reaches the sources beyond them
+                wa, wb = x0 - N3N_WIDEN, x1 + N3N_WIDEN
+                L.rect(M3, x0, Y_R2 + CS_N3N[0], x1, lo_top, net)
+                L.rect(M3, wa, hi_bot, wb, c_src[1], net)
+                # Metal4 from R2's Metal4 n3n track up to R1's n3p one, again from R1's n3n track (and Metal5)
+                m4_gap = Y_R1 + CS_M4["n3p"][0] - SP_M
+                L.rect(M4, x0, Y_R2 + CS_M4[net][0], x1, m4_gap, net)
+                L.rect(M4, wa, Y_R1 + CS_M4[net][0], wb, c_src[1], net)
+                L.rect(M5, wa, Y_R1 + CS_M5[net][0], wb, strap[0], net)
+                nv = (L.vias(VIA3, x0, Y_R2 + CS_M4[net][0], x1, m4_gap, net),
+                      L.vias(VIA3, x0, Y_R1 + CS_M4[net][0], x1, lo_top, net),
+                      L.vias(VIA3, wa, hi_bot, wb, via_top, net),
+                      L.vias(VIA4, wa, Y_R1 + CS_M5[net][1] + 170, wb, via_top, net))
+                hits = cross_vias(L, M2, VIA2, x0, x1, Y_R2 + CS_N3N[0], Y_C, net)
+            # each lane: to both rows' drain tracks, to its Metal4
+            if len(hits) != 2 or min(nv) == 0:
+                raise ValueError(f"{net} lane at {x0}: Via2 {hits}, Via3 {nv}")
+    # Metal3, Metal4 and Metal5 straps over each cascode's source track, from its n3 lanes across the cascode
     for net, (x0, x1) in (("n3p", (CS_LANES["A"][2][1], x_slot(69.5) + 150)),
                           ("n3n", (x_slot(71.5) - 150, XC2 - VCAS_TRUNKS[0][1] - SP_M))):
-        L.rect(M3, x0, c_src[0], x1, c_src[1], net)
+        for layer in (M3, M4, M5):
+            L.rect(layer, x0, strap[0], x1, strap[1], net)
         L.vias(VIA2, x0, c_src[0], x1, c_src[1], net)
+        L.vias(VIA3, x0, strap[0], x1, strap[1], net)
+        L.vias(VIA4, x0, strap[0], x1, strap[1], net)
     for row in (r2, r1):
         for dev in ("A", "B"):
             for kind, x0, x1 in CS_LANES[dev]:
                 if kind != "v":
                     continue
-                L.rect(M3, x0, row.y0 + 1000, x1, row.y0 + 3040, "vss")
-                n = L.vias(VIA2, x0, row.y0 + 1750, x1, row.y0 + 2250, "vss")
-                # 0.9 mA: 3 Via2 (1.2 mA); 15 Via3 and Via4, 1 TopVia1 (1.4 mA)
-                nv = stack_to_tm1(L, x0, x1, row.y0 + TM1_VSS[0] - 200, row.y0 + TM1_VSS[1] + 200,
-                                  (row.y0 + TM1_VSS[0], row.y0 + TM1_VSS[1]), "vss")
-                if n * I_VIA < 0.9 or min(nv[:2]) * I_VIA < 0.9 or nv[2] * 1.4 < 0.9:
-                    raise ValueError(f"vss stack at {x0}: {n} Via2, {nv}")
+                # the stack: Metal3 and Metal4 between the row's Metal4 n3 tracks, Metal5 over two TopVia1
+                y0, y1 = row.y0 + V_STACK[0], row.y0 + V_STACK[1]
+                L.rect(M3, x0, y0, x1, y1, "vss")
+                L.rect(M4, x0, y0, x1, y1, "vss")
+                L.rect(M5, x0, row.y0 + V_M5[0], x1, row.y0 + V_M5[1], "vss")
+                bar = (row.y0 + TM1_VSS[0], row.y0 + TM1_VSS[1])
+                nv = (L.vias(VIA2, x0, row.y0 + CS_VSS[0], x1, row.y0 + CS_VSS[1], "vss"),
+                      L.vias(VIA3, x0, y0, x1, y1, "vss"), L.vias(VIA4, x0, y0, x1, y1, "vss"),
+                      L.vias(TV1, x0, max(row.y0 + V_M5[0] + 100, bar[0] + 420), x1,
+                             min(row.y0 + V_M5[1] - 100, bar[1] - 420), "vss", size=TV, space=TV_SP, enc=0, encx=100))
+                # n3 islands under and over the stack: the row's Metal2 n3 track to its Metal4 track
+                for net, (ta, tb) in (("n3p", CS_N3P), ("n3n", CS_N3N)):
+                    if not (band[row.name][net][0] <= x0 and x1 <= band[row.name][net][1]):
+                        continue
+                    ia, ib = CS_M4[net]                      # the island: the Metal4 track's height
+                    L.rect(M3, x0, row.y0 + ia, x1, row.y0 + ib, net)
+                    nv += (L.vias(VIA2, x0, row.y0 + max(ia, ta), x1, row.y0 + min(ib, tb), net),
+                           L.vias(VIA3, x0, row.y0 + ia, x1, row.y0 + ib, net))
+                if min(nv) == 0:
+                    raise ValueError(f"vss stack at {x0}: vias {nv}")
         L.rect(TM1, RING[0], row.y0 + TM1_VSS[0], RING[2], row.y0 + TM1_VSS[1], "vss")
     for x0 in (RING[0], RING[2] - 1640):     # the two vss bars joined at both sides
         L.rect(TM1, x0, Y_R2 + TM1_VSS[0], x0 + 1640, Y_R1 + TM1_VSS[1], "vss")
@@ -745,15 +823,24 @@ def cascode_block(L, c, g):
                     if bx[0] < xb and xa < bx[2]:
                         L.join(t, i)
     L.g_buses = buses
-    # outputs: drain tracks to the TopMetal1 bars (the last trunk also up to M5's drains)
+    # outputs: drain tracks to the TopMetal1 bars (the last trunk also up to M5's drains); beyond the last
+    # trunk Metal3 and Metal4 over the drain track (M7's drains there flow to it), the Metal4 on up the trunk's
+    # stack; the n3 straps 0.72 um below (less drain-source capacitance)
     for i, (x0, x1) in enumerate(OUT_TRUNKS):
-        top = Y_G + 1040 if i == len(OUT_TRUNKS) - 1 else TM1_OUT[1]
+        top = Y_G + G_TRACKS["inp"][1] if i == len(OUT_TRUNKS) - 1 else TM1_OUT[1]
         for xa, xb, n in ((x0, x1, "outp"), (XC2 - x1, XC2 - x0, "outn")):
             L.rect(M3, xa, Y_C + C_DRN[0], xb, top, n)
         for xa, xb, n, sgn in ((x0, x1, "outp", 1), (XC2 - x1, XC2 - x0, "outn", -1)):
             cross_vias(L, M2, VIA2, xa, xb, Y_C + C_DRN[0], top, n)
-            # at most 3.3 mA: 12 Via3 and Via4 (4.8 mA), 3 TopVia1 (4.2 mA)
             stack_to_tm1(L, xa, xb, TM1_OUT[0], TM1_OUT[1], TM1_OUT, n)
+    sx0, sx1 = OUT_TRUNKS[-1][1], x_slot(69.5) + 150
+    L.pair(M3, sx0, Y_C + C_DRN[0], sx1, Y_C + C_DRN[1], "outp")
+    L.pair(M4, sx0, Y_C + C_DRN[0], sx1, Y_C + C_DRN[1], "outp")
+    tx0 = OUT_TRUNKS[-1][0]                  # its Metal4 into the last trunk and up through the trunk's stack
+    L.pair(M4, tx0, Y_C + C_DRN[0], sx0, TM1_OUT[1], "outp")
+    L.pair_vias(VIA2, sx0 + 170, Y_C + C_DRN[0], sx1, Y_C + C_DRN[1], "outp")
+    L.pair_vias(VIA3, sx0 + 170, Y_C + C_DRN[0], sx1, Y_C + C_DRN[1], "outp")
+    L.pair_vias(VIA3, tx0, Y_C + C_DRN[0], sx0, TM1_OUT[0] - 170, "outp")
     L.pair(TM1, RING[0], TM1_OUT[0], XC2 // 2 - 820, TM1_OUT[1], "outp")
     # vcas trunks: from the vcas bus in B2 (or B3) to the vcas pin bar, stitched to every vcas bus
     vpin = L.line(M4, RING[0], BAR_TOP["vcas"][0], RING[2], BAR_TOP["vcas"][1], "vcas", pin=True)
@@ -769,7 +856,7 @@ def cascode_block(L, c, g):
                     L.stitch(VIA2, t, i)
             L.stitch(VIA3, t, vpin)
     # the inputs: lanes from the source tracks to their Metal4 pin bars over the CG pair
-    span = {"inp": (Y_G + 440, Y_G + 1040), "inn": (Y_G + 2960, Y_G + 3560)}
+    span = {n: (Y_G + G_TRACKS[n][0], Y_G + G_TRACKS[n][1]) for n in ("inp", "inn")}
     for n in ("inp", "inn"):
         L.rect(M4, x_slot(54) - 600, BAR_TOP[n][0], x_slot(87) + 600, BAR_TOP[n][1], n)
     for x0, x1, net in CG_LANES:
@@ -780,7 +867,7 @@ def cascode_block(L, c, g):
             L.rect(M3, xa, min(ys), xb, max(ys), n)
             hits = cross_vias(L, M2, VIA2, xa, xb, min(ys), max(ys), n)
             nv = L.vias(VIA3, xa, BAR_TOP[n][0], xb, BAR_TOP[n][1], n)
-            if min(hits) * I_VIA < 0.55 or nv * I_VIA < 0.55:
+            if not hits or nv == 0:
                 raise ValueError(f"{n} lane at {xa}: Via2 {hits}, Via3 {nv}")
 
 
@@ -899,22 +986,424 @@ def gate_resistance(L=None, hot=False):
     return solve(*gate_network(L, hot))
 
 
+# ---------------------------------------------------------------- metal currents
+# each net that carries a drain current, as a resistor network of its drawn metal: a rectangle is a line along
+# its longer side (its width the shorter), tapped where a via array, the net's metal of the same layer or a
+# strip's contact meets it; a via array is one link a CHUNK of its length; a S/D region's current enters its
+# strip at its contacts, shared equally; the net's pin bar is one node, where the level above takes the
+# current (the bar's own check: the whole current along it)
+DEVICE_NETS = {"M1": ("n1p", "inp"), "M2": ("n1n", "inn"), "M3": ("n3p", "vss"), "M4": ("n3n", "vss"),
+               "M5": ("outp", "n1p"), "M6": ("outn", "n1n"), "M7": ("outp", "n3p"), "M8": ("outn", "n3n")}
+STACKS = (("M1", "M5"), ("M2", "M6"), ("M3", "M7"), ("M4", "M8"))   # one drain current through each stack
+DC_NETS = ("inp", "inn", "n1p", "n1n", "n3p", "n3n", "outp", "outn", "vss")
+METALS = (M1, M2, M3, M4, M5, TM1)
+VIA_LAYERS = {VIA1: (M1, M2), VIA2: (M2, M3), VIA3: (M3, M4), VIA4: (M4, M5), TV1: (M5, TM1)}
+LAYER_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1",
+              VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TV1: "TopVia1", CONT: "Cont"}
+R_JOIN = 1e-3                        # ohm: metal of one net and layer where two rectangles overlap
+SQUAT = 4                            # a rectangle under 4 times as long as wide: checked on its whole current too
+TABLE_ROWS = 12                      # the most loaded wires printed
+
+
+class CurrentError(ValueError):
+    """The record cannot be read, a drain current has no path to its pin, or a wire is over its limit."""
+
+
+def wire_limit(layer, width):
+    """mA that a line of LAYER, WIDTH nm wide, may carry (section 2.15)."""
+    w = width / 1000
+    if layer == M1:
+        return max(I_M1_NARROW, J_M1 * w)
+    if layer == TM1:
+        return J_TM1 * w
+    return max(I_MN_NARROW, J_MN * w)
+
+
+def sheet(layer):
+    return R_M1 if layer == M1 else R_TM1 if layer == TM1 else R_MN
+
+
+def device_currents(path=CURRENTS):
+    """{device: mA}: the record's design currents, both devices of a stack at the larger of the two."""
+    from sienca import currents
+    try:
+        ma = currents.design_currents(path)
+    except currents.RecordError as err:
+        raise CurrentError(f"device currents: {err}") from err
+    out = {}
+    for a, b in STACKS:
+        out[a] = out[b] = max(ma[a], ma[b])
+    return out
+
+
+def finger_counts(L):
+    n = {}
+    for _, dev in L.fingers:
+        n[dev] = n.get(dev, 0) + 1
+    return n
+
+
+def region_currents(rows, dev_ma, fingers):
+    """[(row, x, net, mA)]: the current that each S/D region gives its net: each finger beside it its device's
+    current over the device's fingers, out of the net at a drain, into it at a source."""
+    out = []
+    for row in rows:
+        for x, net, beside in row.regions:
+            ma = 0.0
+            for dev in beside:
+                drain, source = DEVICE_NETS[dev]
+                if net not in (drain, source):
+                    raise CurrentError(f"row {row.name}: region of {net} at x = {x} nm beside {dev} "
+                                       f"({drain}, {source})")
+                ma += (1 if net == source else -1) * dev_ma[dev] / fingers[dev]
+            out.append((row, x, net, ma))
+    return out
+
+
+def _um(v):
+    return f"{v / 1000:.2f}"
+
+
+def wire_name(layer, box, net):
+    x0, y0, x1, y1 = box
+    return (f"{LAYER_NAME[layer]} {net} {_um(min(x1 - x0, y1 - y0))} um wide, x {_um(x0)}-{_um(x1)}, "
+            f"y {_um(y0)}-{_um(y1)} um")
+
+
+def net_currents(L, net, injections, pin):
+    """[(use, name, mA, limit mA)] of every line, via array chunk and contact row of NET: the network solved
+    with the region currents INJECTIONS [(x, y0 of the row, mA)] and the pin bar PIN ((layer, box) or None)
+    as the one node that takes the current."""
+    lines, seen = [], set()
+    for lay, x0, y0, x1, y1, n in L.rects:
+        key = (lay, x0, y0, x1, y1)
+        if n == net and lay in METALS and key not in seen:
+            seen.add(key)
+            lines.append({"layer": lay, "box": key[1:], "pin": pin is not None and key == (pin[0], *pin[1]),
+                          "taps": set()})
+    if pin is not None and not any(ln["pin"] for ln in lines):
+        raise CurrentError(f"{net}: no metal under its pin")
+    links, inj, out = [], {}, []
+
+    def node(i, x, y):
+        ln = lines[i]
+        if ln["pin"]:
+            return "pin"
+        x0, y0, x1, y1 = ln["box"]
+        pos = min(max(int(x), x0), x1) if x1 - x0 >= y1 - y0 else min(max(int(y), y0), y1)
+        ln["taps"].add(pos)
+        return ("L", i, pos)
+
+    by_layer = {}
+    for i, ln in enumerate(lines):
+        by_layer.setdefault(ln["layer"], []).append(i)
+    # the net's metal of one layer where two rectangles overlap or abut
+    for lay, idx in by_layer.items():
+        for k, a in enumerate(idx):
+            ba = lines[a]["box"]
+            for b in idx[k + 1:]:
+                bb = lines[b]["box"]
+                o = (max(ba[0], bb[0]), max(ba[1], bb[1]), min(ba[2], bb[2]), min(ba[3], bb[3]))
+                if o[2] < o[0] or o[3] < o[1] or (o[2] == o[0] and o[3] == o[1]):
+                    continue
+                horiz = o[2] - o[0] >= o[3] - o[1]
+                lo, hi = (o[0], o[2]) if horiz else (o[1], o[3])
+                n = max(1, (hi - lo) // CHUNK + 1)
+                for j in range(n):
+                    t = lo + (j + 0.5) * (hi - lo) / n
+                    x, y = (t, (o[1] + o[3]) / 2) if horiz else ((o[0] + o[2]) / 2, t)
+                    links.append((node(a, x, y), node(b, x, y), R_JOIN * n, None))
+    # via arrays: the vias between one lower and one upper line, a link a CHUNK of the array's length
+    boxes = {lay: np.array([lines[i]["box"] for i in idx]) for lay, idx in by_layer.items()}
+    for vlay, (lo_lay, up_lay) in VIA_LAYERS.items():
+        arrays = {}
+        for lay, x0, y0, x1, y1, n in L.rects:
+            if lay != vlay or n != net:
+                continue
+            ends = []
+            for mlay in (lo_lay, up_lay):
+                b = boxes.get(mlay)
+                hit = [] if b is None else np.nonzero((b[:, 0] <= x0) & (b[:, 1] <= y0) & (x1 <= b[:, 2]) &
+                                                      (y1 <= b[:, 3]))[0]
+                if len(hit) == 0:
+                    raise CurrentError(f"{net}: {LAYER_NAME[vlay]} at ({_um(x0)}, {_um(y0)}) um has no "
+                                       f"{LAYER_NAME[mlay]} of its net around it")
+                ends.append(by_layer[mlay][hit[0]])
+            arrays.setdefault(tuple(ends), []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+        r_each = R_TV if vlay == TV1 else R_VIA
+        for (a, b), pts in arrays.items():
+            xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+            horiz = max(xs) - min(xs) >= max(ys) - min(ys)
+            key = xs if horiz else ys
+            groups = {}
+            for k, p in zip(key, pts):
+                groups.setdefault(int((k - min(key)) // CHUNK), []).append(p)
+            for g in groups.values():
+                x = sum(p[0] for p in g) / len(g)
+                y = sum(p[1] for p in g) / len(g)
+                box = (min(p[0] for p in g), min(p[1] for p in g), max(p[0] for p in g), max(p[1] for p in g))
+                links.append((node(a, x, y), node(b, x, y), r_each / len(g), (vlay, len(g), len(pts), box)))
+    # the regions' currents into their strips, at the contacts
+    for x, y0, ma in injections:
+        for yc in CONT_Y:
+            y = y0 + yc + CNT // 2
+            hit = [i for i in by_layer.get(M1, []) if lines[i]["box"][0] <= x <= lines[i]["box"][2]
+                   and lines[i]["box"][1] <= y <= lines[i]["box"][3]]
+            if not hit:
+                raise CurrentError(f"{net}: no Metal1 strip over the contact at ({_um(x)}, {_um(y)}) um")
+            n = node(hit[0], x, y)
+            inj[n] = inj.get(n, 0.0) + ma / len(CONT_Y)
+        out.append((abs(ma) / len(CONT_Y) / I_CNT, f"contacts of the {net} strip at x {_um(x)}, y {_um(y0)} um "
+                    f"({len(CONT_Y)}, each)", abs(ma) / len(CONT_Y), I_CNT))
+    # segments of every line between its taps
+    res = [(a, b, r) for a, b, r, _ in links]
+    for i, ln in enumerate(lines):
+        if ln["pin"]:
+            continue
+        x0, y0, x1, y1 = ln["box"]
+        w = min(x1 - x0, y1 - y0)
+        ps = sorted(ln["taps"])
+        for u, v in zip(ps, ps[1:]):
+            res.append((("L", i, u), ("L", i, v), sheet(ln["layer"]) * (v - u) / w))
+    nodes = {}
+    for a, b, _ in res:
+        for n in (a, b):
+            nodes.setdefault(n, len(nodes))
+    for n in inj:
+        if n not in nodes:
+            raise CurrentError(f"{net}: a strip at {n} joins no other metal")
+    nn = len(nodes)
+    ia = np.array([nodes[a] for a, _, _ in res])
+    ib = np.array([nodes[b] for _, b, _ in res])
+    g = np.array([1 / r for _, _, r in res])
+    G = scipy.sparse.coo_matrix((np.concatenate([g, g, -g, -g]), (np.concatenate([ia, ib, ia, ib]),
+                                 np.concatenate([ia, ib, ib, ia]))), shape=(nn, nn)).tocsr()
+    cur = np.zeros(nn)
+    for n, ma in inj.items():
+        cur[nodes[n]] += ma
+    ncomp, comp = scipy.sparse.csgraph.connected_components(G, directed=False)
+    ground = []
+    for c in range(ncomp):
+        members = np.nonzero(comp == c)[0]
+        total, scale = cur[members].sum(), np.abs(cur[members]).sum()
+        if "pin" in nodes and comp[nodes["pin"]] == c:
+            ground.append(nodes["pin"])
+        elif abs(total) > 1e-6 * max(scale, 1e-9) and scale > 0:
+            raise CurrentError(f"{net}: {scale / 2:.3g} mA of drain current in metal that reaches "
+                               f"{'no pin' if pin else 'no device that takes it'} ({total:+.3g} mA left)")
+        else:
+            ground.append(members[0])
+    keep = np.setdiff1d(np.arange(nn), ground)
+    v = np.zeros(nn)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        v[keep] = scipy.sparse.linalg.spsolve(G[keep][:, keep].tocsc(), cur[keep])
+    if not np.all(np.isfinite(v)) or not np.allclose((G @ v)[keep], cur[keep], atol=1e-9):
+        raise CurrentError(f"{net}: the network did not solve")
+    # each line's largest segment current; a rectangle less than SQUAT times as long as wide may carry its
+    # current across as well as along: there also the whole current that enters or leaves it sideways (from
+    # the net's metal of its layer, or a strip's contacts), at its width; current between its via arrays is
+    # taken as crossing it up or down
+    flow = np.zeros((len(lines), 2))                  # current into, out of each line sideways
+    for a, b, r, what in links:
+        if what is not None:
+            continue
+        i = (v[nodes[a]] - v[nodes[b]]) / r
+        for n, sign in ((a, -1), (b, 1)):
+            if n != "pin":
+                flow[n[1], 0 if sign * i > 0 else 1] += abs(i)
+    for n, ma in inj.items():
+        if n != "pin":
+            flow[n[1], 0 if ma > 0 else 1] += abs(ma)
+    for i, ln in enumerate(lines):
+        if ln["pin"]:
+            continue
+        x0, y0, x1, y1 = ln["box"]
+        w = min(x1 - x0, y1 - y0)
+        ps = sorted(ln["taps"])
+        top = max((abs(v[nodes[("L", i, a)]] - v[nodes[("L", i, b)]]) * w / (sheet(ln["layer"]) * (b - a))
+                   for a, b in zip(ps, ps[1:])), default=0.0)
+        if max(x1 - x0, y1 - y0) < SQUAT * w:
+            top = max(top, flow[i].max())
+        lim = wire_limit(ln["layer"], w)
+        out.append((top / lim, wire_name(ln["layer"], ln["box"], net), top, lim))
+    for a, b, r, what in links:
+        if what is None:
+            continue
+        vlay, n, of, box = what
+        i = abs(v[nodes[a]] - v[nodes[b]]) / r
+        lim = n * (I_TV if vlay == TV1 else I_VIA)
+        out.append((i / lim, f"{n} {LAYER_NAME[vlay]} {net} (of an array of {of}) at x {_um(box[0])}-{_um(box[2])}, "
+                    f"y {_um(box[1])}-{_um(box[3])} um", i, lim))
+    if pin is not None:
+        total = abs(sum(ma for _, _, ma in injections))
+        lay, box = pin
+        lim = wire_limit(lay, min(box[2] - box[0], box[3] - box[1]))
+        out.append((total / lim, "pin bar: " + wire_name(lay, box, net) + " (the whole current along it)", total, lim))
+    return out
+
+
+def check_currents(L, rows, path=CURRENTS, show=True):
+    """Every wire, via array and contact row of the DC nets against its limit at the record's design currents;
+    prints the device currents and the most loaded wires; a wire over its limit fails, naming it."""
+    dev_ma = device_currents(path)
+    fingers = finger_counts(L)
+    if sorted(fingers) != sorted(DEVICE_NETS):
+        raise CurrentError(f"fingers of {sorted(fingers)}, not M1-M8")
+    regions = region_currents(rows, dev_ma, fingers)
+    pins_at = pin_boxes(L)
+    entries = []
+    for net in DC_NETS:
+        injections = [(x, row.y0, ma) for row, x, n, ma in regions if n == net and ma != 0]
+        entries += net_currents(L, net, injections, pins_at.get(net) if net in PORTS else None)
+    if show:
+        print(f"device currents ({path.name}: design = max(nominal, mean + 3 sigma), a stack at the larger):")
+        print("  " + ", ".join(f"{d} {dev_ma[d]:.3f} mA ({dev_ma[d] / fingers[d]:.4f} a finger)" for d in sorted(dev_ma)))
+        print(f"  outputs (M5 + M7) {dev_ma['M5'] + dev_ma['M7']:.3f} and {dev_ma['M6'] + dev_ma['M8']:.3f} mA; "
+              f"vss (M3 + M4) {dev_ma['M3'] + dev_ma['M4']:.3f} mA; inputs (M1, M2) {dev_ma['M1']:.3f} and "
+              f"{dev_ma['M2']:.3f} mA")
+        print(f"most loaded of {len(entries)} wires, via arrays and contact rows (limits: SG13G2 Process "
+              "Specification 2.15):")
+        print(f"  {'mA':>7s} {'limit':>7s} {'use':>5s}  wire")
+        for use, name, ma, lim in sorted(entries, key=lambda e: -e[0])[:TABLE_ROWS]:
+            print(f"  {ma:7.3f} {lim:7.3f} {100 * use:4.0f}%  {name}")
+    over = [e for e in entries if e[0] > 1]
+    if over:
+        raise CurrentError("over the kit's current limit:\n" + "\n".join(
+            f"  {name}: {ma:.3f} mA against {lim:.3f} mA ({100 * use:.0f} %)"
+            for use, name, ma, lim in sorted(over, key=lambda e: -e[0])))
+    return entries
+
+
+# ---------------------------------------------------------------- symmetry of the extraction
+# each differential pair of nets: its two nets' total wiring capacitance (every C line of the extraction on the
+# net, to every other net) and the coupling between them; the imbalance |C_p - C_n| is held to SYM_TOL_FF
+# the tolerance: the imbalance whose cost, as the same capacitance more on one net alone, reaches 0.01 dB of NF
+# (a seventh of the least NF margin, nf_typical's 0.068 dB), 0.05 dB of gain or 0.1 dB of S11, whichever comes
+# first at typical or fast, rounded down to 5 fF; the cost of 20 fF to vss on each net in turn, trim bench at
+# code 1111 (doc/core_currents.md, commit c93d382):
+#   inp, inn    S11 +0.089 dB at fast         -> 22.6 fF
+#   outp, outn  gain -0.029 dB at typical      -> 35.1 fF
+#   gcgp, gcgn  S11 +0.079 dB at typical       -> 25.2 fF
+#   gcsp, gcsn  S11 +0.073 dB at fast          -> 27.3 fF
+#   n1p, n1n    gain -0.0082 dB at typical     -> 122 fF
+#   n3p, n3n    gain -0.0048 dB at typical     -> 206 fF
+# (to first order an imbalance moves the differential figures as its extra capacitance on one side does; a
+# coupling to a moving net can cost more than one to vss, so the pairs' unequal couplings are printed too)
+SYM_TOL_FF = {("inp", "inn"): 20.0, ("outp", "outn"): 35.0, ("gcgp", "gcgn"): 25.0, ("gcsp", "gcsn"): 25.0,
+              ("n1p", "n1n"): 120.0, ("n3p", "n3n"): 205.0}
+SYM_SHOWN = 3                        # a pair's most unequal mirrored couplings printed
+
+
+class SymmetryError(ValueError):
+    """The extraction cannot be read, a pair's net has no capacitance, or a pair is over its tolerance."""
+
+
+def wiring_caps(text, subckt="sienca_core"):
+    """{(net, net): fF} of the C elements of SUBCKT (each unordered pair of nets summed); a C line that is not
+    two nets and a number raises."""
+    from sienca import devices
+    try:
+        els = devices.elements(text, subckt)
+    except devices.NetlistError as err:
+        raise SymmetryError(f"extraction: {err}") from err
+    caps = {}
+    for name, nodes, value, _ in els:
+        if not name.startswith("C"):
+            continue
+        if len(nodes) != 2 or nodes[0] == nodes[1]:
+            raise SymmetryError(f"extraction: {name} between {nodes}, not two nets")
+        try:
+            c = devices.spice_number(value) * 1e15
+        except ValueError as err:
+            raise SymmetryError(f"extraction: {name}: {err}") from err
+        if not np.isfinite(c) or c < 0:
+            raise SymmetryError(f"extraction: {name} of {c} fF")
+        key = tuple(sorted(nodes))
+        caps[key] = caps.get(key, 0.0) + c
+    if not caps:
+        raise SymmetryError(f"extraction: no C line in {subckt}")
+    return caps
+
+
+def symmetry(text, tol=SYM_TOL_FF):
+    """[{pair, c (fF each), coupling, imbalance, pct, tol, unequal}] of every pair in TOL; a net of a pair with no
+    C line raises (a missing net)."""
+    caps = wiring_caps(text)
+    total = {}
+    for (a, b), c in caps.items():
+        for n in (a, b):
+            total[n] = total.get(n, 0.0) + c
+    out = []
+    for p, n in tol:
+        missing = [x for x in (p, n) if x not in total]
+        if missing:
+            raise SymmetryError(f"extraction: no capacitance on {missing}: a net of the pair {p}/{n} is missing")
+        mirror = lambda x: n if x == p else p if x == n else mnet(x)
+        unequal = []
+        for other in sorted({b if a == p else a for a, b in caps if p in (a, b)} |
+                            {mirror(b if a == n else a) for a, b in caps if n in (a, b)}):
+            if other in (p, n):
+                continue
+            cp = caps.get(tuple(sorted((p, other))), 0.0)
+            cn = caps.get(tuple(sorted((n, mirror(other)))), 0.0)
+            unequal.append((abs(cp - cn), other, mirror(other), cp, cn))
+        cp, cn = total[p], total[n]
+        out.append({"pair": (p, n), "c": (cp, cn), "coupling": caps.get(tuple(sorted((p, n))), 0.0),
+                    "imbalance": cp - cn, "pct": 100 * (cp - cn) / ((cp + cn) / 2), "tol": tol[(p, n)],
+                    "unequal": sorted(unequal, reverse=True)[:SYM_SHOWN]})
+    return out
+
+
+def check_symmetry(path=EXTRACTED, tol=SYM_TOL_FF, show=True):
+    """symmetry() of the extraction at PATH, printed; a pair over its tolerance fails, naming it."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise SymmetryError(f"extraction: {err} (make extract writes it)") from err
+    rows = symmetry(text, tol)
+    if show:
+        print(f"symmetry of {path.name}: each net's wiring capacitance (fF), the pair's coupling, |imbalance| "
+              f"against its tolerance")
+        for r in rows:
+            (p, n), (cp, cn) = r["pair"], r["c"]
+            worst = "; ".join(f"{p}-{a} {x:.1f} / {n}-{b} {y:.1f}" for _, a, b, x, y in r["unequal"])
+            print(f"  {p + '/' + n:11s} {cp:7.1f} {cn:7.1f}  coupling {r['coupling']:5.1f}  imbalance "
+                  f"{r['imbalance']:+6.1f} fF ({r['pct']:+5.1f} %), tolerance {r['tol']:g} fF   unequal: {worst}")
+    over = [r for r in rows if abs(r["imbalance"]) > r["tol"]]
+    if over:
+        raise SymmetryError("pairs over their tolerance: " + ", ".join(
+            f"{r['pair'][0]}/{r['pair'][1]} {r['imbalance']:+.1f} fF (tolerance {r['tol']:g} fF)" for r in over))
+    return rows
+
+
 # ---------------------------------------------------------------- pins, GDS and checks
 PORTS = ["inp", "inn", "outp", "outn", "gcgp", "gcgn", "gcsp", "gcsn", "vcas", "vss"]
 
 
-def pins(L):
-    """One label a port, in the schematic's order, on the pin bar of its net."""
+def pin_boxes(L):
+    """{port: (layer, box)}: the pin bar of each port's net."""
     where = {}
     for ln in L.lines:
         if ln["pin"] and ln["net"] not in where:
             where[ln["net"]] = (ln["layer"], *ln["box"])
+    rank = {M3: 0, M4: 1, TM1: 2}        # the other ports: their topmost bar, the leftmost of those
     for lay, x0, y0, x1, y1, n in L.rects:
-        if n in PORTS and lay in (M3, M4, TM1) and (y1 - y0) >= 800 and (x1 - x0) >= 8000:
-            if n not in where or (n not in GATE_NETS and x0 < where[n][1]):
+        if n in PORTS and lay in rank and (y1 - y0) >= 800 and (x1 - x0) >= 8000:
+            if n not in where or (n not in GATE_NETS and (-rank[lay], x0) < (-rank[where[n][0]], where[n][1])):
                 where[n] = (lay, x0, y0, x1, y1)
+    missing = [n for n in PORTS if n not in where]
+    if missing:
+        raise ValueError(f"no pin bar for {missing}")
+    return {n: (w[0], w[1:]) for n, w in where.items()}
+
+
+def pins(L):
+    """One label a port, in the schematic's order, on the pin bar of its net."""
+    where = pin_boxes(L)
     for n in PORTS:
-        lay, x0, y0, x1, y1 = where[n]
+        lay, (x0, y0, x1, y1) = where[n]
         L.rect((lay[0], PIN), x0, y0, x1, y1, n)
         L.labels.append(((lay[0], TEXT), x0 + 500 if n != "outn" else x1 - 500, (y0 + y1) // 2, n))
 
@@ -943,9 +1432,23 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--gate-r", action="store_true", help="print each device's gate path resistance")
     ap.add_argument("-o", default=str(GDS), help="GDS to write")
+    ap.add_argument("--symmetry", nargs="?", const=str(EXTRACTED), metavar="SPICE",
+                    help="check the pairs' wiring capacitance in the extraction (default build/extracted/"
+                         "sienca_core.spice), and nothing else")
     a = ap.parse_args()
+    if a.symmetry:
+        try:
+            check_symmetry(a.symmetry)
+        except SymmetryError as err:
+            sys.exit(f"sienca_core: {err}")
+        return
     L, rows = build()
     check_mirror(L)
+    if not a.gate_r:
+        try:
+            check_currents(L, rows)
+        except CurrentError as err:
+            sys.exit(f"sienca_core: {err}")
     if a.gate_r:
         cold, hot = gate_resistance(L), gate_resistance(L, hot=True)
         print("device  fingers  gate path R (ohm) at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")

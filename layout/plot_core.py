@@ -17,7 +17,7 @@ GDS = ROOT / "build" / "gds" / "sienca_core.gds"
 PNG = ROOT / "doc" / "sienca_core.png"
 # the kit's layer colours
 LYP = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (126, 0), (14, 0)}   # no vias, no text
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (14, 0)}   # no vias, no text
 
 
 # ---------------------------------------------------------------- render

@@ -673,8 +673,8 @@ def cs_drains(L, r2, r1):
             for sx0, sx1, net in segs:
                 if net == "n3n":
                     n3n_track[row.name] = (sx0, sx1)
-    # each row's Metal4 and Metal5 n3 tracks: n3p the whole row, n3n over its Metal2 track (over only the
-    # crossings: the lanes then carry more than they may)
+    # each row's Metal4 and Metal5 n3 tracks: n3p the whole row, n3n over its Metal2 track (over only the part
+    # that the current crosses, the lanes share it worse: up to 9 % over; doc/core_currents.md)
     n3p_lanes = [(x0, x1) for k, x0, x1 in CS_LANES["A"] if k == "n"]
     band = {}
     for row in (r2, r1):

@@ -5,7 +5,7 @@
 
 `python -m sienca.currents RUN` reads RUN/spec/trim/CORNER/command.log (the nominal draw) and
 RUN/spec/trim/CORNER_sample_1 ... _N/command.log (the seeds): the lines m1_ids_ma ... m8_ids_ma, idd_ma and
-picked_code that the trim command prints for the code it holds, through post.read_figures. It writes
+held_code that the trim command prints for the code it holds, through post.read_figures. It writes
 doc/core_currents.csv: per device the nominal, the mean and sigma over the seeds, and the design current
 max(nominal, mean + 3 sigma). `--stamp` writes RUN/made_at (the commit), right after the run.
 read_record() is the record's one reader (layout/sienca_core.py).
@@ -67,14 +67,14 @@ def log_currents(folder):
         figs = montecarlo.printed(folder)
         out = {d: montecarlo.one(figs, f"{d.lower()}_ids_ma", folder) for d in DEVICES}
         out["idd"] = montecarlo.one(figs, "idd_ma", folder)
-        code = montecarlo.one(figs, "picked_code", folder)
+        code = montecarlo.one(figs, "held_code", folder)
     except montecarlo.RecordError as err:
         raise RecordError(str(err)) from err
     for name, value in out.items():
         if not value > 0:
             raise RecordError(f"{folder}: {name} current {value} mA is not positive")
     if code != int(code) or not 0 <= code <= 15:
-        raise RecordError(f"{folder}: picked_code {code} is no 4-bit code")
+        raise RecordError(f"{folder}: held_code {code} is no 4-bit code")
     out["code"] = f"{int(code):04b}"
     return out
 

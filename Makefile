@@ -25,6 +25,8 @@
 #   make extract  Magic's extraction of the core (`signoff extract`), its parallel fingers made one device
 #                 each (sienca/merge.py): build/extracted/sienca_core.merged.spice, the netlist signed off
 #   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
+#   make currents  M1-M8's drain currents at fast, 1.32 V, 85 C at the held code, nominal and 20 seeds (outside CI):
+#                 doc/core_currents.csv, the figures layout/sienca_core.py checks every wire against
 #   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
 #   make test     what CI runs: tables, size, unit and extract, then `signoff run` on signoff/sienca_core.toml
 #                 and signoff/sienca.toml, whole (both run; either failing fails the target)
@@ -37,7 +39,7 @@ BENCHES := ac stab enable supply off iip3 trim model
 PYTHON_EXE ?= python3
 
 .PHONY: venv tables size sim trim model crossings board linearity touchstone montecarlo datasheet unit gds \
-        layout extract gate-r layout-png test clean
+        layout extract gate-r currents layout-png test clean
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)

@@ -1,33 +1,55 @@
 * ==============================================================================================================
 * sienca_bias: constant-gm bias, replicas, cascode line, trim DAC
 * ==============================================================================================================
-* Budget at typical, trim 1111: about 0.60 mA (reference 0.15, CG replica 0.155, DAC 0.195, vcas 0.09).
+* Budget at typical, trim 1111: about 0.63 mA (reference 0.16, CG replica 0.165, DAC 0.205, cascode line 0.10,
+* start-up 0.005; each level shift's 10 uA within its branch).
+* Copies: each replica's and the reference's lower devices sit under a cascode from vcas at its main cascode's
+* density, so they see their main device's V_DS; a diode through that cascode cannot keep the cascode out of triode
+* at fast (V_GS less the copied V_DS is about 0.15 V, V_DSsat 0.2 V), so each diode closes through a level shift: an
+* rppd from the cascode's drain to the gate line and a sink from the nk mirror (I R 0.12-0.29 V over the corners,
+* largest at fast, where it is needed: 1/R_S^2 times R).
+* Headroom kept (sienca/bias.py, row bias_headroom): at least 50 mV over V_DSsat on the cascodes XMCA, XMCB, XMCGC,
+* XMCSC, on the devices they copy into (XMNA, XMNB0-15, XMCG0-1, XMCS0-3) and on the feeds of those legs (XPA, XPB,
+* XPG, XUD00-25): a copy only holds while both its cascode and the copied device are saturated, and the shifts take
+* their room out of the feeds' V_SD. Not kept: XPV (the cascode line's feed, below), the sinks (their V_DS is the gate
+* line's, 0.25 V over V_DSsat or more), the switches and start-up devices.
 .subckt sienca_bias vdd vss ena enb trim0 trim1 trim2 trim3 vbcg vbcs vcas vbp vbn
 *
 * ---------------------------------------------------------------- constant-gm reference: 75 uA a branch at typical
 * vbp vbn: reference lines, pulled off by sienca_pd
 * ena enb: enable and its complement, from sienca_pd
-* pMOS current sources: unit 4u/1u, 5 uA, V_SG about 0.52 V at typical
+* pMOS current sources: unit 8u/1u, 5 uA, V_SG about 0.46 V at typical
+* 8 um, not 4 um: 44-68 mV less V_SG, so vbp leaves XMCB and XMNB both their 50 mV at the 1.08 V corners
 * L = 1 um: output resistance, matching
 * source switches, gate enb: 1 um per unit, about 10 mV drop, equal in every branch; off in power-down
-* 15 units: 75 uA
-XSWA   vdd  enb   spa vdd sg13_lv_pmos w=15u   l=0.13u ng=15
-XPA    vbn  vbp   spa vdd sg13_lv_pmos w=60u   l=1u    ng=15
+* a wider switch in one branch alone moves that branch's current (3x on XSWB: the reference 9 % lower)
+* 17 units: 75 uA into XMNA and 10 uA into XMKA, the shift's sink
+XSWA   vdd  enb   spa vdd sg13_lv_pmos w=17u   l=0.13u ng=17
+XPA    dna  vbp   spa vdd sg13_lv_pmos w=136u  l=1u    ng=17
 * diode of the unit mirror
 XSWB   vdd  enb   spb vdd sg13_lv_pmos w=15u   l=0.13u ng=15
-XPB    vbp  vbp   spb vdd sg13_lv_pmos w=60u   l=1u    ng=15
-* cascodes from vcas: M1's V_DS copied into both sides
-* XMCA: 3x XMNA, as M5 to M1
+XPB    vbp  vbp   spb vdd sg13_lv_pmos w=120u  l=1u    ng=15
+* XMCA: cascode from vcas at M5's density (4.8 um at 75 uA, 15.5 uA/um; M5 15.3): XMNA's drain at M1's
+* XMCA's V_DS = V_GS(XMNA) + I R(XRA) - V_DS(M1): 105 mV over V_DSsat at fast with the shift, -77 mV with none
+* XRA: 60 squares of rppd, 15.6 kohm; XMKA's 10 uA and the bleed's 1 uA: shift 0.165 V at typical, 0.14-0.19 V
+* XCA: 0.15 pF across XRA (bottom plate on vbn): the diode's loop 94 degrees of phase margin, 44 without
+* XMKA: 10 uA from the nk mirror (3.5 um: 1/4 of XMKD's 4 um fingers less its output conductance at vbn's V_DS)
 * XMNA: one 4 um finger of M1 at M1's density (19 uA/um)
 * XMNA, L = 0.13 um: gm_M1 / gm_XMNA holds over corners
 * XMNA at twice the old area: reference current spread 4.5 % against 11 % (1 sigma, 100 seeds, doc/attempts/bias.md)
-XMCA   vbn  vcas  na  vss sg13_lv_nmos w=12u   l=0.13u ng=3
+XMCA   dna  vcas  na  vss sg13_lv_nmos w=4.8u  l=0.13u ng=1
+XRA    dna  vbn   vss rppd         w=1u    l=60u   b=0
+XCA    dna  vbn   cap_cmim w=10u l=10u
+XMKA   vbn  nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
 XMNA   na   vbn   vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
-* XMCB: 4x XMCA, lower V_GS (R_S's drop)
+* XMCB: holds XMNB's drain; XMNB's V_DS is no copy (it sits at 1/16 of M1's density on R_S)
+* XMCB's and XMNB's V_DS add up to vbp - I R_S: 0.44 V at slow and slow_hot, both V_DSsat and 145 mV
+* XMCB 12 um: 60 mV (slow, slow_hot) against XMNB's 57 mV (ff, 1.08 V); 16 um: 50 / 71 mV; the old 48 um with
+* 4 um units: -22 mV at slow_hot
 * XMNB: K = 16 fingers of 4 um, each its own instance (the kit draws L and W per instance)
 * K = 16: I R_S = V_GS,A - V_GS,B is 0.15 V against 0.10 V at K = 4
 * K = 16: a V_GS mismatch moves the current 1.5x less
-XMCB   vbp  vcas  nb  vss sg13_lv_nmos w=48u   l=0.13u ng=12
+XMCB   vbp  vcas  nb  vss sg13_lv_nmos w=12u   l=0.13u ng=3
 XMNB0  nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB1  nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB2  nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
@@ -45,8 +67,8 @@ XMNB13 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB14 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB15 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * R_S: 7.75 squares of rppd, 2 um wide, 2.0 kohm
-* I_ref = 75 uA; M1 0.81 mA, M3 5.75 mA at typical, 1000
-XRS    ns   vss   vss rppd         w=2u    l=15.5u b=0
+* 7.7 squares: I_ref = 75 uA with XMNB's V_DS as set by XMCB; M1 0.80 mA, M3 5.57 mA at typical, 1000
+XRS    ns   vss   vss rppd         w=2u    l=15.4u b=0
 * bleed: about 1 uA from vbn while enabled
 * zero-current state: stays stable against leakage (its loop gain would be K otherwise)
 * only XMSU starts the bias (doc/failures.md, F4); fault 2 keeps it dead at K = 16
@@ -59,7 +81,7 @@ XMBL   vbn  ena   vss vss sg13_lv_nmos w=0.15u l=20u   ng=1
 * disabled: XMSK off, XMSR holds run at vdd, su at 0 V
 * fault 2 ("start-up device's gate tied off"): vss on XMSU's gate
 * XMSM: one pMOS unit on vbp, 5 uA running
-XMSM   run  vbp   vdd vdd sg13_lv_pmos w=4u    l=1u    ng=1
+XMSM   run  vbp   vdd vdd sg13_lv_pmos w=8u    l=1u    ng=1
 * XMSK: sink while enabled, 0.7-1.3 uA over the corners
 XMSK   run  ena   vss vss sg13_lv_nmos w=0.15u l=20u   ng=1
 * XMSR, inverter XMSIP/XMSIN, XMSU: minimum size (they switch gates)
@@ -69,28 +91,39 @@ XMSIN  su   run   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMSU   vbp  su    vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 *
 * ---------------------------------------------------------------- CG replica
-* 31 units, 155 uA into two 4 um fingers of M1
+* 155 uA into two 4 um fingers of M1
 * vbcg: CG gate bias, to the gate resistors (sienca_couple)
-* 31 units, not 32: NF at fast 0.02 dB lower, S11 at slow -8.38 dB as with the old 16 (doc/attempts/bias.md)
-* 31 units: 155 uA
-XSWG   vdd  enb   spg vdd sg13_lv_pmos w=31u   l=0.13u ng=31
-XPG    vbcg vbp   spg vdd sg13_lv_pmos w=124u  l=1u    ng=31
-* cascode: 3x the fingers' width, as M5 to M1; V_GS and V_DS copied
-* two fingers of M1 (19 uA/um), each its own instance, diode through the cascode: vbcg = their gate
+* 155 uA, not 160: NF at fast 0.02 dB lower, S11 at slow -8.38 dB as with the old 16 units (doc/attempts/bias.md)
+* 33 units: 155 uA into the replica and 10 uA into XMKG, the shift's sink
+XSWG   vdd  enb   spg vdd sg13_lv_pmos w=33u   l=0.13u ng=33
+XPG    dcg  vbp   spg vdd sg13_lv_pmos w=264u  l=1u    ng=33
+* XMCGC: cascode at M5's density (10 um at 155 uA, 15.5 uA/um; M5 15.3): ncg within 2-12 mV of M1's drain at 1000
+* (closest at typical; the 1.08 V corners' lower output raises M5's V_GS)
+* the old 24 um (3x, for a 132 um M5) copied 35-55 mV more V_DS and was in triode at fast (-71 mV)
+* XRG, XMKG: shift of 10 uA x 15.6 kohm from XMCGC's drain (dcg) down to vbcg, 0.15 V at typical, 0.12-0.175 V
+* XMCGC 96 mV over V_DSsat at fast; the diode's loop 90-95 degrees of phase margin with no capacitor
+* two fingers of M1 (19 uA/um), each its own instance, diode through the cascode and shift: vbcg = their gate
 * two, not one: the ratio to M1 spreads 4.4 % against 5.9 %
-* M1's source a few mV up (inductor series R): M1 carries 5.2x, 0.81 mA
-XMCGC  vbcg vcas  ncg vss sg13_lv_nmos w=24u   l=0.13u ng=6
+* M1's source a few mV up (inductor series R): M1 carries 0.93-0.94 of 5.5x, 0.80 mA at typical
+XMCGC  dcg  vcas  ncg vss sg13_lv_nmos w=10u   l=0.13u ng=2
+XRG    dcg  vbcg  vss rppd         w=1u    l=60u   b=0
+XMKG   vbcg nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
 XMCG0  ncg  vbcg  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMCG1  ncg  vbcg  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 *
 * ---------------------------------------------------------------- CS replica
 * 1/35 of M3 (16 um of 560) with 1/35 of M7 as its cascode (8 um of 280)
 * vbcs: CS gate bias, to the gate resistors (sienca_couple)
-* 160 uA at 1000: 10 uA/um, M3's density; diode through its cascode, vbcs = its gate
+* 160 uA at 1000: 10 uA/um, M3's density; diode through its cascode and shift, vbcs = its gate
+* XMCSC at M7's density (20 uA/um): ncs within 1-10 mV of M3's drain at 1000
+* XRC, XMKC: shift of 10 uA x 26 kohm from XMCSC's drain (dcs) down to vbcs, 0.24 V at typical, 0.19-0.29 V
+* XMCSC 115 mV over V_DSsat at fast, code 0000 (-116 mV with no shift); loop 103-109 degrees, no capacitor
 * four 4 um fingers, each its own instance (own L draw)
 * ratio to M3: spreads 4.4 %, against 5.2 % as one device
 * twice the width (8 fingers, 3.7 %): 0.2 mA more at trim 1111, over the bias's 0.6 mA budget
-XMCSC  vbcs vcas  ncs vss sg13_lv_nmos w=8u    l=0.13u ng=2
+XMCSC  dcs  vcas  ncs vss sg13_lv_nmos w=8u    l=0.13u ng=2
+XRC    dcs  vbcs  vss rppd         w=1u    l=100u  b=0
+XMKC   vbcs nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
 XMCS0  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMCS1  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMCS2  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
@@ -100,32 +133,36 @@ XMCS3  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * a diode at M7's density on a tap that follows vdd and falls with I R
 * vcas: cascode gates of M5-M8
 * vcas = V_GS(XMV) + V_tap: M3's V_DS (M7's source) about V_tap = 0.42 vdd - I_net R_th
-* I_net R_th: 0.15 V at typical (15 uA, 10 kohm)
+* I_net R_th: 0.17 V at typical (17 uA, 10 kohm)
 * I_net from the units and R_th of rppd follow I R_L (1/R_S^2 times R)
 * the stack's room (output level less both V_DSsat and 2 x 50 mV): least at ff, 1.08 V, 85 C, bcs
 * M5 near M7's current density (sienca_core): both cascodes' sources at one level, the tap sets M1's and M3's V_DS
-* tap at 0.42 vdd: least margin there 70 mV (M1 71, M3 70, M5 79, M7 92 mV at 1000)
-* tap at 0.41: 63 mV (M3); 0.43: 71 mV (M5, the cascodes' side)
-* margins: schematic runs at commit 4172df4 with M5 at 52 um
+* tap at 0.44 vdd (0.42 before): M1 keeps 50 mV over V_DSsat at ff, 1.08 V, 85 C, bcs on the mean less three sigma of
+* the 20 seeds at codes 0000-0101 (54-58 mV; 39-35 mV at 0.42); M5/M6 bound it from 0110 up
+* XMV's V_GS (12 mV, 1 sigma) is most of M1's spread there (13 mV)
 * XMV: 5 units, 25 uA, 1.25 um
 * 20 uA/um: M7's density at 1000 (24 at 1111: M3's V_DS falls about 20 mV there)
+* XPV: near vdd at 1.08 V and ss (V_SD 0.08 V at slow): 49 mV into triode at slow and slow_hot, 19 % less current at
+* slow; vcas 50 mV (slow) and 31 mV (slow_hot) lower than with an ideal 5-unit source in its place, where M1 and M3
+* keep 129 mV or more; left out of the bias's headroom row: it copies no V_DS, and the core's headroom rows judge
+* vcas itself
 XSWV   vdd  enb   spv vdd sg13_lv_pmos w=5u    l=0.13u ng=5
-XPV    vcas vbp   spv vdd sg13_lv_pmos w=20u   l=1u    ng=5
+XPV    vcas vbp   spv vdd sg13_lv_pmos w=40u   l=1u    ng=5
 XMV    vcas vcas  tap vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 * sink of 40 uA from the tap: 8 units through a 1:1 nMOS mirror, I_net = 40 - 25 uA
 * L = 1 um, 16 um wide: 16 um2 each for matching, saturated down to a 0.22 V tap
 * 100 seeds: the tap spreads 7.6 mV, M3's V_DS 12 mV (1 sigma, typical), most of it XMV's V_GS
 XSWK   vdd  enb   spk vdd sg13_lv_pmos w=8u    l=0.13u ng=8
-XPK    nk   vbp   spk vdd sg13_lv_pmos w=32u   l=1u    ng=8
-XMKD   nk   nk    vss vss sg13_lv_nmos w=16u   l=1u    ng=1
-XMK0   tap  nk    vss vss sg13_lv_nmos w=16u   l=1u    ng=1
-* divider: R2 / (R1 + R2) = 0.42, R1 || R2 = 10 kohm (rppd, 1 um wide, 35 uA)
+XPK    nk   vbp   spk vdd sg13_lv_pmos w=64u   l=1u    ng=8
+XMKD   nk   nk    vss vss sg13_lv_nmos w=16u   l=1u    ng=4
+XMK0   tap  nk    vss vss sg13_lv_nmos w=16u   l=1u    ng=4
+* divider: R2 / (R1 + R2) = 0.44, R1 || R2 = 10 kohm (rppd, 1 um wide, 35 uA)
 * XSWR: cuts it in power-down
 XSWR   vdd  enb   str vdd sg13_lv_pmos w=5u    l=0.13u ng=5
-* R1: 23.8 kohm
-XR1    str  tap   vss rppd         w=1u    l=91.6u b=0
-* R2: 17.2 kohm
-XR2    tap  vss   vss rppd         w=1u    l=66.3u b=0
+* R1: 22.7 kohm
+XR1    str  tap   vss rppd         w=1u    l=87.4u b=0
+* R2: 17.9 kohm
+XR2    tap  vss   vss rppd         w=1u    l=68.7u b=0
 *
 * ---------------------------------------------------------------- trim inverters: tbN = not trimN
 * tbN drives the DAC switches (pMOS, on with the gate at 0 V)
@@ -145,57 +182,59 @@ XTI3P  tb3  trim3 vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 XTI3N  tb3  trim3 vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 *
 * ---------------------------------------------------------------- CS current DAC into the CS replica
-* I = 5 uA x (24 + code)
+* I = 5 uA x (24 + code) into the replica, with 10 uA more into XMKC (two always-on units)
 * source switches: 1 um per unit, the reference branches' 10 mV drop
 * the 24 always-on units: switched with enb; the binary groups: with their trim bits
-XSWD   vdd  enb   sd  vdd sg13_lv_pmos w=24u   l=0.13u ng=24
+XSWD   vdd  enb   sd  vdd sg13_lv_pmos w=26u   l=0.13u ng=26
 XSWT0  vdd  tb0   st0 vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 XSWT1  vdd  tb1   st1 vdd sg13_lv_pmos w=2u    l=0.13u ng=2
 XSWT2  vdd  tb2   st2 vdd sg13_lv_pmos w=4u    l=0.13u ng=4
 XSWT3  vdd  tb3   st3 vdd sg13_lv_pmos w=8u    l=0.13u ng=8
 * units: each its own instance (own mismatch); each code step adds one unit
-* 24 always-on units
-XUD00  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD01  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD02  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD03  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD04  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD05  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD06  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD07  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD08  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD09  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD10  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD11  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD12  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD13  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD14  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD15  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD16  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD17  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD18  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD19  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD20  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD21  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD22  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUD23  vbcs vbp   sd  vdd sg13_lv_pmos w=4u    l=1u    ng=1
+* 26 always-on units
+XUD00  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD01  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD02  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD03  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD04  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD05  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD06  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD07  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD08  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD09  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD10  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD11  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD12  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD13  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD14  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD15  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD16  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD17  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD18  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD19  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD20  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD21  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD22  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD23  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD24  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUD25  dcs  vbp   sd  vdd sg13_lv_pmos w=8u    l=1u    ng=1
 * bit 0: 1 unit
-XUT0_0 vbcs vbp   st0 vdd sg13_lv_pmos w=4u    l=1u    ng=1
+XUT0_0 dcs  vbp   st0 vdd sg13_lv_pmos w=8u    l=1u    ng=1
 * bit 1: 2 units
-XUT1_0 vbcs vbp   st1 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT1_1 vbcs vbp   st1 vdd sg13_lv_pmos w=4u    l=1u    ng=1
+XUT1_0 dcs  vbp   st1 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT1_1 dcs  vbp   st1 vdd sg13_lv_pmos w=8u    l=1u    ng=1
 * bit 2: 4 units
-XUT2_0 vbcs vbp   st2 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT2_1 vbcs vbp   st2 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT2_2 vbcs vbp   st2 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT2_3 vbcs vbp   st2 vdd sg13_lv_pmos w=4u    l=1u    ng=1
+XUT2_0 dcs  vbp   st2 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT2_1 dcs  vbp   st2 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT2_2 dcs  vbp   st2 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT2_3 dcs  vbp   st2 vdd sg13_lv_pmos w=8u    l=1u    ng=1
 * bit 3: 8 units
-XUT3_0 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_1 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_2 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_3 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_4 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_5 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_6 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
-XUT3_7 vbcs vbp   st3 vdd sg13_lv_pmos w=4u    l=1u    ng=1
+XUT3_0 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_1 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_2 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_3 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_4 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_5 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_6 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
+XUT3_7 dcs  vbp   st3 vdd sg13_lv_pmos w=8u    l=1u    ng=1
 .ends sienca_bias

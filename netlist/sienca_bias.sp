@@ -122,6 +122,11 @@ XMCG1  ncg  vbcg  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * ratio to M3: spreads 4.4 %, against 5.2 % as one device
 * twice the width (8 fingers, 3.7 %): 0.2 mA more at trim 1111, over the bias's 0.6 mA budget
 XMCSC  dcs  vcas  ncs vss sg13_lv_nmos w=8u    l=0.13u ng=2
+* XMBC: start-up bypass of XRC, diode-connected from dcs to vbcs, off at the operating point (0.19-0.29 V against
+* its V_th with the body effect: 0.54 uA at fast, 8 nA at typical; XMCSC 12 mV less over V_DSsat at fast)
+* from power-down XRC alone charges the CS gates' 20 pF (through the 8 kohm gate resistors) in about 1 us: supply
+* current 9 % low at slow 1 us after en rises (row startup 0.907); with XMBC 4 um 1.5 % low (2 um: 2.2 %)
+XMBC   dcs  dcs   vbcs vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XRC    dcs  vbcs  vss rppd         w=1u    l=100u  b=0
 XMKC   vbcs nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
 XMCS0  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1

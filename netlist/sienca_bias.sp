@@ -13,6 +13,8 @@
 * XPG, XUD00-25): a copy only holds while both its cascode and the copied device are saturated, and the shifts take
 * their room out of the feeds' V_SD. Not kept: XPV (the cascode line's feed, below), the sinks (their V_DS is the gate
 * line's, 0.25 V over V_DSsat or more), the switches and start-up devices.
+* Figures: op, loop-gain and enable runs of the trim deck's circuit by hand (extracted core, scratch decks) and
+* signoff sim, at commit 40e0200 unless a line says otherwise (doc/attempts/bias_headroom.md gives each run).
 .subckt sienca_bias vdd vss ena enb trim0 trim1 trim2 trim3 vbcg vbcs vcas vbp vbn
 *
 * ---------------------------------------------------------------- constant-gm reference: 75 uA a branch at typical
@@ -104,7 +106,7 @@ XPG    dcg  vbp   spg vdd sg13_lv_pmos w=264u  l=1u    ng=33
 * XMCGC 96 mV over V_DSsat at fast; the diode's loop 90-95 degrees of phase margin with no capacitor
 * two fingers of M1 (19 uA/um), each its own instance, diode through the cascode and shift: vbcg = their gate
 * two, not one: the ratio to M1 spreads 4.4 % against 5.9 %
-* M1's source a few mV up (inductor series R): M1 carries 0.93-0.94 of 5.5x, 0.80 mA at typical
+* M1's source a few mV up (inductor series R): M1 carries 0.92-0.95 of 5.5x, 0.80 mA at typical
 XMCGC  dcg  vcas  ncg vss sg13_lv_nmos w=10u   l=0.13u ng=2
 XRG    dcg  vbcg  vss rppd         w=1u    l=60u   b=0
 XMKG   vbcg nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
@@ -117,7 +119,7 @@ XMCG1  ncg  vbcg  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * 160 uA at 1000: 10 uA/um, M3's density; diode through its cascode and shift, vbcs = its gate
 * XMCSC at M7's density (20 uA/um): ncs within 1-10 mV of M3's drain at 1000
 * XRC, XMKC: shift of 10 uA x 26 kohm from XMCSC's drain (dcs) down to vbcs, 0.24 V at typical, 0.19-0.29 V
-* XMCSC 115 mV over V_DSsat at fast, code 0000 (-116 mV with no shift); loop 103-109 degrees, no capacitor
+* XMCSC 103 mV over V_DSsat at fast, code 0000 (-116 mV with no shift); loop 101-111 degrees, no capacitor
 * four 4 um fingers, each its own instance (own L draw)
 * ratio to M3: spreads 4.4 %, against 5.2 % as one device
 * twice the width (8 fingers, 3.7 %): 0.2 mA more at trim 1111, over the bias's 0.6 mA budget
@@ -137,14 +139,16 @@ XMCS3  ncs  vbcs  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * ---------------------------------------------------------------- cascode line vcas
 * a diode at M7's density on a tap that follows vdd and falls with I R
 * vcas: cascode gates of M5-M8
-* vcas = V_GS(XMV) + V_tap: M3's V_DS (M7's source) about V_tap = 0.42 vdd - I_net R_th
+* vcas = V_GS(XMV) + V_tap: M3's V_DS (M7's source) about V_tap = 0.44 vdd - I_net R_th
 * I_net R_th: 0.17 V at typical (17 uA, 10 kohm)
 * I_net from the units and R_th of rppd follow I R_L (1/R_S^2 times R)
 * the stack's room (output level less both V_DSsat and 2 x 50 mV): least at ff, 1.08 V, 85 C, bcs
 * M5 near M7's current density (sienca_core): both cascodes' sources at one level, the tap sets M1's and M3's V_DS
-* tap at 0.44 vdd (0.42 before): M1 keeps 50 mV over V_DSsat at ff, 1.08 V, 85 C, bcs on the mean less three sigma of
-* the 20 seeds at codes 0000-0101 (54-58 mV; 39-35 mV at 0.42); M5/M6 bound it from 0110 up
-* XMV's V_GS (12 mV, 1 sigma) is most of M1's spread there (13 mV)
+* tap at 0.44 vdd (0.42 before): M1-M8 keep 50 mV over V_DSsat at ff, 1.08 V, 85 C, bcs on the mean less three sigma
+* of signoff's samples 1-20 at codes 0000-0101 (72-59 mV), M1/M2 the least at the low codes; M5/M6 bound it from
+* 0110 up (45 mV); at 0.42 vdd, with the other changes here: 35-39 mV at 0000-0101 (M1), no code
+* XMV's V_GS (one 0.16 um2 device) the largest single term of M1's spread there: 12 of 14 mV (1 sigma) on the draws
+* of commit 5ec93eb, 6 of 10 mV on those of 40e0200 (an added instance re-draws every later device)
 * XMV: 5 units, 25 uA, 1.25 um
 * 20 uA/um: M7's density at 1000 (24 at 1111: M3's V_DS falls about 20 mV there)
 * XPV: near vdd at 1.08 V and ss (V_SD 0.08 V at slow): 49 mV into triode at slow and slow_hot, 19 % less current at
@@ -156,7 +160,8 @@ XPV    vcas vbp   spv vdd sg13_lv_pmos w=40u   l=1u    ng=5
 XMV    vcas vcas  tap vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 * sink of 40 uA from the tap: 8 units through a 1:1 nMOS mirror, I_net = 40 - 25 uA
 * L = 1 um, 16 um wide: 16 um2 each for matching, saturated down to a 0.22 V tap
-* 100 seeds: the tap spreads 7.6 mV, M3's V_DS 12 mV (1 sigma, typical), most of it XMV's V_GS
+* four 4 um fingers each: the finger of the shifts' sinks XMKA, XMKG, XMKC (one 16 um finger: theirs 24 % low)
+* 20 seeds at ff, 1.08 V, 85 C, bcs: the tap spreads 6 mV, vcas 6-11 mV (1 sigma; draws of 40e0200 and 5ec93eb)
 XSWK   vdd  enb   spk vdd sg13_lv_pmos w=8u    l=0.13u ng=8
 XPK    nk   vbp   spk vdd sg13_lv_pmos w=64u   l=1u    ng=8
 XMKD   nk   nk    vss vss sg13_lv_nmos w=16u   l=1u    ng=4

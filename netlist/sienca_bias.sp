@@ -93,10 +93,10 @@ XMSIN  su   run   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMSU   vbp  su    vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 *
 * ---------------------------------------------------------------- CG replica
-* 155 uA into two 4 um fingers of M1
+* 31 units, 155 uA into two 4 um fingers of M1
 * vbcg: CG gate bias, to the gate resistors (sienca_couple)
 * 155 uA, not 160: NF at fast 0.02 dB lower, S11 at slow -8.38 dB as with the old 16 units (doc/attempts/bias.md)
-* 33 units: 155 uA into the replica and 10 uA into XMKG, the shift's sink
+* 33 units in all: the 31 units' 155 uA into the replica, 2 units' 10 uA into XMKG, the shift's sink
 XSWG   vdd  enb   spg vdd sg13_lv_pmos w=33u   l=0.13u ng=33
 XPG    dcg  vbp   spg vdd sg13_lv_pmos w=264u  l=1u    ng=33
 * XMCGC: cascode at M5's density (10 um at 155 uA, 15.5 uA/um; M5 15.3): ncg within 2-12 mV of M1's drain at 1000

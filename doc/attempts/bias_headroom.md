@@ -208,6 +208,11 @@ README's signoff run at b8bb039 (the same circuit) for the others. NF rises by 0
 carries the exact replica ratio (3.5-4.4 % less current at 1111); S11 improves with M1's 0.1-1.8 % more current. At the crossing on 20 seeds (S2): nf_mismatch 3.400 dB, gain_mismatch 13.24 dB,
 dac_monotonic 0.365 mA (not rows there).
 
+Fault 2 (tests/faults/startup_tied_off.patch) applied to the worktree at 1dd49b5 and reverted after the run: startup
+0.0017 (slow_hot) and enable 53.65 dB (fast), both failing as the fault entries require (`signoff sim
+signoff/sienca.toml supply enable --corner typical,slow,fast,slow_hot --samples 0 -j 2 --out build/hA_fault2`).
+The patch's context is the netlist's comment line "31 units, 155 uA into two 4 um fingers of M1", kept for it.
+
 Band figures at codes 0000 / 1000 / 1111 (H1; NF worst over 0.8-2.5 GHz, gain least, S11 worst):
 
 | | NF, final | NF, before | gain, final | gain, before | S11, final | S11, before |

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sienca import devices, model, ngspice, rf
+from sienca import bias, devices, model, ngspice, rf
 from sienca.post import at_freq
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,8 +52,8 @@ def trim_phases(vdd, temp_c):
             Phase("corner", vdd, temp_c, model=False, noise=True)]
 
 
-# op vectors the corner phase writes beside M1-M8's (the bias devices' own headroom)
-EXTRA = ()
+# op vectors the corner phase writes beside M1-M8's: the bias's copy devices (row bias_headroom, R41)
+EXTRA = tuple(bias.PROBES)
 
 
 def probe_chunks(vectors):
@@ -288,6 +288,12 @@ def report(fig, vdd, temp_c):
         print(f"{name[1:].lower()}_headroom_mv = {1e3 * d['headroom']:.4g}")
     print(f"idd_ma = {1e3 * p['idd']:.4g}")
     print(f"power_mw = {1e3 * vdd * p['idd']:.4g}")
+    margins = {code: bias.headroom_mv(corner[code]["op"]) for code in CODES}
+    least = min(margins, key=lambda c: margins[c][0])
+    print(f"bias_headroom_mv = {margins[least][0]:.4g}")
+    print(f"least bias headroom of the 16 codes: {margins[least][1]} at code {least}")
+    print(f"bias_headroom_held_mv = {margins[held][0]:.4g}")
+    print(f"m1_replica_ratio = {bias.replica_ratio(p['op'], p['devices']['XM1']['ids']):.4g}")
     steps = [corner[b]["idd"] - corner[a]["idd"] for a, b in zip(CODES, CODES[1:])]
     print(f"idd_step_min_ma = {1e3 * rf.worst(steps, 'min'):.4g}")
     print(f"nf_gap_db = {nf15[held] - min(nf15.values()):.4g}")

@@ -35,16 +35,16 @@ CGCSP inn   gcsp 100p
 CGCSN inp   gcsn 100p
 *
 * ---------------------------------------------------------------- the core and its loads
-* loads: 65 ohm from vdd, R_L of sienca_load
+* loads: 63.3 ohm from vdd, R_L of sienca_load at typical
 XDUT  inp inn outp outn gcgp gcgn gcsp gcsn vcas 0 sienca_core
-RLP   vdd   outp 65
-RLN   vdd   outn 65
+RLP   vdd   outp 63.3
+RLN   vdd   outn 63.3
 *
 * ---------------------------------------------------------------- analysis
 * gm_ms = |v(outp, outn)| / (R_L |v(inp, inn)|), mS
 .control
 ac lin 1 1.5e9 1.5e9
-let gm_ms = 1000 * mag(v(outp) - v(outn)) / (65 * mag(v(inp) - v(inn)))
+let gm_ms = 1000 * mag(v(outp) - v(outn)) / (63.3 * mag(v(inp) - v(inn)))
 print gm_ms
 .endc
 .end

@@ -233,3 +233,21 @@ slow_hot: 3.478 dB).
 - The trim command does not print bias_headroom_mv and m1_replica_ratio yet (sienca/trim.py is not this block's
   file); H1 stands in for it.
 - Mismatch seeds at the four corners were run for the bias's devices and M1-M8 only through H2 (section 1.4).
+
+## Attempt 5: R_L 4.6 um long, not 5 um (sienca_load), with the bias of attempt 4
+- Analysis: at ff, 1.08 V, 85 C, bcs the held code (the largest that draws at most I_max at the die's test
+  condition: 1000-1101 over the 20 seeds) leaves M5/M6 the least margin, 29.3-65 mV, while M1 and M3 keep 82-109 mV
+  (signoff sim trim at fast with vdd 1.08, 20 seeds, at df3f3cf). The sum of M1's and M5's margins is the output
+  level less the input's and both V_DSsat; the cap on the code already holds the current near I_max on every die,
+  so the load drop is the lever: 9.5 mA through R_L.
+- Rejected first: R_L 4.8 um (65.9 ohm) with the tap at 0.43 vdd: M1-M8 least over the seeds 56.1 mV, mean less
+  three sigma 47.8 mV, and the bias's least margin at the crossing 49.8 mV on the nominal draw (the lower vcas takes
+  XMNB's V_DS).
+- Change: R_L 4.6 um long (63.3 ohm at typical, against 68.5 ohm), the tap kept at 0.44 vdd.
+- Result (signoff sim trim at fast with vdd 1.08, 20 seeds, at df3f3cf with this change): M1-M8 least 65.4 mV over
+  the 20 seeds, mean 78.2 mV, sigma 6.8 mV, mean less three sigma 57.7 mV (held codes 1000-1101); nominal draw
+  86.1 mV (M5/M6 at 1010); the bias's least margin 57.4 mV nominal (38.6 mV least over the seeds, which the row
+  bias_headroom does not judge). At the four corners (signoff sim trim, nominal draw): NF worst 3.363 dB at fast
+  (held 1010), gain least 13.38 dB (fast), S11 worst -8.60 dB (slow), trim_pick 0.097 dB (fast), headroom 109.1 mV
+  (slow_hot). Gain gives up 0.7 dB, NF 0.02-0.03 dB.
+- Kept.

@@ -27,7 +27,7 @@ CORNER = "fast"
 SAMPLES = 20
 DEVICES = tuple(f"M{i}" for i in range(1, 9))
 SIGMAS = 3.0
-COMMAND = ("signoff sim signoff/sienca.toml trim --corner {corner} --samples {samples} -j 2 --out {run}")
+COMMAND = ("signoff sim signoff/sienca.toml trim --corner {corner} --samples {samples} --out {run}")
 COLUMNS = ["device", "nominal_ma", "mean_ma", "sigma_ma", "design_ma"]
 PRINT_REL = 2e-3                     # the record's figures: 4 decimals of mA; the command prints 4 digits
 

@@ -9,21 +9,22 @@ trim command prints for the code it holds, in the nominal draw and each of the 2
 missing sample, a missing figure, a figure printed twice or a garbled line fails; so does a sample at another
 temperature or supply, without its seed, or a nominal draw with mismatch sections.
 
-Run: `make currents` at commit 0df6eb5 (the run at c93d382 gave the same figures to the last digit: the drawing
-moves no operating point). Fast corner (ff, 1.32 V, 85 C, bcs); the held code 1111 in the nominal draw and all
-20 seeds; supply current 21.23 mA nominal, 19.51-22.75 mA over the seeds.
+Run: the two commands of `make currents` at commit 1b84702 (the held code under the cap I_max, the bias of
+R41 and R_L of 63.3 ohm). Fast corner (ff, 1.32 V, 85 C, bcs); the held codes 1010 in the nominal draw and
+0111-1101 over the 20 seeds (each die holds the largest code that draws at most I_max at its test condition);
+supply current 18.49 mA nominal, 18.25-18.54 mA over the seeds (the cap holds it within one code step).
 
 | device | nominal (mA) | mean, 20 seeds (mA) | sigma (mA) | design: max(nominal, mean + 3 sigma) (mA) |
 |---|---|---|---|---|
-| M1, M5 | 1.020 | 1.024 | 0.061 | 1.207 |
-| M2, M6 | 1.020 | 1.017 | 0.062 | 1.201 |
-| M3, M7 | 9.198 | 9.164 | 0.522 | 10.730 |
-| M4, M8 | 9.198 | 9.178 | 0.458 | 10.551 |
+| M1, M5 | 1.044 | 1.044 | 0.044 | 1.176 |
+| M2, M6 | 1.044 | 1.036 | 0.040 | 1.157 |
+| M3, M7 | 7.806 | 7.764 | 0.184 | 8.317 |
+| M4, M8 | 7.806 | 7.778 | 0.169 | 8.286 |
 
-The comment the script used before gave 7.2 mA a CS side and 8.3 mA an output; the design figures are 10.73 mA
-and 11.94 mA (M5 + M7). The trim is being changed to hold the largest code under a supply cap I_max at the test
-condition, a code at or below 1111 at fast: these figures are an upper bound until the record is made again
-after that change.
+The comment the script used before gave 7.2 mA a CS side and 8.3 mA an output; the design figures are 8.32 mA
+and 9.49 mA (M5 + M7). The wires were widened (section 3) against the record made before the cap, at code 1111 on
+every die (M3 10.73 mA, an output 11.94 mA; `make currents` at 0df6eb5), so they keep that margin: the most loaded
+wire is at 80 % of its limit at these figures (`python layout/sienca_core.py` at 1b84702), 91 % at those.
 
 ## 2. The current check
 

@@ -141,3 +141,81 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
 - Fix: the second run drives 1 A into each coupled gate net (IDRV1-4 in the trim deck), and the pull-downs of
   sienca_pd are modelled as the off devices they are: Cx found 625 fF, Cc 8,938 fF, C_IN 1,042 fF against
   1,078 fF (sienca/model.py, `make model`).
+
+## F16. A temperature set before the reset was lost: the trim's test phase ran at the corner's temperature
+- Seen: a two-condition deck by hand (one MOS and one rppd, typical sections, `.temp 85`): `option temp=27` then
+  `reset` printed 'Doing analysis at TEMP = 85' and the 85 C currents.
+- Cause: reset reloads the deck, and its `.temp` with it; alterparam needs the reset, so the order matters.
+- Fix: the trim deck sets `alterparam vdd=` before each reset and `option temp=` after it (sienca/trim.py deck();
+  tests/test_trim.py holds the order). The test phase's currents at typical equal the corner phase's to the last
+  printed digit on the nominal draw and on seeds 1 and 2 (the draw is kept across the resets).
+
+## F17. With the code held under I_max, headroom_low_supply missed on 16 of 20 seeds
+- Seen: `signoff run signoff/sienca.toml` at c2967a0 (before the bias repair; the first run with the held code):
+  30.5 mV at seed 3; after the bias repair (df3f3cf), `signoff sim ... trim --corner fast --at vdd=1.08 --samples
+  20`: 29.3-59.9 mV, 16 seeds under 50 mV, M5/M6 the least at held codes 1000-1101.
+- Cause: a fast die holds the largest code under I_max at its test condition, so its current at 85 C is near the
+  cap's on every die; M1's and M5's margins share the output level less both V_DSsat, and the vcas tap only moves
+  room between them (M1 and M3 kept 82-109 mV).
+- Fix: R_L 4.6 um (63.3 ohm, from 68.5): 65.4 mV least over the seeds, mean less three sigma 57.7 mV
+  (doc/attempts/bias_headroom.md, attempt 5); gain 0.7 dB and NF 0.02-0.03 dB given up.
+
+## F18. The bias's plain replica diodes could not keep their cascodes saturated at fast
+- Seen: the copies' cascodes (XMCGC, XMCA, XMCSC) 58-84 mV into triode at fast (R41).
+- Cause: a diode closed through its cascode sets the cascode's V_DS to V_GS less the copied V_DS, about 0.15 V at
+  fast, against the cascode's V_DSsat of about 0.2 V.
+- Fix: each copy's diode closes through an rppd level shift with a 10 uA sink (XRA/XMKA, XRG/XMKG, XRC/XMKC), the
+  cascodes at their main cascode's density (doc/attempts/bias_headroom.md).
+
+## F19. The shift sinks came out 17-24 % off the mirror
+- Seen: bias runs by hand while sizing the level shifts: the sinks' currents 17-24 % from the nk mirror's ratio.
+- Cause: sinks with another length or finger width than the mirror's diode.
+- Fix: the same 4 um finger as the diode, the sink at 3.5 um.
+
+## F20. Widening one branch's source switch moved that branch's current by 9 %
+- Seen: bias runs by hand: one enb source switch made wider, its branch's current 9 % off the others.
+- Cause: the source switches' drops are part of each pMOS unit's V_SG; unequal drops give unequal currents.
+- Fix: every branch's switch at the same drop (1 um per unit).
+
+## F21. The CS replica's level shift made the start-up slow: startup 0.907 at slow
+- Seen: supply bench at slow after the level shifts (5ec93eb): start_ratio 0.907 after the en edge.
+- Cause: the CS shift's 26 kohm into the CS gates' 20 pF took about 1 us to settle.
+- Fix: XMBC, a 4 um start-up bypass across the shift resistor (40e0200): least start ratio 0.9854 (slow).
+
+## F22. Adding one instance to the bias re-drew every later device's mismatch
+- Seen: the 20-seed sigma of the bias margins moved by up to 30 % between two netlists that differed by one
+  instance.
+- Cause: the kit draws mismatch in netlist order, so one more instance shifts every later draw.
+- Fix: none in the design; 20-seed three-sigma figures are read as estimates (about 16 % on sigma), and the
+  headroom budget keeps margin beyond them.
+
+## F23. The closed-form model in the paper's form read 0.13-0.26 dB high, and Rin 7 % low
+- Seen: the model bench at e4f72c8's first steps (doc/attempts/model.md): 0.185-0.262 dB high at fast, Rin 58.07
+  against the AC run's 62.05 ohm at typical.
+- Cause: g1 held M1's drain still, while n1p moves at 1.79 v(inp); the cascodes' current gains (0.92-0.94) and the
+  drain nets' feedback through their gates were left out.
+- Fix: g1 = gm1 (1 + k) + gmb1 + gds1 (1 - v(n1p)/v(inp)), the cascode gains a5, a7, b1, the drain feedback inside
+  the terms and F_CAS as its own term: within 0.01 dB at the four corners.
+
+## F24. The model raised ModelError under fault 1 instead of missing the row
+- Seen: the model bench on a copy with tests/faults/coupling_own_input.patch: the run failed with ModelError.
+- Cause: a bound on |k| taken against the opposite input and a check on the sign of Re(Y_C), both assuming the two
+  halves mirror each other.
+- Fix: each gate's voltage bounded against the inputs' (1.5x), the Re(Y_C) check dropped: model_rin_max 263.1 ohm,
+  a miss, as the fault should give.
+
+## F25. The model's load-swing path had the wrong sign on side n, and its held gate admittance missed the mirror
+- Seen: tests/test_model.py on the schematic case: factors 0.977 and 1.023 on the two sides, F_L 3.6 % high at
+  2.5 GHz; the CG bias-resistor term 8 % high.
+- Cause: a sign in the n side's swing; the extraction's 25 fF between the CG gates counted at 25 fF, where the
+  mirror gate at -1 V makes it 50 fF in the half circuit.
+- Fix: both, before the model landed (e4f72c8).
+
+## F26. The layout script's first current checks and pins after the widening
+- Seen: `make gds` while widening (R36): the pin finder took the new outn Metal3 drain strap as outn's pin;
+  check_mirror failed on 336 shapes; a near-square plate's sideways current was not checked; one Via4 sat over Metal5
+  with no Metal4 under it.
+- Cause: the pin finder took the leftmost bar on Metal3, Metal4 or TopMetal1; outp's and outn's via arrays rounded
+  their origins to 5 nm on each side separately; every rectangle was modelled as a line along its long side.
+- Fix: the topmost layer first; pair_vias mirrors each via of the outp array; rectangles under 4:1 are checked on
+  both directions; Via4 only over the Metal4/Metal5 overlap (caught by the current check, before DRC).

@@ -150,9 +150,9 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   tests/test_trim.py holds the order). The test phase's currents at typical equal the corner phase's to the last
   printed digit on the nominal draw and on seeds 1 and 2 (the draw is kept across the resets).
 
-## F17. With the code held under I_max, headroom_low_supply missed on 16 of 20 seeds
+## F17. With the code held under I_max, headroom_low_supply missed on 9 of 20 seeds, 16 after the bias repair
 - Seen: `signoff run signoff/sienca.toml` at c2967a0 (before the bias repair; the first run with the held code):
-  30.5 mV at seed 3; after the bias repair (df3f3cf), `signoff sim ... trim --corner fast --at vdd=1.08 --samples
+  30.5 mV at seed 3, 9 seeds under 50 mV; after the bias repair (df3f3cf), `signoff sim ... trim --corner fast --at vdd=1.08 --samples
   20`: 29.3-59.9 mV, 16 seeds under 50 mV, M5/M6 the least at held codes 1000-1101.
 - Cause: a fast die holds the largest code under I_max at its test condition, so its current at 85 C is near the
   cap's on every die; M1's and M5's margins share the output level less both V_DSsat, and the vcas tap only moves

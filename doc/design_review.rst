@@ -6,7 +6,9 @@ SIENCA design review table
 ========
 
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
-drawn core's runs (R20-R27), of the last read of the change (R28, R29) and of the model's runs (R30-R34) and of the last read of this change (R35): the failing case, its severity, the fix
+drawn core's runs (R20-R27), of the last read of the change (R28, R29), of the model's runs (R30-R34), of the last
+read of that change (R35) and of the third review round of the landed model, trim and drawn core with plan revision 4
+(R36-R47): the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
 failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
 wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
@@ -165,8 +167,8 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R27
      - The reference's and replicas' own cascodes (XMCA, XMCB, XMCGC, XMCSC) are in triode at fast, and XPV and XMCB near it at the 1.08 V corners.
      - medium
-     - None yet: the rows hold at every corner and crossing; the V_DS they copy into the reference and replicas is then a little low. Listed.
-     - pending `review_bias_cascodes`.
+     - Fixed with R41 (the copies level-shifted, the cascodes at their main cascode's density).
+     - row bias_headroom (R41).
    * - R28
      - The runs by hand (`make trim`, `make gate-r`, `make board`) took their models from a header of their own with the MOS lv, res and cap sections only, while signoff's header and `make crossings` also name the MOS hv, HBT and diode sections: two headers for one job.
      - low
@@ -200,10 +202,70 @@ The table below holds every case; a case that waits names the row of signoff/pen
    * - R34
      - The model picks 1111 at every corner and seed, and at 1111 the supply current spreads with the bias's mismatch: 16.01 mA mean, 0.86 mA sigma over 100 seeds at typical, and 21 seeds draw over 20 mW at 1.2 V (18.13 mA at worst), while the power row (19.35 mW) is the supply bench's without mismatch.
      - medium
-     - None in the design yet: the specification states power at typical and 27 C at the largest code, without mismatch, and that row is met; a pick capped by supply current would give up NF (1111 reads 0.13 dB under 1000). Stated in the datasheet beside the power row.
-     - doc/montecarlo.md (make montecarlo at 4035015).
+     - Fixed with R37: the code is held under the cap I_max = 16.5 mA at the test condition (1.2 V, 27 C), so no trimmed die draws over 19.8 mW there.
+     - doc/montecarlo.md section 2 (make montecarlo at the commit it names); tests/test_trim.py (the cap in both orders).
    * - R35
      - Last read of the change (git diff b8bb039): the benches' 'name = number' lines had two parsers (crossings.printed_figures, strict, and montecarlo.printed, which skips a log's sentences); bench.py kept its own commit label with a special case for the worktrees' .venv link, a fix at the wrong depth, since .gitignore's '.venv/' did not match the link; bench.core_choice only called trim.core_choice.
      - low
      - One parser, post.read_figures (beside say(), which prints the lines), strict unless a log's sentences are allowed; .gitignore matches the link ('.venv'), and linearity and touchstone use crossings.commit_label and trim.core_choice. No figure moves.
      - tests/test_post.py (sentences left aside only when asked, a garbled number fails), tests/test_crossings.py, tests/test_montecarlo.py; the clean-clone CI run at the final commit.
+   * - R36
+     - The core's metal-current checks used 7.2 mA a CS side and 8.3 mA an output from a comment; an op run at fast, code 1111, read 9.20 and 10.22 mA, so the n3 lanes, the CS-row n3 and vss tracks and the cascode source strap were over the script's own limits.
+     - high
+     - doc/core_currents.csv, written by `make currents` (sienca/currents.py) from the trim bench at fast, 1.32 V, 85 C, nominal and 20 seeds at each die's held code, design current max(nominal, mean + 3 sigma); layout/sienca_core.py reads it (a missing or garbled record fails the build) and solves each drain-current net as a resistor network of its drawn metal, every line, via array and contact row against section 2.15 of the kit's process specification. The wires were widened against the record at code 1111 (M3 10.73 mA, an output 11.94 mA): n3 lanes and straps, CS-row tracks, output drain straps and TopVia1, vss stacks, n1 tracks. The extraction's symmetry check (`make extract`) prints each differential pair's imbalance (inp/inn, outp/outn, gcgp/gcgn, gcsp/gcsn, n1p/n1n, n3p/n3n) against a tolerance set by its cost in NF, gain or S11.
+     - `python layout/sienca_core.py` at 1b84702: most loaded wire 80 % of its limit at the held code's record (91 % at 1111's); tests/test_layout.py and tests/test_currents.py (an over-limit wire, a garbled record, a pair of known imbalance in both orders); doc/core_currents.md; signoff run signoff/sienca_core.toml at 2fc975d: SIGNOFF PASS, DRC clean, LVS match, core_gm 77.0-90.9 mS. The widening cost 0.09 dB of gain and 0.2 dB of S11 at typical (716.7 fF of wiring, from 624.2).
+   * - R37
+     - The code was re-picked by simulation at each supply and temperature, on V_DS - V_DSsat that no tester sees; a die's code is set once.
+     - high
+     - The trim command makes both runs in one ngspice run and draw: the 16 codes at the test condition (the die's process and passives, 1.2 V, 27 C) give the held code, the least model NF at 1.5 GHz among the codes whose supply current there is at most I_max = 16.5 mA (20 mW at 1.2 V less 1 % for the tester's reading); the 16 codes at the corner's own supply and temperature judge the rows after trim at that code; where no code qualifies the run fails with the reason (sienca/trim.py).
+     - signoff run at 2fc975d: held 1111 at typical, slow and slow_hot, 1010 at fast; nf 3.363 dB (fast), gain 13.38 dB (fast), s11 -8.60 dB (slow), trim_pick 0.097 dB (fast); tests/test_trim.py (the pick in both orders, the cap, no code, the deck's phase order); doc/crossings.md (8 crossings, 0 misses, at c56649e).
+   * - R38
+     - stab, enable, off and supply judged binding rows at code 1000 while parts ran at 1111; mu had never been judged at 1111.
+     - medium
+     - stab and enable run at 0000 and 1111, the worse judged (rows stability, enable, enable_final); each code's figures printed. off stays at 1000 (leakage 0.70-0.72 uA across codes, sienca_pd's note) and supply at 1111 (the power row's code).
+     - signoff run at 2fc975d: mu 1.317 at worst (slow), enable 0.071 dB (slow), enable_final 0.018 dB (slow_hot); fault 2 still fails enable (54.2 dB at fast) and startup (0.0017 at slow_hot).
+   * - R39
+     - The noise model re-solved the simulation; model_nf could fail only on a coding bug, and x = k_c gm_CS Z_s = 3.44 lay unseen far past cancellation.
+     - high
+     - sienca/model.py is the closed form of the reference's section 2 for one half circuit a side with R4's condition, F = 1 + F_CG + F_CS + F_L + F_RG + F_LIN + F_CAS (the cascodes' term added), from each device group's operating point, the passives, and k, k_c and the far-end voltages of the differential AC run; each term, Rin per side and x printed. The paper's form alone read 0.13-0.26 dB high; the steps to the committed form are in doc/attempts/model.md. The nodal re-solve is gone.
+     - signoff run at 2fc975d: model_nf 0.007 dB, model_nf_0p8 0.004 dB, model_nf_2p5 0.014 dB (slow_hot), model_rin 55.2-69.7 ohm; fault 1 fails model_rin_max (255.6 ohm at slow) and s11 (-6.29 dB at slow); tests/test_model.py (each term by hand, F_CG nil at x = 1, Rin = 1/(gm (1 + k)), each term against .noise's list within a stated tolerance, garbled inputs).
+   * - R40
+     - Each Cc was one cap_cmim of 78 x 78 um = 6,084 um2, over MIM.g (5,625 um2) and the model's 75 um.
+     - medium
+     - Two units a side of 55.15 x 55.15 um (3,042 um2), repeated instances with no m (9.142 pF against 9.138 pF); make size reads the units.
+     - netlist/sienca_couple.sp; `make size` at c93d382: Cc 9.142 pF, k_c 0.902; DRC of sienca_couple waits for its drawing (plan revision 4).
+   * - R41
+     - The bias's replica cascodes were in triode at fast (XMCGC -71, XMCA -77, XMCSC -58 to -84 mV); XMCGC sized for an old M5; M1 carried 9.5 % less than the replica ratio.
+     - medium
+     - Each copy's diode closes through an rppd level shift with a 10 uA sink, the cascodes at their main cascode's density, pMOS units 8u/1u, a start-up bypass across the CS shift (doc/attempts/bias_headroom.md; doc/failures.md F18-F21). New rows bias_headroom (every corner) and bias_headroom_low_supply (fast at 1.08 V), at least 50 mV over the copies, the devices they copy into and the legs' feeds (sienca/bias.py); M1's current over the replica ratio printed (m1_replica_ratio).
+     - signoff run at 2fc975d: bias_headroom 59.8 mV (slow), bias_headroom_low_supply 57.4 mV; m1_replica_ratio 0.93-0.94 at the four corners (the rest M1's source 5-6 mV up on L_IN's resistance); tests/test_bias.py. Over the 20 seeds at the crossing the bias's least margin reaches 38.6 mV (not judged: the row holds the nominal draw).
+   * - R42
+     - At ff/1.08 V/85 C/bcs one seed had no code that kept M1 50 mV over V_DSsat, and the headroom row was judged on the nominal draw only.
+     - high
+     - headroom_low_supply judged at the held code on the 20 seeds; the tap at 0.44 vdd with the bias of R41, then R_L 4.6 um (63.3 ohm, from 68.5): the held code keeps the current near I_max on every die, and M5/M6 took the least room (doc/attempts/bias_headroom.md, attempts 1-5; doc/failures.md F17).
+     - signoff run at 2fc975d: headroom_low_supply 65.4 mV least over the 20 seeds (seed 1), mean 78.2 mV, sigma 6.8 mV, mean less three sigma 57.7 mV; headroom 109.1 mV (slow_hot).
+   * - R43
+     - `make sim`, the README's main command, failed on a fresh clone: the extraction it simulates was not built.
+     - medium
+     - `make sim` depends on `make extract`, and runs each bench once (--samples 0).
+     - a fresh clone's `make sim` with an empty HOME (the closing note names the run).
+   * - R44
+     - A fixed series trap cannot hold 10 dB of rejection over all of 5.15-5.85 GHz at the C_N corners.
+     - medium
+     - Waits for the notch (plan revision 4): the notch rows and the printed band figure come with it.
+     - signoff/pending `notch`.
+   * - R45
+     - The plan's notch budget was optimistic (depth 14.3 dB at fast, gain with notch high 11.82 dB at slow_hot).
+     - high
+     - Waits for the notch: rows gain_notch, nf_notch, s11_notch come with it.
+     - signoff/pending `notch`.
+   * - R46
+     - notch_settle with a 1.5 GHz tone cannot fail.
+     - medium
+     - Waits for the notch: the tone at 5.5 GHz, a 10 dB step and 1 dB settling, with fault 4.
+     - signoff/pending `notch`.
+   * - R47
+     - The whole-macro configuration cannot pass: the route estimates in netlist/sienca.sp are ideal capacitors, which LVS refuses, and Magic cannot extract the inductor.
+     - medium
+     - Waits for the drawn macro (plan revision 4): the route estimates move to netlist/sienca_routes.sp, and the macro gets its own extracted netlist.
+     - not built yet; the macro is drawn after the notch.

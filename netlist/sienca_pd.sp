@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------- enable inverters: en -> enb -> ena
 * en: CMOS pin, high = on
 * first inverter: enb carries most of the load
-* enb load: gates of sienca_bias's source switches (70 um of pMOS) and of the eight pull-downs (16 um), 0.15 pF
+* enb load: gates of sienca_bias's source switches (109 um of pMOS) and of the eight pull-downs (16 um), about 0.2 pF
 * 2 um nMOS / 4 um pMOS: switch it in well under 1 ns
 XI1P enb  en  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XI1N enb  en  vss vss sg13_lv_nmos w=2u l=0.13u ng=1

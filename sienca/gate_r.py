@@ -76,9 +76,10 @@ def main():
     for corner, hot in CORNERS.items():
         copy = OUT / f"sienca_core_rg_{corner}.spice"
         copy.write_text(with_gate_r(core.read_text(), groups, r_at[hot]))
-        base = trim.measure(*trim.hand_inputs(corner, core, "_extracted"))[CODE]
+        # the transistors only: the closed-form model holds no resistor in series with a gate
+        base = trim.measure(*trim.hand_inputs(corner, core, "_extracted"), codes=[CODE], with_model=False)[CODE]
         includes, _, folder, temp = trim.hand_inputs(corner, copy, "_gate_r")
-        with_r = trim.measure(includes, core, folder, temp)[CODE]
+        with_r = trim.measure(includes, core, folder, temp, codes=[CODE], with_model=False)[CODE]
         for label, fig in (("extracted", base), ("extracted, gate R in series", with_r)):
             nf = {f: trim.at(fig["freq"], fig["nf"], f) for f in (0.8e9, 1.5e9, 2.5e9)}
             rows.append((corner, label, max(fig["nf"]), nf[0.8e9], nf[1.5e9], nf[2.5e9], min(fig["gain"])))

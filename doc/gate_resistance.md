@@ -25,28 +25,9 @@ least over the band.
 
 | corner | netlist | NF max | NF 0.8 GHz | NF 1.5 GHz | NF 2.5 GHz | gain min |
 |---|---|---|---|---|---|---|
-| typical | extracted | 2.866 | 2.866 | 2.661 | 2.794 | 14.17 |
-| typical | extracted, gate R in series | 2.898 | 2.898 | 2.692 | 2.827 | 14.17 |
-| fast | extracted | 3.327 | 3.327 | 3.099 | 3.222 | 13.96 |
-| fast | extracted, gate R in series | 3.370 | 3.370 | 3.143 | 3.267 | 13.97 |
+| typical | extracted | 2.943 | 2.943 | 2.743 | 2.897 | 13.32 |
+| typical | extracted, gate R in series | 2.973 | 2.973 | 2.774 | 2.930 | 13.33 |
+| fast | extracted | 3.407 | 3.407 | 3.187 | 3.328 | 13.12 |
+| fast | extracted, gate R in series | 3.450 | 3.450 | 3.230 | 3.373 | 13.13 |
 
-Made by `make gate-r` at commit 7b788cc.
-
-## 3. The device model's own gate resistance
-
-The kit's sg13_lv_nmos carries a gate electrode resistance of its own (PSP's rg, from its gate-sheet parameters
-and the finger geometry), in series with the gate in .ac and with its thermal noise in .noise; the table below gives
-it, fingers in parallel, as the model bench prints it (`python -m sienca.modelbench typical --extracted` and
-`fast --extracted` at commit af4206e: the same at both corners).
-
-| device | rg of the kit's model (ohm) | drawn path, 27 C (ohm, section 1) |
-|---|---|---|
-| M1, M2 | 2.277 | 2.42 |
-| M3, M4 | 0.179 | 0.22, 0.216 |
-| M5, M6 | 1.927 | 2.82 |
-| M7, M8 | 0.358 | 1.29 |
-
-Every NF figure of the rows therefore already counts a gate resistance close to the fingers' own, and the record of
-section 2, which adds the drawn path on top of it, counts the finger poly twice: its 3.370 dB at fast is an upper
-bound, not the drawn core's figure (doc/design_review.rst R30). Section 2 is at code 1000, before the trim's pick
-(code 1111 at every corner now).
+Made by `make gate-r` at commit 686f8f0.

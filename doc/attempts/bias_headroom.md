@@ -251,3 +251,9 @@ slow_hot: 3.478 dB).
   (held 1010), gain least 13.38 dB (fast), S11 worst -8.60 dB (slow), trim_pick 0.097 dB (fast), headroom 109.1 mV
   (slow_hot). Gain gives up 0.7 dB, NF 0.02-0.03 dB.
 - Kept.
+- 100 seeds at the crossing (`signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08 --samples 100`, at
+  3104914, the tree holding only uncommitted records; outside CI): held codes 0110-1111 (1011 on 21 seeds, 1001 and
+  1010 on 19, 1000 on 17); M1-M8 least 56.2 mV (seed 62), mean 76.7 mV, sigma 7.5 mV, mean less three sigma
+  54.3 mV; NF worst 3.449 dB (seed 27), gain least 12.68 dB, trim_pick 0.15 dB at most. The bias's own least margin
+  over the seeds: 24.6 mV at worst, mean 55.7 mV, sigma 12.6 mV (the row bias_headroom_low_supply judges the nominal
+  draw, 57.4 mV; the seeds' figure is listed in signoff/pending, review_bias_headroom_mismatch).

@@ -942,7 +942,12 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     png_at = s.need(png_commit, CORE_PNG)
     L += para(f"""The drawn core (M1-M8, layout/sienca_core.py): {area[0]:.1f} um2 by its bounding box ({runlabel},
         row core_area), DRC clean and LVS matched in signoff/sienca_core.toml. Coupling capacitors, loads, bias and
-        power-down sit beside it in the macro.""")
+        power-down sit beside it in the macro. Every wire of the core is checked against the kit's current limits
+        (its process specification, section 2.15) at the currents of doc/core_currents.csv, which `make currents`
+        records at fast, 1.32 V, 85 C at the held code, nominal and 20 seeds, mean plus three sigma; the layout
+        script reads that record and fails on a wire over its limit (doc/core_currents.md). `make extract` checks
+        the extraction's differential pairs (inp/inn, outp/outn, the gate nets, n1 and n3) for symmetry against
+        tolerances set by their cost in NF, gain and S11.""")
     if png_at:
         if git("status", "--porcelain", "--", CORE_PNG).strip():     # make datasheet renders it first
             raise DatasheetError(f"{CORE_PNG} as {LAYOUT_SCRIPT} draws it now differs from the committed one: "

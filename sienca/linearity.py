@@ -157,8 +157,8 @@ def write_doc(results, path, commit, core_label):
         "differential source, read over one beat period (40-140 ns, 5 ps steps); IIP3 = Pin + (P_fund - P_IM3) / 2",
         "on each side (2f1 - f2 against f1, 2f2 - f1 against f2), the lower side given (sienca/rf.py iip3_dbm).",
         "Corners: typical, and the specification's extremes slow (cold, low supply) and fast (hot, high supply) that",
-        "CI runs every bench at, with slow_hot, the corner of least headroom (105.8 mV at code 1000 in the README's",
-        "run), where the output stack has the least room to swing. The table gives each corner's figures at the",
+        "CI runs every bench at, with slow_hot, the corner of least headroom among the four (the README's results),",
+        "where the output stack has the least room to swing. The table gives each corner's figures at the",
         "bench's own tone level.", "",
         "| corner | process, vdd, temp, passives | each tone | IIP3 | IM3 (worse side) |",
         "|---|---|---|---|---|"]
@@ -201,8 +201,9 @@ def write_doc(results, path, commit, core_label):
         "- Other trim codes (1000 only), mismatch samples, and the schematic core (`make linearity CORE=schematic`",
         "  runs it).",
         "- Out-of-band blockers (desensitisation, the notch of later work).",
-        "- The model: the specification has records too long for CI use it, but it is not built yet",
-        "  (signoff/pending), so these runs are on transistors.", ""]
+        "- The model: the specification has records too long for CI use it, but the noise model (sienca/model.py)",
+        "  is linear and gives no IIP3 or compression, so these runs are on transistors (doc/design_review.rst R32).",
+        ""]
     Path(path).write_text("\n".join(lines))
 
 

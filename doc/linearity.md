@@ -1,6 +1,6 @@
 # SIENCA: linearity record
 
-Made by `make linearity` (sienca/linearity.py) at commit fa9a60f.
+Made by `make linearity` (sienca/linearity.py) at commit 8750e1d (two sentences of its text mended since, by hand, as the generator now writes them).
 Core netlist: extracted (build/extracted/sienca_core.merged.spice); the other four blocks from their schematics, with the wire loads of
 netlist/sienca.sp. Trim code 1000. A record outside CI: the stretch row iip3 (typical, -25 dBm tones) is
 CI's, and nothing here gates a row. Each run is a bench of benches/ by hand (sienca/bench.py): the kit's
@@ -12,26 +12,26 @@ benches/iip3.sp: two tones at 1.5 and 1.51 GHz, each of equal available power fr
 differential source, read over one beat period (40-140 ns, 5 ps steps); IIP3 = Pin + (P_fund - P_IM3) / 2
 on each side (2f1 - f2 against f1, 2f2 - f1 against f2), the lower side given (sienca/rf.py iip3_dbm).
 Corners: typical, and the specification's extremes slow (cold, low supply) and fast (hot, high supply) that
-CI runs every bench at, with slow_hot, the corner of least headroom (105.8 mV at code 1000 in the README's
-run), where the output stack has the least room to swing. The table gives each corner's figures at the
+CI runs every bench at, with slow_hot, the corner of least headroom among the four (the README's results),
+where the output stack has the least room to swing. The table gives each corner's figures at the
 bench's own tone level.
 
 | corner | process, vdd, temp, passives | each tone | IIP3 | IM3 (worse side) |
 |---|---|---|---|---|
-| typical | tt, 1.2 V, 27 C, typ | -25.00 dBm | +3.81 dBm | -58.73 dBc |
-| slow | ss, 1.08 V, -40 C, wcs | -25.00 dBm | +2.90 dBm | -56.03 dBc |
-| fast | ff, 1.32 V, 85 C, bcs | -25.00 dBm | +4.80 dBm | -60.57 dBc |
-| slow_hot | ss, 1.08 V, 85 C, wcs | -25.00 dBm | +3.27 dBm | -57.69 dBc |
+| typical | tt, 1.2 V, 27 C, typ | -25.00 dBm | +4.05 dBm | -59.13 dBc |
+| slow | ss, 1.08 V, -40 C, wcs | -25.00 dBm | +2.81 dBm | -55.68 dBc |
+| fast | ff, 1.32 V, 85 C, bcs | -25.00 dBm | +5.38 dBm | -61.72 dBc |
+| slow_hot | ss, 1.08 V, 85 C, wcs | -25.00 dBm | +4.02 dBm | -59.16 dBc |
 
 The same bench at typical with each tone 10 dB lower (alterparam va, vb) checks that the products are
 third-order (IIP3 the same at both levels):
 
 | corner | each tone | IIP3 | IM3 (worse side) |
 |---|---|---|---|
-| typical | -25.00 dBm | +3.81 dBm | -58.73 dBc |
-| typical | -35.00 dBm | +3.73 dBm | -78.71 dBc |
+| typical | -25.00 dBm | +4.05 dBm | -59.13 dBc |
+| typical | -35.00 dBm | +3.88 dBm | -79.01 dBc |
 
-IIP3 moves -0.08 dB over those 10 dB of tone level.
+IIP3 moves -0.17 dB over those 10 dB of tone level.
 
 ## 2. Input 1 dB compression point
 
@@ -47,32 +47,32 @@ window ending at 60 ns (settling). On a pure cubic with these levels the method 
 
 | figure | typical |
 |---|---|
-| input P1dB | -7.20 dBm |
-| small-signal gain (lowest level; .ac) | 15.015 dB; 15.015 dB |
-| output at P1dB, differential peak | 0.980 V |
-| IIP3 (section 1) - P1dB | 11.01 dB (9.6 dB for a pure cubic) |
+| input P1dB | -5.96 dBm |
+| small-signal gain (lowest level; .ac) | 14.163 dB; 14.163 dB |
+| output at P1dB, differential peak | 1.025 V |
+| IIP3 (section 1) - P1dB | 10.01 dB (9.6 dB for a pure cubic) |
 
 The sweep, level by level (compression against the lowest level; drift: the 100 ns window against the
 60 ns one):
 
 | tone | gain | compression | drift |
 |---|---|---|---|
-| -40 dBm | 15.015 dB | 0.000 dB | +0.000 dB |
-| -30 dBm | 15.015 dB | 0.000 dB | +0.000 dB |
-| -20 dBm | 15.012 dB | 0.003 dB | -0.002 dB |
-| -16 dBm | 14.999 dB | 0.016 dB | -0.004 dB |
-| -14 dBm | 14.975 dB | 0.040 dB | -0.006 dB |
-| -12 dBm | 14.905 dB | 0.110 dB | -0.008 dB |
-| -11 dBm | 14.832 dB | 0.183 dB | -0.008 dB |
-| -10 dBm | 14.717 dB | 0.298 dB | -0.008 dB |
-| -9 dBm | 14.545 dB | 0.470 dB | -0.008 dB |
-| -8 dBm | 14.294 dB | 0.721 dB | -0.006 dB |
-| -7 dBm | 13.946 dB | 1.069 dB | -0.004 dB |
-| -6 dBm | 13.495 dB | 1.520 dB | -0.003 dB |
-| -5 dBm | 12.953 dB | 2.062 dB | -0.001 dB |
-| -4 dBm | 12.336 dB | 2.679 dB | +0.000 dB |
-| -2 dBm | 10.925 dB | 4.090 dB | +0.001 dB |
-| 0 dBm | 9.334 dB | 5.681 dB | +0.000 dB |
+| -40 dBm | 14.163 dB | 0.000 dB | +0.000 dB |
+| -30 dBm | 14.163 dB | 0.000 dB | +0.000 dB |
+| -20 dBm | 14.165 dB | -0.002 dB | -0.002 dB |
+| -16 dBm | 14.165 dB | -0.002 dB | -0.004 dB |
+| -14 dBm | 14.158 dB | 0.005 dB | -0.007 dB |
+| -12 dBm | 14.130 dB | 0.033 dB | -0.009 dB |
+| -11 dBm | 14.096 dB | 0.068 dB | -0.011 dB |
+| -10 dBm | 14.033 dB | 0.130 dB | -0.012 dB |
+| -9 dBm | 13.930 dB | 0.233 dB | -0.012 dB |
+| -8 dBm | 13.770 dB | 0.393 dB | -0.011 dB |
+| -7 dBm | 13.529 dB | 0.634 dB | -0.010 dB |
+| -6 dBm | 13.181 dB | 0.982 dB | -0.008 dB |
+| -5 dBm | 12.720 dB | 1.443 dB | -0.005 dB |
+| -4 dBm | 12.159 dB | 2.004 dB | -0.004 dB |
+| -2 dBm | 10.809 dB | 3.354 dB | -0.002 dB |
+| 0 dBm | 9.244 dB | 4.919 dB | -0.003 dB |
 
 ## 3. What was not run
 
@@ -80,5 +80,5 @@ The sweep, level by level (compression against the lowest level; drift: the 100 
 - Other trim codes (1000 only), mismatch samples, and the schematic core (`make linearity CORE=schematic`
   runs it).
 - Out-of-band blockers (desensitisation, the notch of later work).
-- The model: the specification has records too long for CI use it, but it is not built yet
-  (signoff/pending), so these runs are on transistors.
+- The model: the specification has records too long for CI use it, but the noise model (sienca/model.py)
+  is linear and gives no IIP3 or compression, so these runs are on transistors (doc/design_review.rst R32).

@@ -20,7 +20,7 @@ current, and a power-down network, complete it. Every block is a hand-written SP
 ## Results
 
 All figures are from `signoff run signoff/sienca.toml` at commit 2fc975d (2026-12-23; SIGNOFF PASS) unless a row
-says otherwise. Every bench there simulates **sienca_core from its extraction** (Magic's, capacitance only, parallel
+says otherwise; the run at 0e43403, from which doc/datasheet.md is made, printed the same values.csv. Every bench there simulates **sienca_core from its extraction** (Magic's, capacitance only, parallel
 fingers merged into one device each: doc/failures.md F12) and the other four blocks from their schematics with
 estimated wire loads of the routes outside the core (signoff's values.csv labels such mixed runs "schematic"; its
 run notes name the four blocks that are). Worst over the corners typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,

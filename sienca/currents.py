@@ -39,24 +39,16 @@ class RecordError(ValueError):
 # ---------------------------------------------------------------- a run folder
 
 def run_folders(run, corner=CORNER, samples=SAMPLES):
-    """(nominal folder, {seed: folder}) under RUN/spec/trim; a missing folder, or a sample beyond SAMPLES, raises.
-    Other folders of the run (the same corner at another supply) are left aside."""
-    base = Path(run) / "spec" / "trim"
-    nominal = base / corner
+    """(nominal folder, {seed: folder}) under RUN/spec/trim (montecarlo.sample_folders for the seeds); a missing
+    folder, or a sample beyond SAMPLES, raises."""
+    from sienca import montecarlo     # the runs' readers
+    nominal = Path(run) / "spec" / "trim" / corner
     if not nominal.is_dir():
         raise RecordError(f"{nominal}: no nominal trim run at {corner}")
-    found = {}
-    for d in base.iterdir():
-        m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", d.name)
-        if m and d.is_dir():
-            found[int(m.group(1))] = d
-    missing = [n for n in range(1, samples + 1) if n not in found]
-    if missing:
-        raise RecordError(f"{base}: no folder for samples {missing}")
-    extra = sorted(n for n in found if n > samples)
-    if extra:
-        raise RecordError(f"{base}: samples {extra} beyond the {samples} asked: a run of another size")
-    return nominal, {n: found[n] for n in range(1, samples + 1)}
+    try:
+        return nominal, montecarlo.sample_folders(run, samples, corner)
+    except montecarlo.RecordError as err:
+        raise RecordError(str(err)) from err
 
 
 def log_currents(folder):

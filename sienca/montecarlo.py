@@ -36,14 +36,15 @@ class RecordError(ValueError):
 
 # ---------------------------------------------------------------- a run folder
 
-def sample_folders(run, samples):
-    """{sample: folder} of samples 1 ... samples under RUN/spec/trim; a missing one, or one more, raises."""
+def sample_folders(run, samples, corner="typical"):
+    """{sample: folder} of samples 1 ... samples of a corner under RUN/spec/trim; a missing one, or one more, raises.
+    Other folders of the run (the nominal draw, the corner at another supply) are left aside."""
     base = Path(run) / "spec" / "trim"
     if not base.is_dir():
         raise RecordError(f"{base}: no trim runs (not a `signoff sim ... trim` folder)")
     found = {}
     for d in base.iterdir():
-        m = re.fullmatch(r"typical_sample_(\d+)", d.name)
+        m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", d.name)
         if m and d.is_dir():
             found[int(m.group(1))] = d
     missing = [n for n in range(1, samples + 1) if n not in found]

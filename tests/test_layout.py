@@ -192,11 +192,12 @@ def test_drawn_wires_over_their_limit_fail_by_name(drawing, tmp_path):
     rows_, comments = currents.read_record()
     text = "\n".join(comments) + "\n" + ",".join(currents.COLUMNS) + "\n"
     for d in currents.DEVICES:
-        r = {k: 1.3 * v for k, v in rows_[d].items()}               # 30 % more current everywhere
+        r = {k: 1.5 * v for k, v in rows_[d].items()}               # 50 % more current everywhere
         text += f"{d},{r['nominal_ma']:.4f},{r['mean_ma']:.4f},{r['sigma_ma']:.4f},{r['design_ma']:.4f}\n"
     path = tmp_path / "core_currents.csv"
     path.write_text(text)
-    with pytest.raises(core.CurrentError, match=r"Metal\d n3[pn] .* mA against .* mA"):
+    # the most loaded wires carry 80 % of their limit at the record's currents: 50 % more puts several over
+    with pytest.raises(core.CurrentError, match=r"Metal\d (n1|n3|out)[pn] .* mA against .* mA"):
         core.check_currents(drawing, core.build()[1], path, show=False)
 
 

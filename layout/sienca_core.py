@@ -1070,6 +1070,18 @@ def wire_name(layer, box, net):
             f"y {_um(y0)}-{_um(y1)} um")
 
 
+
+def line_segments(lines):
+    """(index, line, width, [(tap, next tap, resistance ohm)]) of every line but the pin bars: each line a
+    resistor along its longer side, cut at its taps."""
+    for i, ln in enumerate(lines):
+        if ln["pin"]:
+            continue
+        x0, y0, x1, y1 = ln["box"]
+        w = min(x1 - x0, y1 - y0)
+        ps = sorted(ln["taps"])
+        yield i, ln, w, [(u, v, sheet(ln["layer"]) * (v - u) / w) for u, v in zip(ps, ps[1:])]
+
 def net_currents(L, net, injections, pin):
     """[(use, name, mA, limit mA)] of every line, via array chunk and contact row of NET: the network solved
     with the region currents INJECTIONS [(x, y0 of the row, mA)] and the pin bar PIN ((layer, box) or None)
@@ -1157,14 +1169,8 @@ def net_currents(L, net, injections, pin):
                     f"({len(CONT_Y)}, each)", abs(ma) / len(CONT_Y), I_CNT))
     # segments of every line between its taps
     res = [(a, b, r) for a, b, r, _ in links]
-    for i, ln in enumerate(lines):
-        if ln["pin"]:
-            continue
-        x0, y0, x1, y1 = ln["box"]
-        w = min(x1 - x0, y1 - y0)
-        ps = sorted(ln["taps"])
-        for u, v in zip(ps, ps[1:]):
-            res.append((("L", i, u), ("L", i, v), sheet(ln["layer"]) * (v - u) / w))
+    for i, _, _, segs in line_segments(lines):
+        res += [(("L", i, u), ("L", i, v), r) for u, v, r in segs]
     nodes = {}
     for a, b, _ in res:
         for n in (a, b):
@@ -1215,14 +1221,9 @@ def net_currents(L, net, injections, pin):
     for n, ma in inj.items():
         if n != "pin":
             flow[n[1], 0 if ma > 0 else 1] += abs(ma)
-    for i, ln in enumerate(lines):
-        if ln["pin"]:
-            continue
+    for i, ln, w, segs in line_segments(lines):
         x0, y0, x1, y1 = ln["box"]
-        w = min(x1 - x0, y1 - y0)
-        ps = sorted(ln["taps"])
-        top = max((abs(v[nodes[("L", i, a)]] - v[nodes[("L", i, b)]]) * w / (sheet(ln["layer"]) * (b - a))
-                   for a, b in zip(ps, ps[1:])), default=0.0)
+        top = max((abs(v[nodes[("L", i, a)]] - v[nodes[("L", i, b)]]) / r for a, b, r in segs), default=0.0)
         if max(x1 - x0, y1 - y0) < SQUAT * w:
             top = max(top, flow[i].max())
         lim = wire_limit(ln["layer"], w)

@@ -45,6 +45,7 @@ R_VIA = 9.0          # ohm     Via1-4, per via (RVIA1-4)
 R_TM1 = 0.018        # ohm/sq  TopMetal1 (RSTM1)
 R_TV = 2.2           # ohm     TopVia1, per via (RTV1)
 TC_SIL, TC_M = 3100e-6, 3500e-6        # /K (TC1NRSIL, TC1RSMET2-5); contacts and vias: no TC given
+T_REF = 27.0                           # C, the temperature of the figures above
 # current limits, section 2.15 (11 years at 105 C, so they hold at 85 C):
 #   Metal1 0.36 mA up to 0.36 um wide, 1 mA/um wider; Metal2-5 0.6 mA up to 0.3 um wide, 2 mA/um wider;
 #   TopMetal1 15 mA/um; contact 0.3 mA; Via1-4 0.4 mA; TopVia1 1.4 mA
@@ -906,13 +907,14 @@ def finger(f, r_f, n=FINGER_SEG):
     return res, mids
 
 
-def gate_network(L, hot=False):
-    """Resistors (node, node, ohm) of every gate net, and each device's load nodes: the fingers
-    (finger()), each finger end's head (head_r()) to its Metal1 bar, and the lines (bars, buses,
-    lanes, trunks) between their taps, with the via arrays between lines as links. A pin line is
-    one node, "pin": the level above connects along the pin bar."""
-    k_sil = 1 + TC_SIL * 58 if hot else 1.0          # 85 C against 27 C
-    k_m = 1 + TC_M * 58 if hot else 1.0
+def gate_network(L, temp=T_REF):
+    """Resistors (node, node, ohm) of every gate net at temp (C), and each device's load nodes: the
+    fingers (finger()), each finger end's head (head_r()) to its Metal1 bar, and the lines (bars,
+    buses, lanes, trunks) between their taps, with the via arrays between lines as links. A pin line
+    is one node, "pin": the level above connects along the pin bar. Silicided poly and metal scale
+    linearly with temp from T_REF; contacts and vias stay."""
+    k_sil = 1 + TC_SIL * (temp - T_REF)
+    k_m = 1 + TC_M * (temp - T_REF)
     r_f = R_SIL * k_sil * WF / 130                   # salicided poly over the 4 um finger
     res, loads = [], {}
     taps = {i: set() for i in range(len(L.lines))}
@@ -979,11 +981,13 @@ def solve(res, loads):
     return out
 
 
-def gate_resistance(L=None, hot=False):
-    """Each device's gate path resistance in ohm, all its fingers in parallel, from the drawing."""
+def gate_resistance(L=None, temp=T_REF):
+    """Each device's gate path resistance in ohm at temp (C), all its fingers in parallel, from the
+    drawing. Each resistor of the network is linear in temp; their network is not quite (contacts
+    without a TC in parallel with poly and metal): 0.2-0.4 % off a straight line at -40 C."""
     if L is None:
         L = build()[0]
-    return solve(*gate_network(L, hot))
+    return solve(*gate_network(L, temp))
 
 
 # ---------------------------------------------------------------- metal currents
@@ -1451,11 +1455,12 @@ def main():
         except CurrentError as err:
             sys.exit(f"sienca_core: {err}")
     if a.gate_r:
-        cold, hot = gate_resistance(L), gate_resistance(L, hot=True)
-        print("device  fingers  gate path R (ohm) at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")
-        n = {d: sum(1 for _, dv in L.fingers if dv == d) for d in cold}
-        for d in cold:
-            print(f"{d:6s}  {n[d]:7d}  {cold[d]:25.3f}  {hot[d]:7.3f}   {R_SIL * WF / 130 / 12 / n[d]:.3f}")
+        cold, room, hot = (gate_resistance(L, t) for t in (-40.0, T_REF, 85.0))
+        print("device  fingers  gate path R (ohm) at -40 C  at 27 C  at 85 C   finger poly alone (R_f/12/n, 27 C)")
+        n = {d: sum(1 for _, dv in L.fingers if dv == d) for d in room}
+        for d in room:
+            print(f"{d:6s}  {n[d]:7d}  {cold[d]:26.3f}  {room[d]:7.3f}  {hot[d]:7.3f}   "
+                  f"{R_SIL * WF / 130 / 12 / n[d]:.3f}")
         return
     pins(L)
     cell = write(L, pathlib.Path(a.o))

@@ -74,7 +74,7 @@ def test_head_known_answer():
 
 
 def test_drawn_gate_resistances(drawing):
-    cold, hot = core.gate_resistance(drawing), core.gate_resistance(drawing, hot=True)
+    cold, hot = core.gate_resistance(drawing), core.gate_resistance(drawing, temp=85.0)
     assert sorted(cold) == ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"]
     # M3 (140 fingers): its poly alone is R_f/12/140 = 0.128 ohm; heads, vias and lanes bring 0.220
     assert 0.20 < cold["M3"] < 0.24
@@ -85,6 +85,20 @@ def test_drawn_gate_resistances(drawing):
     for a, b in (("M3", "M4"), ("M1", "M2"), ("M5", "M6"), ("M7", "M8")):
         assert cold[a] == pytest.approx(cold[b], rel=0.05)     # each pair drawn alike
     assert all(hot[d] > cold[d] for d in cold)
+    assert core.gate_resistance(drawing, temp=27.0) == cold                 # 27 C: the sheet figures' own
+
+
+def test_gate_resistance_over_temperature(drawing):
+    """Each part linear in T: a finger's poly (3100 ppm/K) alone rises 18 % from 27 to 85 C, metal (3500 ppm/K)
+    20 %, contacts and vias not at all; every device's path rises 5-20 % and falls about as much below 27 C at
+    -40 C (a 67 K step against 58 K; within 5 %: the network's curvature, 3.2 % on M7)."""
+    r = {t: core.gate_resistance(drawing, temp=t) for t in (-40.0, 27.0, 85.0)}
+    for d in r[27.0]:
+        up, down = r[85.0][d] / r[27.0][d] - 1, 1 - r[-40.0][d] / r[27.0][d]
+        assert 0.05 < up < core.TC_M * 58, d
+        assert down == pytest.approx(up * 67 / 58, rel=0.05), d
+    # M3: most of its path is poly (0.128 of 0.220 ohm), so it rises faster than M7, whose path is mostly vias
+    assert r[85.0]["M3"] / r[27.0]["M3"] > r[85.0]["M7"] / r[27.0]["M7"]
 
 
 def test_cs_pair_common_centroid(drawing):

@@ -1,7 +1,8 @@
 # ==============================================================================================================
 # devices: M1-M8 of sienca_core found by their terminal nets
 # ==============================================================================================================
-"""M1-M8 of sienca_core found by their terminal nets, in a schematic or an extracted netlist."""
+"""M1-M8 of sienca_core found by their terminal nets, in a schematic or an extracted netlist; a gate reached through a
+resistor in series (the drawn gate path of `make extract`, sienca/gate_path.py) is followed to its labelled net."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ CORE = "sienca_core"
 CORE_PATH = "xdut.xcore"            # the core's instance path in every bench (benches/fixture.inc, netlist/sienca.sp)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WIDTH_TOL = 0.01                    # a group's total width against the schematic's
+TNOM = 27.0                         # C: ngspice's default tnom; neither signoff's header nor ngspice.header_at sets one
 # PSP's operating point, in its own orientation (drain the higher node of an nMOS)
 OP = ("vds", "vdss", "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
       "cgsol", "cgdol", "cjs", "cjd", "rg", "sid", "sfl")
@@ -114,6 +116,61 @@ def parse_instances(text, subckt):
     return parse_subckt(text, subckt)[1]
 
 
+# ---------------------------------------------------------------- resistors in series with a gate
+@dataclass
+class Resistor:
+    """A two-terminal resistor: its nets (the labelled one first), its value at TNOM and ngspice's tc1 and tc2."""
+    name: str
+    nodes: tuple
+    r: float
+    tc1: float = 0.0
+    tc2: float = 0.0
+
+    def at(self, temp_c):
+        """ohm at temp_c (C), as ngspice takes it: r (1 + tc1 dT + tc2 dT^2), dT from TNOM."""
+        dt = temp_c - TNOM
+        return self.r * (1 + self.tc1 * dt + self.tc2 * dt * dt)
+
+
+def gate_resistors(text, subckt=CORE):
+    """{MOS name: Resistor} of the MOS whose gate net is a resistor's far end alone: a net that is no port, on
+    exactly one resistor and on nothing else but MOS gates and capacitors. Resistor.nodes: (the other end, the
+    gate's net). A resistor's value or tc that is not a number raises NetlistError."""
+    ports, _ = parse_subckt(text, subckt)
+    on = {}                                        # net: [(element, role)]
+    res = {}
+    for name, nodes, model, params in elements(text, subckt):
+        kind = name[0].lower()
+        if kind in "xm" and model in MOS and len(nodes) == 4:
+            roles = ("diffusion", "gate", "diffusion", "diffusion")
+        elif kind == "r" and len(nodes) == 2:
+            roles = ("r", "r")
+            try:
+                res[name] = (tuple(nodes), spice_number(model),
+                             *(spice_number(params.get(k, "0")) for k in ("tc1", "tc2")))
+            except ValueError as err:
+                raise NetlistError(f"{name}: {err}") from err
+        elif kind == "c":
+            roles = ("c",) * len(nodes)
+        else:
+            roles = ("other",) * len(nodes)
+        for n, role in zip(nodes, roles):
+            on.setdefault(n, []).append((name, role))
+    out = {}
+    for net, users in on.items():
+        rs = [e for e, role in users if role == "r"]
+        gates = [e for e, role in users if role == "gate"]
+        if net in ports or len(rs) != 1 or not gates or any(r not in ("gate", "c", "r") for _, r in users):
+            continue
+        nodes, r, tc1, tc2 = res[rs[0]]
+        far = nodes[1] if nodes[0] == net else nodes[0]
+        if far == net:
+            continue
+        for g in gates:
+            out[g] = Resistor(rs[0], (far, net), r, tc1, tc2)
+    return out
+
+
 # ---------------------------------------------------------------- groups
 @dataclass
 class Group:
@@ -124,6 +181,7 @@ class Group:
     width: float                                  # m, the schematic's total
     members: list = field(default_factory=list)   # extracted instance names
     nets: tuple = ()                              # drain, gate, source in the netlist's names
+    series: dict = field(default_factory=dict)    # {member: Resistor} between the gate net and the member's gate
 
 
 def probe(member, param):
@@ -137,28 +195,34 @@ def _net(name):
     return name.split("__")[0]
 
 
-def _mos(devices):
-    """{name: (drain, gate, source, width)} of the sg13_lv MOS among devices (nodes d g s b)."""
+def _mos(devices, series=None):
+    """{name: (drain, gate, source, width)} of the sg13_lv MOS among devices (nodes d g s b); a gate behind a
+    resistor in series (series: gate_resistors()) on the resistor's other end."""
     out = {}
     for name, dev in devices.items():
         if dev["model"] in MOS:
             if len(dev["nodes"]) != 4 or "w" not in dev:
                 raise NetlistError(f"{name}: a MOS needs four nodes and a width")
-            d, g, s, _ = (_net(n) for n in dev["nodes"])
-            out[name] = (d, g, s, dev["w"] * dev.get("m", 1.0))
+            d, g, s, _ = dev["nodes"]
+            if series and name in series:
+                g = series[name].nodes[0]
+            out[name] = (_net(d), _net(g), _net(s), dev["w"] * dev.get("m", 1.0))
     return out
 
 
 def group(schematic_text, netlist_text, subckt=CORE):
     """The schematic's MOS devices, each with the extracted devices on its gate net and its two diffusion nets
-    (drain and source in either order). Ports keep their names; an internal net of the schematic (M1's drain,
-    say) is found through the devices that share it. Raise NetlistError for an empty group, a group whose total
-    width is more than 1 % off the schematic's, or a device that could join two groups."""
+    (drain and source in either order); a device whose gate sits behind a resistor in series (gate_resistors())
+    is on the resistor's other end, the resistor in its group's series. Ports keep their names; an internal net
+    of the schematic (M1's drain, say) is found through the devices that share it. Raise NetlistError for an
+    empty group, a group whose total width is more than 1 % off the schematic's, or a device that could join two
+    groups."""
     ports, sch = parse_subckt(schematic_text, subckt)
     ext_ports, ext = parse_subckt(netlist_text, subckt)
     if ext_ports != ports:
         raise NetlistError(f"{subckt}: ports {ext_ports} differ from the schematic's {ports}")
-    sch, ext = _mos(sch), _mos(ext)
+    series = gate_resistors(netlist_text, subckt)
+    sch, ext = _mos(sch), _mos(ext, series)
     nets = {p: p for p in ports}                       # schematic net -> netlist net
     groups, todo = {}, dict(sch)
     while todo:
@@ -175,7 +239,8 @@ def group(schematic_text, netlist_text, subckt=CORE):
                 nets[other] = next(iter(far))
             else:
                 continue                               # ambiguous yet: wait for another device to name the net
-            groups[name] = Group(name, g, (d, s), w, sorted(cands), (nets[d], nets[g], nets[s]))
+            groups[name] = Group(name, g, (d, s), w, sorted(cands), (nets[d], nets[g], nets[s]),
+                                 {e: series[e] for e in sorted(cands) if e in series})
             del todo[name]
             progress = True
         if not progress:

@@ -73,6 +73,49 @@ def test_groups_of_a_small_extraction():
     assert "X20" not in {m for g in groups.values() for m in g.members}
 
 
+WITH_R = (CASES / "gate_path_extracted.spice").read_text()
+
+
+def test_groups_through_series_gate_resistors():
+    """Every member's gate behind RG_<member> (tests/cases/gate_path_extracted.spice): the same groups, each
+    member's resistor in its group's series with its value at 27 C and its tc."""
+    groups = devices.group(SCHEMATIC, WITH_R)
+    assert {n: sorted(g.members) for n, g in groups.items()} == {n: sorted(m) for n, m in EXPECTED.items()}
+    assert groups["XM3"].nets[1] == "gcsp" and groups["XM5"].nets[1] == "vcas"
+    for gr in groups.values():
+        assert sorted(gr.series) == sorted(gr.members)
+        assert all(r.name == f"RG_{m}" for m, r in gr.series.items())
+    r = groups["XM4"].series
+    assert (r["X7"].r, r["X8"].r) == (12.0, 6.0) and r["X7"].nodes == ("gcsn", "gcsn_rg_x7")
+    assert r["X7"].tc1 == pytest.approx(2e-3) and r["X7"].tc2 == pytest.approx(-1e-6)
+    assert r["X7"].at(85.0) == pytest.approx(12 * (1 + 0.116 - 0.003364))
+    assert groups["XM3"].series["X5"].nodes == ("gcsp__1", "gcsp__1_rg_x5")     # a piece of gcsp, then its own
+    # without the resistors, the groups are those of the plain extraction; X5 behind the piece R0 alone
+    plain = devices.group(SCHEMATIC, EXTRACTED)
+    assert {n: g.series for n, g in plain.items() if n != "XM3"} == {n: {} for n in plain if n != "XM3"}
+    assert list(plain["XM3"].series) == ["X5"] and plain["XM3"].series["X5"].name == "R0"
+
+
+def test_a_resistor_that_is_no_series_gate_is_not_followed():
+    """A gate net that also holds a drain, or two resistors, or is a port, stays where it is."""
+    shared = WITH_R.replace("X13 a_50_60# vcas_rg_x13 outp", "X13 vcas_rg_x13 vcas_rg_x13 outp")
+    assert "X13" not in devices.gate_resistors(shared)
+    with pytest.raises(devices.NetlistError, match="XM7"):
+        devices.group(SCHEMATIC, shared)
+    double = WITH_R.replace("R0 gcsp gcsp__1 1.2", "R0 gcsp gcsp__1 1.2\nR1 gcsp_rg_x4 vss 1e6")
+    assert "X4" not in devices.gate_resistors(double)
+    assert devices.gate_resistors(WITH_R.replace("RG_X0 gcgp gcgp_rg_x0 2 ", "RG_X0 gcgp inp 2 ")).get("X0") is None
+    with pytest.raises(devices.NetlistError, match="RG_X0"):
+        devices.gate_resistors(WITH_R.replace("gcgp_rg_x0 2 tc1", "gcgp_rg_x0 two tc1"))
+
+
+def test_a_missing_series_resistor_leaves_a_device_unfound():
+    """A gate on its own net with no resistor to the labelled one (the resistor line lost): no group for it."""
+    cut = WITH_R.replace("RG_X11 vcas vcas_rg_x11 6 tc1=2e-3 tc2=-1e-6\n", "")
+    with pytest.raises(devices.NetlistError, match="XM6"):
+        devices.group(SCHEMATIC, cut)
+
+
 def test_schematic_groups_itself():
     groups = devices.group(SCHEMATIC, SCHEMATIC)
     assert {n: g.members for n, g in groups.items()} == {f"XM{i}": [f"XM{i}"] for i in range(1, 9)}

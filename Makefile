@@ -23,8 +23,11 @@
 #   make layout   make extract, then DRC, LVS and the extraction's check: `signoff run signoff/sienca_core.toml
 #                 --only drawn` (`python layout/sienca_core.py --gate-r` prints each device's gate resistance)
 #   make extract  Magic's extraction of the core (`signoff extract`), its parallel fingers made one device
-#                 each (sienca/merge.py): build/extracted/sienca_core.merged.spice, the netlist signed off
-#   make gate-r   NF of the extracted core with those gate resistances in series (sienca/gate_r.py)
+#                 each (sienca/merge.py), each of M1-M8's drawn gate path resistances in series with its gates
+#                 and checked against the layout's (sienca/gate_path.py): build/extracted/sienca_core.merged.spice,
+#                 the netlist signed off
+#   make gate-r   the record of those gate resistors: their values at -40, 27 and 85 C as ngspice takes them,
+#                 the kit's own gate term, NF with them and without (sienca/gate_r.py): doc/gate_resistance.md
 #   make currents  M1-M8's drain currents at fast, 1.32 V, 85 C at the held code, nominal and 20 seeds (outside CI):
 #                 doc/core_currents.csv, the figures layout/sienca_core.py checks every wire against
 #   make layout-png  doc/sienca_core.png from the GDS (KLayout's LayoutView, $$PYTHON_EXE)
@@ -97,7 +100,8 @@ layout: extract
 
 extract: gds
 	signoff extract -D merged= signoff/sienca_core.toml sienca_core
-	python -m sienca.merge build/extracted/sienca_core.spice build/extracted/sienca_core.merged.spice
+	python -m sienca.merge build/extracted/sienca_core.spice build/extracted/sienca_core.fingers.spice
+	python -m sienca.gate_path build/extracted/sienca_core.fingers.spice build/extracted/sienca_core.merged.spice
 	python layout/sienca_core.py --symmetry build/extracted/sienca_core.spice
 
 # make currents: the drain currents of M1-M8 at fast over 20 mismatch seeds (trim bench, the held code), outside

@@ -29,8 +29,11 @@ input, from the operating point and the differential AC run of the same netlist:
     h_M5 = (1 - a5) - (1 - b1) P,  h_M7 = 1 - a7                                          cascodes, not in the paper
     F_CG = S_M1 |h_CG|^2 / (4 k T0 R |A|^2),  F_CS = S_M3 |h_CS|^2 / ...,  F_L = (4 k T / R_L) / ...
     F_LIN = (T / T0) R Re(Y_LIN)          the inductor's Norton noise 4 k T Re(Y_LIN) enters where the source's does
-    F_CAS = (S_M5 |h_M5|^2 + S_M7 |h_M7|^2) / ...                 S = sid + sfl / f (+ 4 k T rg gm^2 for a cascode)
-    F_RG  the bias resistors' currents into the gate nets and PSP's rg in series with each gate (gate_volts)
+    F_CAS = (S_M5 |h_M5|^2 + S_M7 |h_M7|^2) / ...                 S = sid + sfl / f, and each cascode's rg:
+           4 k T rg |(gm - j w C_dg) h_draw + (gm + j w C_sg) (h_M - h_draw)|^2 / |1 + j w rg C_gg|^2
+           (h_draw: a current drawn from the output; h_M - h_draw: one put into the cascode's source net)
+    F_RG  the bias resistors' currents into the gate nets and rg in series with each gate (gate_volts)
+    rg   = PSP's rg (the silicide-to-poly interface) + the drawn gate path resistor in series (make extract)
     Rin  = 1 / Re(g1 + Y_C) per side: 1 / (gm (1 + k)) in the ideal case
 
 Each channel noise also moves its own drain net (M1's, M3's), and the output's swing moves it again through the
@@ -75,6 +78,8 @@ MOS = devices.MOS
 # The half circuits: input, opposite input, output; CG, CS and their cascodes (sienca_core's schematic names).
 SIDES = {"inp": dict(opp="inn", out="outp", cg="XM1", cs="XM3", cgc="XM5", csc="XM7", src="rsp"),
          "inn": dict(opp="inp", out="outn", cg="XM2", cs="XM4", cgc="XM6", csc="XM8", src="rsn")}
+# A gate resistor's temperature coefficients and the run's temperature: its value at the run, from its value at tnom.
+RG_PROBES = ("tc1", "tc2", "temp")
 # Inputs outside these bounds are not a circuit the closed form describes.
 K_MAX = 1.5                 # a gate's AC voltage over the inputs': a capacitive divider gives at most 1
 
@@ -83,11 +88,12 @@ K_MAX = 1.5                 # a gate's AC voltage over the inputs': a capacitive
 @dataclass
 class Element:
     name: str          # ngspice's flat name, as .noise lists it
-    kind: str          # r, c, l, mos, pmos, cmim, src
+    kind: str          # r, c, l, mos, pmos, cmim, src; rg: a resistor in series with a core device's gate
     nodes: tuple       # flat nets
     probe: str = ""    # the operating-point vector of its value (r, c, l, cmim, src)
     group: str = ""    # mos: the schematic device (XM1 ...) or its own name
     board: bool = False   # an element of the bench (fixture), not of the macro
+    member: str = ""   # rg: the flat name of the MOS whose gate it feeds
 
 
 @dataclass
@@ -103,6 +109,7 @@ class Netlist:
     def probes(self):
         """Operating-point vectors: element values, each MOS's figures, each node's DC voltage."""
         out = [e.probe for e in self.elements if e.probe]
+        out += [f"@{e.name}[{p}]" for e in self.elements if e.kind == "rg" for p in RG_PROBES]
         out += [f"@{e.name}[{p}]" for e in self.mos() for p in devices.OP]
         return out + [f"v({n})" for n in self.nodes]
 
@@ -118,9 +125,13 @@ def _flat(path, net):
 
 def flatten(cells_text, top_text, bench_texts, groups):
     """Elements of the bench (fixture, source) and of the macro below it, with flat net names (xdut.gcgp ...),
-    and the nodes reached from the inputs and outputs through them."""
+    and the nodes reached from the inputs and outputs through them. A core device's series gate resistor
+    (groups' series) is an element of kind rg, its device's gate on the resistor's labelled net: the model puts
+    it in series with PSP's rg."""
     library = cells_text + "\n" + top_text
     members = {m.upper(): name for name, gr in groups.items() for m in gr.members}
+    series = {m.upper(): r for gr in groups.values() for m, r in gr.series.items()}
+    fed = {r.name.upper(): m for m, r in series.items()}
     out = []
 
     def walk(items, path, nets, board):
@@ -128,8 +139,16 @@ def flatten(cells_text, top_text, bench_texts, groups):
             flat = [nets.get(n, _flat(path, n)) for n in nodes]
             inst = _flat(path, name.lower())
             kind = name[0].lower()
+            core = path.endswith("xcore")
             if kind in "rcl" and name.lower() in SOURCE and not path:
                 out.append(Element(name.lower(), "src", tuple(flat[:2]), f"@{name.lower()}[resistance]"))
+            elif kind == "r" and core and name.upper() in fed:
+                ng = f"r.{inst}"
+                member = fed[name.upper()]
+                labelled = nets.get(series[member].nodes[0], _flat(path, series[member].nodes[0]))
+                out.append(Element(ng, "rg", (labelled, _flat(path, series[member].nodes[1])),
+                                   f"@{ng}[resistance]", group=members[member],
+                                   member=f"n.{_flat(path, member.lower())}.nsg13_lv_nmos"))
             elif kind in "rcl":
                 what = {"r": "resistance", "c": "capacitance", "l": "inductance"}[kind]
                 ng = (f"{kind}.{inst}" if path else name.lower())
@@ -137,8 +156,10 @@ def flatten(cells_text, top_text, bench_texts, groups):
             elif kind in "vi":
                 continue
             elif kind == "x" and model in MOS:
-                group = members.get(name.upper(), "") if path.endswith("xcore") else ""
+                group = members.get(name.upper(), "") if core else ""
                 ng = f"n.{inst}.n{model}"
+                if core and name.upper() in series:
+                    flat[1] = nets.get(series[name.upper()].nodes[0], _flat(path, series[name.upper()].nodes[0]))
                 out.append(Element(ng, "mos" if model == "sg13_lv_nmos" else "pmos", tuple(flat[:3]),
                                    group=group or ng, board=board))
             elif kind == "x" and model == "rppd":
@@ -163,7 +184,7 @@ def flatten(cells_text, top_text, bench_texts, groups):
     for text in bench_texts:
         walk(devices.elements(text), "", {}, board=True)
     ground = set(GROUND) | {f"xdut.{n}" for n in BIAS_NETS}
-    signal = [e for e in out if e.kind != "src"]
+    signal = [e for e in out if e.kind not in ("src", "rg")]
     reached, todo = set(), list(INPUTS + OUTPUTS)
     while todo:
         net = todo.pop()
@@ -171,7 +192,8 @@ def flatten(cells_text, top_text, bench_texts, groups):
             continue
         reached.add(net)
         todo += [n for e in signal if net in e.nodes for n in e.nodes]
-    kept = [e for e in out if e.kind == "src" or any(n in reached for n in e.nodes)]
+    kept = [e for e in out if e.kind == "src" or (e.kind != "rg" and any(n in reached for n in e.nodes))]
+    kept += [e for e in out if e.kind == "rg" and any(m.name == e.member for m in kept)]
     for e in kept:
         if e.kind == "pmos":
             raise ModelError(f"{e.name}: a pMOS on a signal net; the model holds nMOS only")
@@ -200,13 +222,17 @@ def netlist_for_run(cell_files, groups, top=ROOT / "netlist" / "sienca.sp",
 @dataclass
 class Device:
     """One device group at its operating point: conductances (S), noise densities (A^2/Hz; sfl at 1 Hz), its
-    gate electrode's resistance (ohm, members in parallel)."""
+    gate's resistance in series (ohm, members in parallel: PSP's rg and the drawn gate path), and its internal
+    gate's capacitances (F): to the drain and to the source (transcapacitances with the overlaps) and in all."""
     gm: float
     gmb: float = 0.0
     gds: float = 0.0
     sid: float = 0.0
     sfl: float = 0.0
     rg: float = 0.0
+    c_dg: float = 0.0
+    c_sg: float = 0.0
+    c_gg: float = 0.0
 
     def noise(self, freq):
         """Drain noise density: white channel noise (PSP's sid, its correlated induced part with it) and 1/f."""
@@ -469,18 +495,25 @@ def noise_factor(halves, freq, temp_c):
             return sum(drain_feedback(h.drains[role], d_total[role], t.z_l, h_gate[role], h_input, jw,
                                       inject.get(role, 0), direct) for role in roles)
 
-        load = s + feedback({}, 1.0) if roles else 1.0            # the load's noise current: i_od +-1, its swing
+        draw = s + feedback({}, 1.0) if roles else s              # a current drawn from the output: i_od +-1, its swing
         for role in roles:
             channel[role] = channel[role] + feedback({role: -1}, gain[role])
             cascode[role] = cascode[role] + feedback({role: 1}, 1 - gain[role])
         parts["cg"] += h.cg.noise(freq) * np.abs(channel["cg"]) ** 2
         parts["cs"] += h.cs.noise(freq) * np.abs(channel["cs"]) ** 2
-        parts["load"] += 4 * kt / h.r_l * np.abs(load) ** 2
+        parts["load"] += 4 * kt / h.r_l * np.abs(draw) ** 2
         parts["lin"] += 4 * kt * np.real(h.y_lin) * np.abs(t.p) ** 2
-        # cascodes: channel noise and rg (the gate at AC ground: e moves the channel as gm e)
+        # cascodes: channel noise (drawn from the output, into the source net: cascode), and rg's voltage e behind
+        # the gate (its line at AC ground): e / (1 + j w rg C_gg) on the internal gate draws (gm - j w C_dg) e from
+        # the output and puts (gm + j w C_sg) e into the source net, whose transfer is cascode - draw
         for role, dev in (("cg", h.cgc), ("cs", h.csc)):
             if dev is not None:
-                parts[role + "c"] += (dev.noise(freq) + 4 * kt * dev.rg * dev.gm ** 2) * np.abs(cascode[role]) ** 2
+                parts[role + "c"] += dev.noise(freq) * np.abs(cascode[role]) ** 2
+                if dev.rg > 0:
+                    into = cascode[role] - draw
+                    h_e = ((dev.gm - jw * dev.c_dg) * draw + (dev.gm + jw * dev.c_sg) * into) / (
+                        1 + jw * dev.rg * dev.c_gg)
+                    parts[role + "c"] += 4 * kt * dev.rg * np.abs(h_e) ** 2
         for role, g in h.gates.items():
             dev = getattr(h, role)
             if g.r_bias > 0:
@@ -543,9 +576,14 @@ class Run:
             raise ModelError("no frequencies, or one not above 0 Hz")
         self.jw = 2j * np.pi * self.freq
         self.values = {}
+        self.series = {}                                 # {MOS name: its series gate resistor, ohm at the run}
         for e in net.elements:
-            if e.kind in ("r", "c", "l", "cmim", "src"):
+            if e.kind in ("r", "c", "l", "cmim", "src", "rg"):
                 v = _value(op, e.probe)
+                if e.kind == "rg":                       # ngspice's resistance is the value at tnom
+                    tc1, tc2, temp = (_value(op, f"@{e.name}[{p}]") for p in RG_PROBES)
+                    v = devices.Resistor(e.name, e.nodes, v, tc1, tc2).at(temp)
+                    self.series[e.member] = v
                 if not v > 0:
                     raise ModelError(f"{e.name}: value {v} is not positive")
                 self.values[e.name] = v
@@ -586,14 +624,34 @@ class Run:
     def volts(self, node):
         return self.v.get(node, np.zeros(self.freq.shape, dtype=complex))   # AC ground: 0
 
-    def group(self, name):
-        """Device of a group, members in parallel (rg: their conductances summed)."""
+    def members(self, name):
         ms = [m for m in self.mosfets if m.group == name]
         if not ms:
             raise ModelError(f"no member of {name} among the run's devices")
+        return ms
+
+    def group(self, name):
+        """Device of a group, members in parallel (rg: each member's PSP rg and series gate resistor in series,
+        their conductances summed)."""
+        ms = self.members(name)
         s = {p: sum(m.op[p] for m in ms) for p in ("gm", "gmb", "gds", "sid", "sfl")}
-        rg = 1 / sum(1 / m.op["rg"] for m in ms) if all(m.op["rg"] > 0 for m in ms) else 0.0
-        return Device(s["gm"], s["gmb"], s["gds"], s["sid"], s["sfl"], rg)
+        each = [m.op["rg"] + self.series.get(m.name, 0.0) for m in ms]
+        rg = 1 / sum(1 / r for r in each) if all(r > 0 for r in each) else 0.0
+        c = [m.caps() for m in ms]
+        return Device(s["gm"], s["gmb"], s["gds"], s["sid"], s["sfl"], rg, sum(-x[("d", "g")] for x in c),
+                      sum(-x[("s", "g")] for x in c), sum(x[("g", "g")] for x in c))
+
+    def gate_parts(self, name):
+        """(PSP's rg, the series gate resistors) of a group, ohm, each with the members in parallel (0: none)."""
+        ms = self.members(name)
+        kit = [m.op["rg"] for m in ms]
+        drawn = [self.series.get(m.name, 0.0) for m in ms]
+        return tuple(1 / sum(1 / r for r in rs) if all(r > 0 for r in rs) else 0.0 for rs in (kit, drawn))
+
+    def series_elements(self, name):
+        """The rg elements in series with a group's gates."""
+        names = {m.name for m in self.members(name)}
+        return [e for e in self.net.elements if e.kind == "rg" and e.member in names]
 
     def nets(self, name):
         """(drain, gate, source) flat nets of a group, its first member's, in PSP's orientation."""
@@ -717,6 +775,8 @@ class Run:
                                      ("cs", roles["cs"], "channel"), ("rg_cs", roles["cs"], "rgate"),
                                      ("cgc", roles["cgc"], None), ("csc", roles["csc"], None)):
                 out[part] += [(m.name, sub) for m in self.mosfets if m.group == group]
+                if part.startswith("rg_") or sub is None:        # the series gate resistors, whole
+                    out[part] += [(e.name, None) for e in self.series_elements(group)]
             out["load"] += [(e.name, None) for e, v, far in self.resistors(roles["out"])]
             for e in self.net.elements:
                 if e.board and side in e.nodes and e.kind == "r":

@@ -120,10 +120,12 @@ def main(argv):
             gate = run.nets(roles[role])[1]
             kit = sum(c for e, c in run.capacitors() if e.kind == "cmim" and gate in e.nodes)
             say(f"cmim_{roles[role][1:].lower()}_ff", 1e15 * kit)
-    for name in sorted(p["devices"]):                    # the kit model's own gate electrode, members in parallel
-        rg = run.group(name).rg
-        if rg > 0:
-            say(f"rg_{name[1:].lower()}_ohm", rg)
+    for name in sorted(p["devices"]):      # PSP's rg and the drawn gate path in series with it, members in parallel
+        kit, drawn = run.gate_parts(name)
+        if kit > 0:
+            say(f"rg_{name[1:].lower()}_ohm", kit)
+        if drawn > 0:
+            say(f"rg_drawn_{name[1:].lower()}_ohm", drawn)
     kc = run.volts(run.nets("XM3")[1])[i] / run.volts("inn")[i]
     r_s = run.values["rsp"] + run.values["rsn"]
     say("cancel_ratio", float(kc.real) * res.inputs["inp"].cs.gm * r_s / 2)    # k_c gm_CS R_s/2 (R4)

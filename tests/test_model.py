@@ -111,6 +111,28 @@ def test_cascode_gains_by_hand():
     assert res.terms["F_CAS"][0] == pytest.approx(s7 * (1 - a7) ** 2 / src, rel=1e-9)
 
 
+def test_cascode_gate_resistor_by_hand():
+    """The same cascode with its gate's capacitances, rg 20 ohm: e behind rg reaches the internal gate as
+    e / (1 + j w rg C_gg), draws (gm - j w C_dg) e from the output (i_od +1) and puts (gm + j w C_sg) e into M3's
+    drain net (i_od -a7): 4 k T rg |(gm - j w C_dg) - a7 (gm + j w C_sg)|^2 / |1 + j w rg C_gg|^2 beside the
+    channel's; without capacitances, 4 k T rg gm^2 |1 - a7|^2."""
+    c_dg, c_sg, c_gg, rg, gm = 0.05e-12, 0.3e-12, 0.4e-12, 20.0, 0.05
+    jw = 1j * W1[0]
+    a7 = 0.055 / 0.06
+    g1, big_g, r = 0.02, 0.02, 50.0
+    src = 4 * model.K_B * model.T0 * ((g1 + a7 * big_g) * r / (1 + g1 * r)) ** 2 / r
+    kt = model.K_B * model.T0
+    channel = 4 * kt * gm * abs(1 - a7) ** 2 / src
+    for caps in ((0.0, 0.0, 0.0), (c_dg, c_sg, c_gg), (c_sg, c_dg, c_gg)):      # drain and source swapped too
+        h = half(0.01, 0.02)
+        h.cs = device(0.02, gds=0.005)
+        h.csc = device(gm, gds=0.005, rg=rg, c_dg=caps[0], c_sg=caps[1], c_gg=caps[2])
+        res = solve(h)
+        e = ((gm - jw * caps[0]) - a7 * (gm + jw * caps[1])) / (1 + jw * rg * caps[2])
+        assert res.parts["csc"][0] == pytest.approx(channel + 4 * kt * rg * abs(e) ** 2 / src, rel=1e-9)
+    assert abs(e) != pytest.approx(gm * abs(1 - a7), rel=0.05)                # the capacitances matter here
+
+
 def gate_by_hand(y_ext, y_dev, rg, i_b, e):
     """The gate net (g) and the device's internal gate (i), G = 1/rg between them: [v_g, v_i] for a current i_b
     into g and a voltage e behind rg (a current e G from i to g), solved as a 2x2 system."""
@@ -206,7 +228,8 @@ def test_missing_operating_point_value_fails():
 
 # ---------------------------------------------------------------- against .noise, typical, a deck of its own
 CORES = {"schematic": ROOT / "netlist" / "sienca_core.sp",
-         "wired": ROOT / "tests" / "cases" / "model_core_wired.sp"}    # the schematic and the extraction's wiring
+         "wired": ROOT / "tests" / "cases" / "model_core_wired.sp",     # the schematic and the extraction's wiring
+         "gate_r": ROOT / "tests" / "cases" / "model_core_gate_r.sp"}   # the wiring with series gate resistors
 
 
 @pytest.fixture(scope="module", params=sorted(CORES))
@@ -234,9 +257,10 @@ def operating_point(folder):
 # loop from a drain net through its gate net beyond first order, the drain nets' couplings to the other half,
 # the gates' transcapacitance into the drains), each under 1 % of a term; in the cascodes' h = 1 - a, the
 # difference of two near-equal numbers, they show tenfold. Measured: every term within 1.3 % on this case, at
-# 0.8, 1.5 and 2.5 GHz, the parts within 4.7 %; at four corners on the extracted core (the model bench) the terms
-# within 0.7 % and F_CAS within 7.6 %. A factor of 2, a swapped sign or a dropped path of a term (the CS drain's
-# feedback is 7 % of F_CS) would exceed them.
+# 0.8, 1.5 and 2.5 GHz, the parts within 5.7 % (the case with ten times the drawn gate paths: its cascodes' within
+# 5.5 %, its rg parts within 4 %); on the extracted core with the drawn gate paths at 1.5 GHz (model bench at fast
+# and slow_hot, commit of the gate-path change) the terms within 0.6 % and F_CAS within 7.7 %. A factor of 2, a
+# swapped sign or a dropped path of a term (the CS drain's feedback is 7 % of F_CS) would exceed them.
 TERM_TOL = {"F_CG": 0.03, "F_CS": 0.03, "F_L": 0.03, "F_RG": 0.03, "F_LIN": 0.001, "F_CAS": 0.10}
 PART_TOL = {"cg": 0.03, "cs": 0.03, "load": 0.03, "lin": 0.001, "cgc": 0.10, "csc": 0.10, "rb_cg": 0.06,
             "rb_cs": 0.06, "rg_cg": 0.06, "rg_cs": 0.06}
@@ -325,3 +349,49 @@ def test_netlist_without_its_parts_fails():
         model.netlist_for_run(cells, {k: v for k, v in groups.items() if k != "XM5"}, CASE)
     with pytest.raises(model.ModelError):
         model.netlist_for_run(cells, groups, CASE, bench=(ROOT / "benches" / "fixture.inc",))
+
+
+# ---------------------------------------------------------------- series gate resistors (the drawn gate path)
+R_CASE = {"XM1": 24.0, "XM3": 2.2, "XM5": 28.0, "XM7": 13.0}      # tests/cases/model_core_gate_r.sp, at 27 C
+
+
+@pytest.fixture(scope="module")
+def gate_r_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_case_gate_r_read")
+    cells = [CORES["gate_r"]] + [ROOT / "netlist" / f"{c}.sp" for c in ("sienca_couple", "sienca_load")]
+    includes = ngspice.header("typical").splitlines() + [f".include {ngspice.STDCELL_SPICE}"] + \
+        [f".include {c}" for c in cells]
+    p = trim.measure(includes, cells[0], folder, 27.0, codes=[trim.NOMINAL], top=CASE)[trim.NOMINAL]
+    return p, folder
+
+
+def test_series_gate_resistors_are_read(gate_r_run):
+    """Each group's gate on its labelled net, its resistor an rg element, in series with PSP's rg: the group's
+    rg is the two summed (one member each here)."""
+    p, _ = gate_r_run
+    run = p["model"].run
+    rgs = [e for e in run.net.elements if e.kind == "rg"]
+    assert len(rgs) == 8 and not any(e.kind == "r" and "rg_xm" in e.name for e in run.net.elements)
+    assert run.nets("XM3")[1] == "xdut.gcsp" and run.nets("XM7")[1] == "xdut.vcas"
+    for name, r in R_CASE.items():
+        kit, drawn = run.gate_parts(name)
+        assert drawn == pytest.approx(r, rel=1e-9)
+        assert 0 < kit < r / 5                                      # PSP's interface term: 2.28 ohm on M1
+        assert run.group(name).rg == pytest.approx(kit + r, rel=1e-9)
+    owners = dict(run.owners())
+    assert ("r.xdut.xcore.rg_xm3", None) in owners["rg_cs"] and ("r.xdut.xcore.rg_xm7", None) in owners["csc"]
+
+
+def test_series_gate_resistor_at_another_temperature(gate_r_run):
+    """The run's value at its own temperature from ngspice's value at tnom and its tc: at 85 C the factor
+    1 + 2e-3 58 - 1e-6 58^2 = 1.112636; a missing tc fails."""
+    p, folder = gate_r_run
+    op = operating_point(folder)
+    hot = dict(op, **{k: np.array([85.0]) for k in op if k.startswith("@r.xdut.xcore.rg_") and k.endswith("[temp]")})
+    net, freq = p["model"].run.net, p["freq"]
+    run = model.evaluate(net, hot, [dict(p["ac"].vectors)], 27.0, freq).run
+    assert run.gate_parts("XM1")[1] == pytest.approx(24.0 * 1.112636, rel=1e-9)
+    with pytest.raises(model.ModelError, match="tc1"):
+        model.evaluate(net, {k: v for k, v in op.items() if k != "@r.xdut.xcore.rg_xm5[tc1]"},
+                       [dict(p["ac"].vectors)], 27.0, freq)
+

@@ -1,47 +1,61 @@
 # ==============================================================================================================
-# test_gate_r: the gate-resistance copy of the core
+# test_gate_r: the gate resistance record's readers
 # ==============================================================================================================
-"""Tests of sienca.gate_r's netlist copy on the small extraction of tests/cases/."""
+"""Tests of sienca.gate_r: the kit's card and PSP's defaults (tests/cases/gate_r_kit.lib), and ngspice's value of
+the series gate resistor lines of tests/cases/gate_path_extracted.spice (group R at 27 C: M1 1 ... M8 8 ohm,
+tc1 2e-3, tc2 -1e-6)."""
+import shutil
 from pathlib import Path
 
 import pytest
 
-from sienca import devices, gate_r
+from sienca import gate_r
 
 CASES = Path(__file__).resolve().parent / "cases"
+KIT = (CASES / "gate_r_kit.lib").read_text()
 SCHEMATIC = (CASES / "devices_schematic.sp").read_text()
-EXTRACTED = (CASES / "devices_extracted.spice").read_text()
-R = {"M1": 1.0, "M2": 2.0, "M3": 3.0, "M4": 4.0, "M5": 5.0, "M6": 6.0, "M7": 7.0, "M8": 8.0}
+WITH_R = (CASES / "gate_path_extracted.spice").read_text()
+FACTOR = {-40.0: 1 - 0.134 - 0.004489, 27.0: 1.0, 85.0: 1 + 0.116 - 0.003364}
 
 
-def resistors(text):
-    return {w[0]: (w[1], w[2], float(w[3])) for w in (ln.split() for ln in text.splitlines())
-            if w and w[0].startswith("RG_")}
+def test_card_values_of_one_card():
+    card = gate_r.card_values(KIT)
+    assert card["rint"] == "2.5e-11" and card["rvpoly"] == "1e-12" and card["swgeo"] == "1.0"
+    assert "rshg" not in card and "rgo" not in card                  # the next card's are not this one's
+    rf = gate_r.card_values(KIT, "sg13g2_lv_nmos_psp_rf")
+    assert rf["rint"] == "3e-11" and rf["rshg"] == "rfmode * 3.0"
+    with pytest.raises(gate_r.RecordError):
+        gate_r.card_values(KIT, "sg13g2_lv_pmos_psp")
 
 
-def test_each_finger_gets_its_share():
-    groups = devices.group(SCHEMATIC, EXTRACTED)
-    copy = gate_r.with_gate_r(EXTRACTED, groups, R)
-    res = resistors(copy)
-    # M3: three 4 um fingers of 12 um make 3 ohm: 9 ohm each; M4: 4 um and 8 um make 4 ohm: 12 and 6 ohm.
-    assert res["RG_X4"] == ("gcsp", "gcsp_rg_x4", pytest.approx(9.0))
-    assert res["RG_X7"][2] == pytest.approx(12.0) and res["RG_X8"][2] == pytest.approx(6.0)
-    assert res["RG_X14"][2] == pytest.approx(8.0)                    # M8 alone (m = 2 counts in its width)
-    assert res["RG_X5"][0] == "gcsp__1"                              # a piece of the gate net keeps its name
-    for name, gr in groups.items():                                  # parallel fingers give the group's R
-        assert 1 / sum(1 / res[f"RG_{m}"][2] for m in gr.members) == pytest.approx(R[name[1:]])
-    assert "RG_X20" not in res                                       # the dummy gets none
+def test_psp_defaults_and_rfmode():
+    assert gate_r.psp_defaults(KIT) == {"rshg": "0.25", "rint": "0.0", "rvpoly": "0.0", "rgo": "0.5",
+                                        "swgeo": "1"}
+    with pytest.raises(gate_r.RecordError, match="XGWE"):
+        gate_r.psp_defaults(KIT, ("xgwe",))
+    assert gate_r.rfmode_default(KIT) == 1
+    with pytest.raises(gate_r.RecordError):
+        gate_r.rfmode_default(KIT.replace("rfmode=1", ""))
 
 
-def test_the_copy_keeps_the_groups():
-    groups = devices.group(SCHEMATIC, EXTRACTED)
-    copy = gate_r.with_gate_r(EXTRACTED, groups, R)
-    _, ext = devices.parse_subckt(copy, "sienca_core")
-    assert ext["X0"]["nodes"] == ["a_10_20#", "gcgp_rg_x0", "inp", "vss"]
-    assert len(ext) == 16
+def test_ngspice_takes_each_group_as_written(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    got = gate_r.ngspice_values(WITH_R, SCHEMATIC, folder=tmp_path)
+    assert sorted(got) == [f"M{i}" for i in range(1, 9)]
+    for i in range(1, 9):
+        for t, k in FACTOR.items():
+            assert got[f"M{i}"][t] == pytest.approx(i * k, rel=1e-6), (i, t)
+    assert "TNOM = 27" in (tmp_path / "rg.log").read_text()
 
 
-def test_a_device_without_resistance_fails():
-    groups = devices.group(SCHEMATIC, EXTRACTED)
-    with pytest.raises(KeyError):
-        gate_r.with_gate_r(EXTRACTED, groups, {k: v for k, v in R.items() if k != "M6"})
+def test_ngspice_against_the_layout():
+    layout = {t: {"M1": 2.0 * k, "M3": 0.2 * k} for t, k in FACTOR.items()}
+    sim = {d: {t: layout[t][d] for t in FACTOR} for d in ("M1", "M3")}
+    gate_r.same_as_layout(sim, layout)
+    for d in ("M1", "M3"):                                            # either device off, the other exact
+        off = {**sim, d: {**sim[d], 85.0: 2 * sim[d][85.0]}}
+        with pytest.raises(gate_r.RecordError, match=f"{d} as"):
+            gate_r.same_as_layout(off, layout)
+    with pytest.raises(gate_r.RecordError, match="M3 as None"):
+        gate_r.same_as_layout({"M1": sim["M1"]}, layout)

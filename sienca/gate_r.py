@@ -154,7 +154,7 @@ def nf_cells(fig):
 def write(layout, netlist, sim, runs, kit, commit):
     got, vals, rfmode, finger = kit
     temps = gate_path.TEMPS
-    rg_kit = runs[CORNERS[0]][1]
+    rg_kit = runs[CORNERS[0]][1]             # typical, 27 C
     nf = {c: [(label, code, nf_cells(f)) for label, code, f in runs[c][0]] for c in CORNERS}
     cost = {c: nf[c][0][2][0] - nf[c][1][2][0] for c in CORNERS}
     t = [f"{x:g} C" for x in temps]
@@ -232,10 +232,10 @@ def write(layout, netlist, sim, runs, kit, commit):
         "",
         "`make extract` runs `python -m sienca.gate_path` after the merge of the fingers: it writes the resistors",
         "and reads the written netlist back, and fails where any member of M1-M8 has no resistor in series with",
-        f"its gate, or where one differs from the layout's share by more than {gate_path.REL_TOL:g} at -40, 27 or",
-        "85 C. The model (sienca/model.py) reads the resistors from the same netlist and run (ngspice's value at",
-        "tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg, with its",
-        "thermal noise, in F_RG and, for the cascodes, F_CAS.",
+        f"its gate, or where one differs from the layout's share by more than {gate_path.REL_TOL:.0e} of it at",
+        "-40, 27 or 85 C. The model (sienca/model.py) reads the resistors from the same netlist and run (ngspice's",
+        "value at tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg,",
+        "with its thermal noise, in F_RG and, for the cascodes, F_CAS.",
         "",
         f"Made by `make gate-r` at commit {commit}.",
     ]

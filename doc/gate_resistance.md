@@ -84,9 +84,9 @@ beside RINT / (W_f L_f) / NF and the drawn path at 27 C:
 
 `make extract` runs `python -m sienca.gate_path` after the merge of the fingers: it writes the resistors
 and reads the written netlist back, and fails where any member of M1-M8 has no resistor in series with
-its gate, or where one differs from the layout's share by more than 0.0001 at -40, 27 or
-85 C. The model (sienca/model.py) reads the resistors from the same netlist and run (ngspice's value at
-tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg, with its
-thermal noise, in F_RG and, for the cascodes, F_CAS.
+its gate, or where one differs from the layout's share by more than 1e-04 of it at
+-40, 27 or 85 C. The model (sienca/model.py) reads the resistors from the same netlist and run (ngspice's
+value at tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg,
+with its thermal noise, in F_RG and, for the cascodes, F_CAS.
 
-Made by `make gate-r` at commit e866e15.
+Made by `make gate-r` at commit 0e2532c.

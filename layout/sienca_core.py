@@ -984,7 +984,8 @@ def solve(res, loads):
 def gate_resistance(L=None, temp=T_REF):
     """Each device's gate path resistance in ohm at temp (C), all its fingers in parallel, from the
     drawing. Each resistor of the network is linear in temp; their network is not quite (contacts
-    without a TC in parallel with poly and metal): 0.2-0.4 % off a straight line at -40 C."""
+    without a TC in parallel with poly and metal): a line through 27 and 85 C misses -40 C by
+    0.05 % (M1) to 0.4 % (M7, M8)."""
     if L is None:
         L = build()[0]
     return solve(*gate_network(L, temp))

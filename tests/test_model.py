@@ -259,7 +259,7 @@ def operating_point(folder):
 # difference of two near-equal numbers, they show tenfold. Measured: every term within 1.3 % on this case, at
 # 0.8, 1.5 and 2.5 GHz, the parts within 5.7 % (the case with ten times the drawn gate paths: its cascodes' within
 # 5.5 %, its rg parts within 4 %); on the extracted core with the drawn gate paths at 1.5 GHz (model bench at fast
-# and slow_hot, commit of the gate-path change) the terms within 0.6 % and F_CAS within 7.7 %. A factor of 2, a
+# and slow_hot on the model of commit a0a1223) the terms within 0.6 % and F_CAS within 7.7 %. A factor of 2, a
 # swapped sign or a dropped path of a term (the CS drain's feedback is 7 % of F_CS) would exceed them.
 TERM_TOL = {"F_CG": 0.03, "F_CS": 0.03, "F_L": 0.03, "F_RG": 0.03, "F_LIN": 0.001, "F_CAS": 0.10}
 PART_TOL = {"cg": 0.03, "cs": 0.03, "load": 0.03, "lin": 0.001, "cgc": 0.10, "csc": 0.10, "rb_cg": 0.06,

@@ -7,7 +7,8 @@ solves from its own drawing, gate_resistance(). Each member of a group gets R_gr
 Each resistor is written at 27 C, ngspice's tnom in signoff's runs and in the project's (neither sets
 one), with tc1 and tc2 through the layout's figures at -40, 27 and 85 C: each part of the path is linear
 in T (silicided poly 3100 ppm/K, metal 3500 ppm/K, contacts and vias none), but their network is not
-quite (contacts in parallel with poly), 0.2-0.4 % off one tc1 at -40 C; tc2 takes that up.
+quite (contacts in parallel with poly): one tc1 through 27 and 85 C misses -40 C by 0.05 % (M1) to 0.4 %
+(M7, M8); tc2 takes that up, and ngspice's values equal the layout's at all three (section 1).
 
 ## 1. Each device's resistance, all its fingers in parallel (ohm)
 
@@ -89,4 +90,4 @@ its gate, or where one differs from the layout's share by more than 1e-04 of it 
 value at tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg,
 with its thermal noise, in F_RG and, for the cascodes, F_CAS.
 
-Made by `make gate-r` at commit 0e2532c.
+Made by `make gate-r` at commit dbbe0a9.

@@ -5,9 +5,12 @@
 *
 * ---------------------------------------------------------------- input inductors: board parts, not IP
 * L_IN to ground on each input: series R_s = 0.0606 w1 L, shunt R_p = w1 L / 0.0303, w1 = 2 pi 1 GHz
-* Q = 10 at 0.8 and 2.5 GHz, at most 11.7 between (6.09 ohm, 3.32 kohm at 16 nH)
+* Q = 10 at 0.8 and 2.5 GHz, at most 11.7 between (7.62 ohm, 4.15 kohm at 20 nH)
 * they carry the CG DC current: the CG sources sit a few mV above ground
-.param lin=16n w1={2*3.14159265358979*1e9}
+* 20 nH, not 16 nH: resonates the input's 1.1 pF near 1.07 GHz, so the NF at 0.8 and 2.5 GHz come out equal at fast
+* (the inductor's loss falls as 1/L, the input's detuning moves up the band); NF at fast 0.09 dB lower, S11 at slow
+* 0.46 dB higher, still under -8 dB (doc/attempts/margin.md, attempt 1); 19 and 21 nH give less
+.param lin=20n w1={2*3.14159265358979*1e9}
 LINP  inp  linp {lin}
 RINPS linp 0    {0.0606*w1*lin}
 RINPP inp  0    {w1*lin/0.0303}

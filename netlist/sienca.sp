@@ -21,10 +21,13 @@ xpd     vdd vss en ena enb gcgp gcgn gcsp gcsn vcas vbcg vbcs vbp vbn sienca_pd
 * ---------------------------------------------------------------- wire loads of the routes outside the drawn core
 * estimates until the macro is drawn; the core's own wiring comes from its extraction
 * cap_cmim's model has no plate parasitic
-* inputs: bottom plates of Cx and Cc, about 6,500 um2 of Metal5 at about 0.015 fF/um2, 97 fF
+* inputs: bottom plates of Cx and Cc (Metal5, 0.6 um past the MIM), nothing drawn under them, by the kit's Metal5 to
+* substrate coefficients of its high-capacitance extraction variant (7.78 aF/um2, 30.3 aF/um of edge):
+* two Cc units a side, 56.35 um squares: 2 x (24.7 + 6.8) fF; one Cx, 21.2 um: 3.5 + 2.6 fF; 69 fF
 * inputs: route from the pads' side to the core and the capacitors, about 200 um, 20 fF
-CWINP  inp  vss 117f
-CWINN  inn  vss 117f
+* each fF here: about 0.008 dB of S11 at slow (doc/attempts/margin.md)
+CWINP  inp  vss 89f
+CWINN  inn  vss 89f
 * outputs: core to the loads and out to the mixer, about 150 um of wide Metal3/4, 20 fF
 CWOUTP outp vss 20f
 CWOUTN outn vss 20f

@@ -25,13 +25,17 @@ XCCN0 gcsn inp cap_cmim w=55.15u l=55.15u
 XCCN1 gcsn inp cap_cmim w=55.15u l=55.15u
 *
 * ---------------------------------------------------------------- gate resistors: vbcg, vbcs to the gates
-* their noise current sees the low impedance of the coupling capacitor and the source
-* R x C <= 100 ns for enable
-* 8 kohm: 30.8 squares of rppd, 1 um wide
+* their noise current sees the gate node's impedance: the coupling capacitor in series with the source, in parallel
+* with the gate; its share of F falls as 1/R
+* CG gates, 32 kohm: 123.2 squares of rppd, 1 um wide
+* RC = 22 ns with Cx and the gate
+* 8 kohm: NF at fast 0.028 dB higher (doc/attempts/margin.md, attempt 3)
+XRGP vbcg gcgp vss rppd w=1u l=123.2u b=0
+XRGN vbcg gcgn vss rppd w=1u l=123.2u b=0
+* CS gates, 8 kohm: 30.8 squares
 * RC = 73 ns with Cc: the gates settle well inside the 1 us enable time
-* noise: 0.02-0.03 of F - 1
-XRGP vbcg gcgp vss rppd w=1u l=30.8u b=0
-XRGN vbcg gcgn vss rppd w=1u l=30.8u b=0
+* 16 kohm: NF at fast 0.015 dB lower, but the CS gates' 20 pF then charge too slowly from the vbcs line after en
+* rises (row startup 0.816 at slow; doc/attempts/margin.md, attempt 3)
 XRSP vbcs gcsp vss rppd w=1u l=30.8u b=0
 XRSN vbcs gcsn vss rppd w=1u l=30.8u b=0
 .ends sienca_couple

@@ -21,7 +21,7 @@ XI2N ena  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * hand with the fast corner's sections and the schematic core, commit cf22d35; signoff runs the off bench at 1000)
 * on: the pull-downs off, only a small drain on each line
 * pull-downs, 2u/0.13u: a few kohm on
-* discharge: the lines and the coupling capacitors (through the 8 kohm gate resistors, or directly on the gate
+* discharge: the lines and the coupling capacitors (through the 32 and 8 kohm gate resistors, or directly on the gate
 * nodes) within a few ns, under 5 ns at fast; then held at 0 V against leakage
 * on the running LNA: about 2 fF of drain each
 * amplifier gates

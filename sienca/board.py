@@ -12,7 +12,8 @@ from sienca import crossings, ngspice, trim
 
 # ---------------------------------------------------------------- runs
 ROOT = Path(__file__).resolve().parent.parent
-L_IN = ("14.4n", "16n", "17.6n")          # nominal 16 nH (benches/fixture.inc) and 10 % either side
+NOMINAL_NH = float(ngspice.fixture_param("lin").removesuffix("n"))      # benches/fixture.inc
+L_IN = tuple(f"{NOMINAL_NH * s:.4g}n" for s in (0.9, 1.0, 1.1))       # nominal and 10 % either side
 CORNERS = ("typical", "fast", "slow")     # fast: the NF corner; slow: the S11 corner
 CODES = ("1000", "1111")
 F = (0.8e9, 1.5e9, 2.5e9)                 # NF points, Hz

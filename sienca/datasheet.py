@@ -40,6 +40,7 @@ RUN_FILES = ("sienca/post.py", "sienca/rf.py", "sienca/trim.py", "sienca/devices
              "sienca/model.py", "sienca/modelbench.py", "signoff/sienca.toml", "signoff/sienca.limits.toml",
              "signoff/pending")
 NOT_REPRODUCIBLE = ("build/gds/sienca_core.gds",)    # gdstk writes the time into the GDS: not compared
+LIN_NH = ngspice.fixture_param("lin").removesuffix("n")   # the board's L_IN (benches/fixture.inc), nH
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red", "slow_hot": "tab:orange"}
 
 # The model bench's figures (sienca/model.py) and the trim command's model figures.
@@ -682,7 +683,7 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         sum through cascodes into shared rppd loads that drive a passive mixer's switch gates. A constant-gm bias
         with an en-gated start-up and a 4-bit trim of the common-source current, and a power-down network,
         complete it.""")
-    L += ["```", " board: L_IN (16 nH, Q = 10) to ground on each input",
+    L += ["```", f" board: L_IN ({LIN_NH} nH, Q = 10) to ground on each input",
           " inp ──┬─────── S M1 (CG, gate ← Cx ← inn) D ─ M5 (cascode) ─┬─ outp ── mixer gates; R_L to vdd",
           "       │        M3 (CS, gate ← Cc ← inn)   D ─ M7 (cascode) ─┘",
           " inn ──┼─────── S M2 (CG, gate ← Cx ← inp) D ─ M6 (cascode) ─┬─ outn ── mixer gates; R_L to vdd",
@@ -701,8 +702,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
     L += table(["corner", "process", "vdd", "temperature", "passives"],
                [(c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", c.get("res", "typ"))
                 for c in corners])
-    L += para("""Every bench drives the macro from a floating differential source with two 50 ohm resistors
-        (counted at 290 K for NF), returns each input to ground through a 16 nH board inductor with Q = 10 at 0.8
+    L += para(f"""Every bench drives the macro from a floating differential source with two 50 ohm resistors
+        (counted at 290 K for NF), returns each input to ground through a {LIN_NH} nH board inductor with Q = 10 at 0.8
         and 2.5 GHz (benches/fixture.inc), loads each output with the gates of a passive mixer's switch pair (two
         sg13_lv nMOS of 20 um), drives en through the kit's sg13g2_buf_1 and the trim pins through 1 kohm. Gain is
         v(outp, outn) over half the source EMF; S11 is differential, 100 ohm.""")

@@ -60,8 +60,9 @@ class ModelError(ValueError):
 # ---------------------------------------------------------------- what the model reads, and why
 # Bench nets at AC ground: the ground and the supply.
 GROUND = ("0", "vdd")
-# sienca's nets at AC ground: the bias lines (vbcg and vbcs reach the gates only through 8 kohm; every signal on
-# them and on vcas is common-mode, which the differential output rejects) and the enable lines (static levels).
+# sienca's nets at AC ground: the bias lines (vbcg and vbcs reach the gates only through 32 and 8 kohm; every
+# signal on them and on vcas is common-mode, which the differential output rejects) and the enable lines (static
+# levels).
 BIAS_NETS = ("vcas", "vbcg", "vbcs", "ena", "enb")
 # Cell not read: the bias, whose nets are the bias lines.
 SKIPPED_CELLS = ("sienca_bias",)

@@ -7,6 +7,7 @@ In a signoff command bench the models come from $SIGNOFF_HEADER; outside one, he
 header(corner) (a corner of the specification) writes the kit's corner sections that signoff's header names.
 """
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,7 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
+FIXTURE = NETLIST.parent / "benches" / "fixture.inc"
 
 # leaf cells (netlist/CELL.sp), as signoff/sienca.toml lists them; netlist/sienca.sp is the top
 LEAVES = ("sienca_core", "sienca_couple", "sienca_load", "sienca_bias", "sienca_pd")
@@ -27,6 +29,15 @@ CORNERS = {
     "fast":     ("ff", 1.32, 85,  "bcs"),
     "slow_hot": ("ss", 1.08, 85,  "wcs"),
 }
+
+
+def fixture_param(name, path=FIXTURE):
+    """The text of a .param of the benches' fixture (the board's L_IN: fixture_param('lin') -> '20n'); ValueError
+    where the fixture sets it on no line or on more than one."""
+    found = re.findall(rf"^\.param\b.*?\b{re.escape(name)}=(\S+)", Path(path).read_text(), flags=re.M | re.I)
+    if len(found) != 1:
+        raise ValueError(f"{Path(path).name}: {len(found)} .param lines set {name}, not one")
+    return found[0]
 
 
 class SimulationError(RuntimeError):

@@ -35,7 +35,8 @@ def comment_lines(corner, commit, core_label, freq, z):
         "Bench benches/stab.sp by hand (sienca/bench.py): two AC runs, 1 A differential into each port, Z-parameters;",
         f"S by scikit-rf at {Z0:g} ohm at each port (differential)",
         f"Core netlist: {core_label}; the other blocks from their schematics",
-        "Port 1 (inp, inn), port 2 (outp, outn); inside the two-port: L_IN 16 nH (Q = 10) to ground on each input,",
+        f"Port 1 (inp, inn), port 2 (outp, outn); inside the two-port: L_IN {ngspice.fixture_param('lin')}H (Q = 10) "
+        "to ground on each input,",
         "the mixer's switch gates (2 x sg13_lv_nmos 20 um / 0.13 um) on each output",
         f"Check: |S21| at {freq[i] / 1e9:g} GHz {20 * np.log10(abs(s[i, 1, 0])):.3f} dB; Edwards-Sinsky mu least "
         f"{mu.min():.4f} at {freq[int(np.argmin(mu))] / 1e9:g} GHz",

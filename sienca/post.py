@@ -115,9 +115,24 @@ def stab(folder):
         say(f"mu_min_{c}", mu[c])
 
 
+ENABLE_STEP = 50e-12                      # s: the enable deck's time step in its windows (its pilot line's delay)
+ENABLE_CYCLES = 20                        # periods of F_RF in each enable window
+
+
+def longest_step(t, t0, t1):
+    """The longest time step of the points over [t0, t1], the steps across both ends counted."""
+    t = np.asarray(t).real
+    i0 = max(int(np.searchsorted(t, t0, "right")) - 1, 0)
+    i1 = min(int(np.searchsorted(t, t1, "left")), len(t) - 1)
+    if i1 <= i0:
+        raise rf.MeasurementError(f"no time step over [{t0:g}, {t1:g}] s")
+    return float(np.max(np.diff(t[i0:i1 + 1])))
+
+
 def enable_gains(folder, code, edge=0.1e-6):
     """{ac, 1, 3, 4}: the AC gain at the started operating point and the tone's gain in the 20 cycles ending 1, 3 and
-    4 us after the edge, dB, at one trim code. The tone's EMF is read from the same run, v(sp, sn)."""
+    4 us after the edge, dB, at one trim code. The tone's EMF is read from the same run, v(sp, sn). A window run at
+    a longer step than the deck's 50 ps fails: its figures would be another measurement."""
     sweep = rf.plot(rf.read_raw(folder / f"enable_{code}_ac.raw"), "ac analysis")
     g = {"ac": float(at(sweep, rf.gain_db(sweep), F_RF))}
     tran = rf.plot(rf.read_raw(folder / f"enable_{code}_tran.raw"), "transient")
@@ -126,7 +141,12 @@ def enable_gains(folder, code, edge=0.1e-6):
     emf = (tran["v(sp)"] - tran["v(sn)"]).real
     for us in (1, 3, 4):
         t_end = edge + us * 1e-6
-        g[us] = 20 * math.log10(rf.tone_amplitude(t, out, F_RF, t_end) / (rf.tone_amplitude(t, emf, F_RF, t_end) / 2))
+        g[us] = 20 * math.log10(rf.tone_amplitude(t, out, F_RF, t_end, ENABLE_CYCLES)
+                                / (rf.tone_amplitude(t, emf, F_RF, t_end, ENABLE_CYCLES) / 2))
+        step = longest_step(t, t_end - ENABLE_CYCLES / F_RF, t_end)
+        if step > ENABLE_STEP * (1 + 1e-6):
+            raise rf.MeasurementError(f"enable {code}: a {step:g} s step in the window ending {t_end:g} s, over the "
+                                      f"deck's {ENABLE_STEP:g} s")
     return g
 
 

@@ -22,7 +22,8 @@ VENE  ene 0   pwl(0 0 0.1u 0 0.1001u {vdd})
 * ---------------------------------------------------------------- source: a small 1.5 GHz tone in bursts
 * bursts: on from 70 ns before each window's end, 10 ns ramps (the input network settles in a few ns), so the time
 * step can grow between windows
-* ramps: raised cosine, a behavioural gate: no corner, so no breakpoint (and no backward-Euler step) in a burst
+* ramps: raised cosine, a behavioural gate without corners: no breakpoint in a burst (after one, ngspice steps by
+* backward Euler and raises the order only where the step may grow, which the pilot below holds at 50 ps)
 * this deck's own source, for the bursts: the same two 50 ohm resistors as benches/source.inc, with the tone as a
 * gated behavioural source in series (bench part)
 * onramp(t0): 0 before t0, 1 from 10 ns after it
@@ -41,7 +42,7 @@ RSN   sn  inn 50
 * every step of a sine, never on a constant
 * input: a sine in the bursts and from 90 to 210 ns (the en edge at 100 ns and the start-up's first 100 ns)
 * 1 V offset, 10 mV sine: the input moves less than 50 reltol (1 V) over three steps, so the line sets no breakpoint
-* elsewhere: the integrator's own step (trtol), at most tmax = 1 ns
+* elsewhere: at most tmax = 1 ns; the bias moves in tens to hundreds of ns once the start-up has kicked it
 BPIL  pil 0   v = 1 + 10m * (v(gate) + onramp(90n) - onramp(200n)) * sin(2 * 3.14159265358979 * {fa} * time)
 RPILS pil pl1 50
 OPIL  pl1 0   pl2 0 pilot

@@ -54,13 +54,15 @@ RPILL pl2 0   50
 * transient: the gain in the 20 cycles ending 1 us after the edge (settle_db); also printed, the windows ending 1,
 * 3 and 4 us after the edge and the drift between the 3 us and 4 us windows
 * final_db = abs(G(4 us) - G_ac): the transient against .ac (integrator error or a slow settling tail)
+* stop at 4.11 us, 10 ns past the last window: no window ends on the run's last step, so the three meet the
+* 50 ps grid alike and the 3 us to 4 us drift compares like with like
 .control
 op
 ac lin 1 1.5e9 1.5e9
 write enable_0000_ac.raw v(outp) v(outn)
 alter vens dc = 0
 save v(outp) v(outn) v(sp) v(sn) v(en)
-tran 20p 4.1u 0 1n
+tran 20p 4.11u 0 1n
 write enable_0000_tran.raw v(outp) v(outn) v(sp) v(sn) v(en)
 * trim 1111: reset restores VENS
 destroy all
@@ -74,7 +76,7 @@ ac lin 1 1.5e9 1.5e9
 write enable_1111_ac.raw v(outp) v(outn)
 alter vens dc = 0
 save v(outp) v(outn) v(sp) v(sn) v(en)
-tran 20p 4.1u 0 1n
+tran 20p 4.11u 0 1n
 write enable_1111_tran.raw v(outp) v(outn) v(sp) v(sn) v(en)
 .endc
 .end

@@ -23,7 +23,7 @@ VENE  ene 0   pwl(0 0 0.1u 0 0.1001u {vdd})
 * bursts: on from 70 ns before each window's end, 10 ns ramps (the input network settles in a few ns), so the time
 * step can grow between windows
 * ramps: raised cosine, a behavioural gate without corners: no breakpoint in a burst (after one, ngspice steps by
-* backward Euler and raises the order only where the step may grow, which the pilot below holds at 50 ps)
+* backward Euler and goes back to trapezoids only if the step may grow by 5 %, which the pilot's cap forbids)
 * this deck's own source, for the bursts: the same two 50 ohm resistors as benches/source.inc, with the tone as a
 * gated behavioural source in series (bench part)
 * onramp(t0): 0 before t0, 1 from 10 ns after it

@@ -669,7 +669,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         run's report.json lists, the GDS aside, has that commit's content, checked by its SHA-256, and nothing
         that the run's commands read has changed since), and from the
         records committed under doc/. Each figure and table names its source: the **extracted core** (sienca_core
-        from Magic's capacitance-only extraction, parallel fingers merged; the other four blocks, sienca_couple,
+        from Magic's capacitance-only extraction, parallel fingers merged, the drawn gate path resistances of M1-M8
+        in series with their gates; the other four blocks, sienca_couple,
         sienca_load, sienca_bias and sienca_pd, from their schematics with estimated wire loads), the
         **schematic**, the **model** (sienca/model.py) or the **layout**. The source is read from the netlists
         that each run folder simulated (section 12).""")
@@ -1020,9 +1021,9 @@ def record_quote(rel, at, tables, maker):
             from [{name}]({name}):""")
         return out + quote_table(tables, 0)
     if rel == "doc/gate_resistance.md":
-        out = para(f"""NF with each device's drawn gate resistance in series ({maker}, at commit {at}, code 1000),
-            quoted from [{name}]({name}) section 2; the kit's model already holds a gate resistance of its own, so
-            these figures are an upper bound (its section 3):""")
+        out = para(f"""NF at the held code with each device's drawn gate resistance in series, as every bench
+            holds it, and on a copy with them taken out ({maker}, at commit {at}), quoted from [{name}]({name});
+            the kit's own gate term is the silicide-to-poly interface alone, so nothing is counted twice:""")
         return out + quote_table(tables, 1)
     out = para(f"The record's first table ({maker}, at commit {at}), quoted from [{name}]({name}):")
     return out + quote_table(tables, 0)

@@ -219,3 +219,39 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   their origins to 5 nm on each side separately; every rectangle was modelled as a line along its long side.
 - Fix: the topmost layer first; pair_vias mirrors each via of the outp array; rectangles under 4:1 are checked on
   both directions; Via4 only over the Metal4/Metal5 overlap (caught by the current check, before DRC).
+
+## F27. CS gate resistors of 16 kohm: start-up 18 % low at slow
+- Seen: `signoff sim signoff/sienca.toml supply --corner slow` with the CS and CG gate resistors at 16 and 32 kohm
+  (doc/attempts/margin.md, attempt 3): start_ratio 0.816, against 0.985 with 8 kohm.
+- Cause: after en rises, the CS gates' 20 pF charge from the vbcs line through the gate resistors; with 16 kohm the
+  time constant is no longer small beside the 1 us of the row, and the supply current 1 us after the edge is low.
+- Fix: the CS gate resistors stay at 8 kohm; only the CG gates' (0.7 pF) go to 32 kohm: start_ratio 0.985 at slow.
+
+## F28. The trim command stopped on the netlist with the drawn gate resistors ("no extracted devices found")
+- Seen: the trim command on a merged extraction with a resistor inserted at each gate (R59).
+- Cause: M1-M8 are found by their terminal nets, and the inserted resistor renames each gate net (gcsp_rg_...).
+- Fix: sienca/devices.py follows a two-terminal resistor in series from a gate to its labelled net
+  (devices.gate_resistors), with unit tests on a netlist with the resistors and one with a resistor missing.
+
+## F29. The model's cascode gate-resistance noise read 11 % over .noise with the drawn resistors
+- Seen: the model bench at fast with the drawn gate resistors: F_CAS's M7/M8 part 11 % over .noise's list; 20-28 %
+  on a test case with ten times the drawn values.
+- Cause: the term 4kT rg gm^2 |h|^2 left out that the gate voltage also drives C_gs and C_gd, and that the source
+  net follows the gate.
+- Fix: (gm - jw C_dg) h_draw + (gm + jw C_sg)(h_M - h_draw), over 1 + jw rg C_gg: the cascode parts within 1.1 %
+  (M7) and 5.5 % (M5) on that case; a hand-worked unit test.
+
+## F30. The enable bench's first step pilot read G(1 us) 1.3 dB low at fast
+- Seen: benches/enable.sp with a 50 ps step only in the bursts, the bursts still gated by a PWL: settle_db 1.32 at
+  fast (G(1 us) 11.29 against 12.60 dB).
+- Cause: a PWL corner inside a burst is a breakpoint, after which ngspice steps by backward Euler, and it returns to
+  trapezoids only where the step may grow by 5 %, which the pilot's 50 ps cap never allows: the whole burst ran at
+  backward Euler, whose loss at 13 steps a period is that large.
+- Fix: raised-cosine ramps without corners; a unit test runs the bench's own gate, pilot and tran lines on an RC and
+  expects the trapezoidal answer (0.7213), which backward Euler (0.658) misses.
+
+## F31. A 1 ns step cap alone mis-timed the start-up in the enable bench
+- Seen: the enable bench with tmax 1 ns outside the bursts: the output's common mode 3.6 mV off at 0.18 us at
+  slow_hot, G(1 us) 9e-4 dB low.
+- Cause: the en edge and the start-up's first 100 ns move faster than a 1 ns step follows.
+- Fix: the step pilot is also on from 90 to 210 ns: 9 uV and 6e-6 dB from the 50 ps run.

@@ -42,7 +42,8 @@ def test_probes_by_schematic_name():
     assert "@n.xdut.xbias.xpg.nsg13_lv_pmos[vdss]" in bias.PROBES
     assert "@n.xdut.xbias.xmcg1.nsg13_lv_nmos[ids]" in bias.PROBES
     assert len(bias.PROBES) == len(set(bias.PROBES)) == 2 * len(bias.COVERED) + 2
-    assert set(bias.CASCODES) <= set(bias.MODELS) and bias.MODELS["XUD25"] == "sg13_lv_pmos"
+    assert set(bias.CASCODES) <= set(bias.MODELS) and bias.MODELS["XUD19"] == "sg13_lv_pmos"
+    assert "XUD20" not in bias.MODELS                               # 20 always-on units: six became XRV's share
 
 
 def test_missing_device_in_netlist(tmp_path):

@@ -196,9 +196,47 @@ def iip3(folder):
         say(name, value)
 
 
+# ---------------------------------------------------------------- the reference's supply sensitivity
+# the bias_supply deck: I_ref (XMNA), the CG replica (M1's copy) and the CS replica (M3's copy) at the ends of the
+# supply range; the supplies are read back from the raw files, not assumed
+SUPPLY_GROUPS = {"iref": ("XMNA",), "cg": ("XMCG0", "XMCG1"), "cs": ("XMCS0", "XMCS1", "XMCS2", "XMCS3")}
+STARTED_MIN_A = 10e-6                     # I_ref runs at 40-110 uA, about 0.1 uA in the zero-current state
+SUPPLY_SPAN_MIN_V = 0.1                   # the two runs must be apart in vdd (the deck's 1.08 and 1.32 V)
+
+
+def supply_figures(lo, hi):
+    """{name: value} from the low- and high-supply operating points ({vector: array}): each group's current (uA) at
+    both ends, its change in % and in %/V; MeasurementError where the bias did not start, the supplies are not apart
+    or a vector is missing or garbled."""
+    from sienca import bias                                  # parses the netlists; only this bench needs it
+    try:
+        v_lo, v_hi = (bias._value(op, "v(vdd)") for op in (lo, hi))
+        amps = {g: [sum(abs(bias._value(op, bias.probe(n, "ids", "sg13_lv_nmos"))) for n in names) for op in (lo, hi)]
+                for g, names in SUPPLY_GROUPS.items()}
+    except bias.BiasError as err:
+        raise rf.MeasurementError(str(err)) from err
+    if not v_hi - v_lo >= SUPPLY_SPAN_MIN_V:
+        raise rf.MeasurementError(f"supplies {v_lo:g} and {v_hi:g} V are not {SUPPLY_SPAN_MIN_V:g} V apart")
+    if min(amps["iref"]) < STARTED_MIN_A:
+        raise rf.MeasurementError(f"I_ref {min(amps['iref']):.3g} A: the bias did not start")
+    out = {"vdd_lo_v": v_lo, "vdd_hi_v": v_hi}
+    for g, (a_lo, a_hi) in amps.items():
+        pct = 100 * (a_hi / a_lo - 1)
+        out.update({f"{g}_lo_ua": 1e6 * a_lo, f"{g}_hi_ua": 1e6 * a_hi, f"{g}_supply_pct": pct,
+                    f"{g}_supply_pct_per_v": pct / (v_hi - v_lo)})
+    return out
+
+
+def bias_supply(folder):
+    ops = [rf.plot(rf.read_raw(folder / f"bias_supply_{end}.raw"), "operating point") for end in ("lo", "hi")]
+    for name, value in supply_figures(*ops).items():
+        say(name, value)
+
+
 # ---------------------------------------------------------------- entry
 
-BENCHES = {"ac": ac, "stab": stab, "enable": enable, "supply": supply, "off": off, "iip3": iip3}
+BENCHES = {"ac": ac, "stab": stab, "enable": enable, "supply": supply, "off": off, "iip3": iip3,
+           "bias_supply": bias_supply}
 
 if __name__ == "__main__":
     bench = sys.argv[1]

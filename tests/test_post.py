@@ -35,3 +35,56 @@ def test_read_figures_leaves_sentences_aside_only_when_asked():
         post.read_figures(text)
     with pytest.raises(rf.MeasurementError):
         post.read_figures("nf_max_db = 3.2x\n", sentences=True)
+
+
+# ---------------------------------------------------------------- bias_supply: the reference's supply sensitivity
+
+def supply_op(vdd, iref, cg=150e-6, cs=180e-6):
+    """{vector: array} of the bias_supply deck at one supply: I_ref in XMNA, the replicas split over their fingers
+    (PSP's sign: the nMOS drain current positive)."""
+    op = {"v(vdd)": np.array([vdd])}
+    for group, total in (("iref", iref), ("cg", cg), ("cs", cs)):
+        names = post.SUPPLY_GROUPS[group]
+        for n in names:
+            op[f"@n.xdut.xbias.{n.lower()}.nsg13_lv_nmos[ids]"] = np.array([total / len(names)])
+    return op
+
+
+def test_supply_figures_known_answer():
+    got = post.supply_figures(supply_op(1.08, 70e-6), supply_op(1.32, 77e-6, cs=198e-6))
+    assert got["iref_lo_ua"] == pytest.approx(70.0) and got["iref_hi_ua"] == pytest.approx(77.0)
+    assert got["iref_supply_pct"] == pytest.approx(10.0)               # 77 / 70 - 1
+    assert got["iref_supply_pct_per_v"] == pytest.approx(10.0 / 0.24)
+    assert got["cg_supply_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert got["cs_supply_pct"] == pytest.approx(10.0)                 # 198 / 180 - 1, over the four fingers
+
+
+def test_supply_figures_sign_follows_the_current():
+    got = post.supply_figures(supply_op(1.08, 77e-6), supply_op(1.32, 70e-6))
+    assert got["iref_supply_pct"] == pytest.approx(-100 * 7 / 77)
+
+
+@pytest.mark.parametrize("lo, hi", [(supply_op(1.08, 0.1e-6), supply_op(1.32, 70e-6)),      # never started
+                                    (supply_op(1.08, 70e-6), supply_op(1.32, 0.1e-6)),
+                                    (supply_op(1.2, 70e-6), supply_op(1.2, 71e-6)),          # one supply twice
+                                    (supply_op(1.32, 70e-6), supply_op(1.08, 71e-6))])       # ends swapped
+def test_supply_figures_refuse_a_run_they_cannot_judge(lo, hi):
+    with pytest.raises(rf.MeasurementError):
+        post.supply_figures(lo, hi)
+
+
+@pytest.mark.parametrize("garble", [None, np.array([]), np.array([np.nan])])
+def test_supply_figures_missing_or_garbled_vector_fails(garble):
+    hi = supply_op(1.32, 70e-6)
+    key = "@n.xdut.xbias.xmcs2.nsg13_lv_nmos[ids]"
+    if garble is None:
+        del hi[key]
+    else:
+        hi[key] = garble
+    with pytest.raises(rf.MeasurementError):
+        post.supply_figures(supply_op(1.08, 70e-6), hi)
+
+
+def test_bias_supply_missing_raw_fails(tmp_path):
+    with pytest.raises((rf.MeasurementError, rf.RawFileError, OSError)):
+        post.bias_supply(tmp_path)

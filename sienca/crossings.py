@@ -1,7 +1,8 @@
 # ==============================================================================================================
 # crossings: each block's shortest benches at the corner crossings
 # ==============================================================================================================
-"""Run the trim, supply and off benches at the specification's corner crossings; write doc/crossings.md."""
+"""Run the trim, supply and off benches at the specification's corner crossings, and the trim bench on mismatch seeds
+there (signoff's fixed draws: sample k is the kit's mismatch sections with seed k); write doc/crossings.md."""
 import argparse
 import contextlib
 import io
@@ -13,7 +14,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sienca import devices, model, ngspice, post, rf, trim
+from sienca import bias, devices, model, ngspice, post, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,6 +38,7 @@ TOP = "1111"           # the top code, run beside the held one (the power row's 
 # at 1111. A crossing where no code qualifies misses the pick. Printed only: 1111's NF, gain, S11 and headroom;
 # power (a limit at typical and 27 C only)
 HEADROOM_MIN_MV = trim.HEADROOM_MIN    # V_DS - V_DSsat of M1-M8, at least 50 mV
+SAMPLES = 20                           # mismatch seeds a crossing (make crossings), the rows' samples = 20
 
 
 def spec_limits(path=ROOT / "signoff" / "sienca.limits.toml"):
@@ -48,7 +50,16 @@ def spec_limits(path=ROOT / "signoff" / "sienca.limits.toml"):
     return rows
 
 
+def project_min(name, path=ROOT / "signoff" / "sienca.toml"):
+    """The min of one of the project's own [[spec]] rows (signoff/sienca.toml)."""
+    rows = {r["name"]: r for r in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    if name not in rows or "min" not in rows[name]:
+        raise KeyError(f"{path}: no [[spec]] row {name} with a min")
+    return rows[name]["min"]
+
+
 LIMITS = spec_limits()
+BIAS_MIN_MV = project_min("bias_headroom")   # the bias's copies and feeds, least over the 16 codes (sienca/bias.py)
 NF_MAX_DB = LIMITS["nf"][1]
 GAIN_MIN_DB = LIMITS["gain"][0]
 S11_MAX_DB = LIMITS["s11"][1]
@@ -58,10 +69,34 @@ GAP_MAX_DB = LIMITS["trim_pick"][1]
 
 
 # ---------------------------------------------------------------- decks
-def includes(crossing, core=None):
-    """Header lines of a crossing: the kit's corner sections, the standard cells and the leaf cells (the core from
-    `core` when given, e.g. the extracted netlist)."""
-    return ngspice.header_at(*CROSSINGS[crossing]).splitlines() + ngspice.cell_includes(core)
+MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def mismatch_header(lines, seed):
+    """Header lines with mismatch: the MOS, res, cap and hbt sections turned to their _mismatch sections and
+    .option seed=SEED, as signoff writes a sample's header (the diode section has none); seed 0: the lines as
+    given. ValueError where a section is missing, so that no seed runs without its mismatch."""
+    if seed == 0:
+        return list(lines)
+    if not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed {seed!r}: a positive integer or 0")
+    out, found = [], set()
+    for line in lines:
+        words = line.split()
+        if len(words) == 3 and words[0] == ".lib" and Path(words[1]).name in MISMATCH_LIBS:
+            found.add(Path(words[1]).name)
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        out.append(line)
+    missing = [lib for lib in MISMATCH_LIBS if lib not in found]
+    if missing:
+        raise ValueError(f"no section of {', '.join(missing)} in the header to draw mismatch from")
+    return out + [f".option seed={seed}"]
+
+
+def includes(crossing, core=None, seed=0):
+    """Header lines of a crossing: the kit's corner sections (with mismatch and its seed where seed > 0), the
+    standard cells and the leaf cells (the core from `core` when given, e.g. the extracted netlist)."""
+    return mismatch_header(ngspice.header_at(*CROSSINGS[crossing]).splitlines(), seed) + ngspice.cell_includes(core)
 
 
 def bench_deck(bench, header_lines, code):
@@ -110,7 +145,36 @@ def held_figures(fig):
 
 # ---------------------------------------------------------------- one crossing
 TRIM_ERRORS = (ngspice.SimulationError, rf.MeasurementError, rf.RawFileError, devices.NetlistError,
-               model.ModelError, OSError)
+               model.ModelError, bias.BiasError, OSError)
+
+
+def bias_codes(fig):
+    """{code: (least V_DS - V_DSsat in mV, device)} of the bias's copies and feeds (sienca/bias.py) at the corner."""
+    return {code: bias.headroom_mv(f["op"]) for code, f in fig["corner"].items()}
+
+
+def run_trim(crossing, folder, core=None, seed=0):
+    """The trim procedure at one crossing and draw: {'seed', 'errors', 'headroom_codes', 'bias_codes', 'held'} plus
+    the test phase's figures and the run ('fig'); the held code's bias margin under held['bias_headroom']."""
+    _, vdd, temp_c, _ = CROSSINGS[crossing]
+    result = {"seed": seed, "errors": [], "headroom_codes": {}, "bias_codes": {}, "model_nf_codes": {},
+              "test_idd_codes": {}}
+    try:
+        fig = trim.measure_trim(includes(crossing, core, seed), core or ROOT / "netlist" / "sienca_core.sp",
+                                folder / "trim", vdd, temp_c)
+        for code, f in fig["corner"].items():
+            result["headroom_codes"][code] = (f["headroom"], f["worst"][1:])
+        for code, f in fig["test"].items():
+            result["model_nf_codes"][code] = trim.at(f["freq"], f["model"].nf_db, trim.F_PICK)
+            result["test_idd_codes"][code] = 1e3 * f["idd"]
+        result["bias_codes"] = bias_codes(fig)
+        result["fig"] = fig
+        result["held"] = held_figures(fig)
+        if "code" in result["held"]:
+            result["held"]["bias_headroom"] = result["bias_codes"][result["held"]["code"]]
+    except TRIM_ERRORS as err:
+        result["errors"].append(f"trim: {err}")
+    return result
 
 
 def bench_figures(bench, header_lines, code, folder):
@@ -129,21 +193,10 @@ def run_crossing(crossing, folder, core=None):
     the supply and off benches at the held code and at 1111. Benches that could not run or be measured are listed
     in 'errors' (recorded, never skipped)."""
     header_lines = includes(crossing, core)
-    _, vdd, temp_c, _ = CROSSINGS[crossing]
-    result = {"crossing": crossing, "codes": {TOP: {}}, "errors": [], "headroom_codes": {}, "model_nf_codes": {},
-              "test_idd_codes": {}}
-    try:
-        fig = trim.measure_trim(header_lines, core or ROOT / "netlist" / "sienca_core.sp", folder / "trim", vdd,
-                                temp_c)
-        for code, f in fig["corner"].items():
-            result["headroom_codes"][code] = (f["headroom"], f["worst"][1:])
-        for code, f in fig["test"].items():
-            result["model_nf_codes"][code] = trim.at(f["freq"], f["model"].nf_db, trim.F_PICK)
-            result["test_idd_codes"][code] = 1e3 * f["idd"]
+    result = dict(run_trim(crossing, folder, core), crossing=crossing, codes={TOP: {}}, seeds=[])
+    fig = result.pop("fig", None)
+    if fig is not None:
         result["codes"][TOP].update(code_figures(fig["corner"][TOP]))
-        result["held"] = held_figures(fig)
-    except TRIM_ERRORS as err:
-        result["errors"].append(f"trim: {err}")
     held = result.get("held", {})
     runs = [(TOP, result["codes"][TOP])] + ([(held["code"], held)] if "code" in held else [])
     for code, into in runs:
@@ -204,11 +257,62 @@ def held_misses(result):
     return out
 
 
+def bias_least(result):
+    """(mV, device, code) of the least bias margin over the codes of a trim run; None where there are none."""
+    codes = result.get("bias_codes") or {}
+    if not codes:
+        return None
+    code = min(codes, key=lambda c: codes[c][0])
+    return codes[code][0], codes[code][1], code
+
+
+def bias_misses(result, label="bias"):
+    """The bias's copies and feeds against BIAS_MIN_MV, least over the 16 codes (row bias_headroom's reading); a
+    run that gave no bias figures, or not all 16 codes, is a miss."""
+    least = bias_least(result)
+    if least is None or len(result["bias_codes"]) != len(trim.CODES):
+        return [f"{label}: no margin of the bias's copies for every code (the trim run gave no figures)"]
+    if not math.isfinite(least[0]):
+        return [f"{label}: bias margin is not a number: {least[0]}"]
+    if least[0] < BIAS_MIN_MV:
+        return [f"{label}: {least[1]} {least[0]:.1f} mV over V_DSsat at code {least[2]}, under {BIAS_MIN_MV:g} mV"]
+    return []
+
+
+def seed_misses(s):
+    """One seed's misses: its trim run's errors, the held code against nf, gain, s11, trim_pick and the headroom of
+    M1-M8 (no supply and off benches on seeds), and the bias's margin over the 16 codes."""
+    label = f"seed {s['seed']}"
+    out = [f"{label}: {e}" for e in s["errors"]]
+    p = s.get("held")
+    if p is None:
+        out.append(f"{label}: held code: none (the trim run gave no figures)")
+    elif "error" in p:
+        out.append(f"{label}: held code: {p['error']}")
+    else:
+        need = _need(f"{label} held {p.get('code', '?')}", p, out)
+        for key, bad, text in (("nf_max_db", lambda v: v > NF_MAX_DB, "NF {:.3f} dB over " + f"{NF_MAX_DB} dB"),
+                               ("gain_min_db", lambda v: v < GAIN_MIN_DB, "gain {:.2f} dB under " + f"{GAIN_MIN_DB} dB"),
+                               ("s11_max_db", lambda v: v > S11_MAX_DB, "S11 {:.2f} dB over " + f"{S11_MAX_DB} dB"),
+                               ("nf_gap_db", lambda v: v > GAP_MAX_DB, "NF {:.3f} dB above the best code, over "
+                                + f"{GAP_MAX_DB} dB")):
+            if need(key) and bad(p[key]):
+                out.append(f"{label} held {p['code']}: " + text.format(p[key]))
+        if need("headroom") and p["headroom"][0] < HEADROOM_MIN_MV:
+            out.append(f"{label} held {p['code']}: {p['headroom'][1]} {p['headroom'][0]:.0f} mV over V_DSsat, "
+                       f"under {HEADROOM_MIN_MV:.0f} mV")
+    return out + ([] if s["errors"] else bias_misses(s, f"{label} bias"))
+
+
 def misses(result):
-    """The rows that a crossing's figures miss, as plain sentences (a missing figure is a miss too)."""
-    out = list(result["errors"]) + held_misses(result)
+    """The rows that a crossing's figures miss, as plain sentences (a missing figure is a miss too): the nominal
+    draw's, then each seed's."""
+    trim_failed = any(e.startswith("trim:") for e in result["errors"])      # counted once, as its error
+    out = list(result["errors"]) + held_misses(result) + ([] if trim_failed else bias_misses(result))
     top = result["codes"][TOP]
     _bench_misses(TOP, top, out, _need(TOP, top, out))
+    for s in result.get("seeds", []):
+        out += seed_misses(s)
     return out
 
 
@@ -226,7 +330,7 @@ def cell(f, key, fmt):
     if key not in f:
         return "not run"
     v = f[key]
-    if key == "headroom":
+    if key in ("headroom", "bias_headroom"):
         return f"{v[0]:.0f} mV ({v[1]})"
     if key == "start_ratio":
         return ", ".join(fmt.format(x) for x in v)
@@ -247,7 +351,8 @@ ROWS = [("least V_DS - V_DSsat of M1-M8", "headroom", "", f">= {HEADROOM_MIN_MV:
 HELD_COLUMNS = [("test current", "test_idd_ma", "{:.2f} mA"), ("model NF 1.5 GHz", "model_nf_db", "{:.3f} dB"),
                 ("NF 1.5 GHz", "nf_pick_db", "{:.3f} dB"), ("gap to the best code", "nf_gap_db", "{:.3f} dB"),
                 ("NF max", "nf_max_db", "{:.3f} dB"), ("gain min", "gain_min_db", "{:.2f} dB"),
-                ("S11 max", "s11_max_db", "{:.2f} dB"), ("least headroom", "headroom", "")]
+                ("S11 max", "s11_max_db", "{:.2f} dB"), ("least headroom", "headroom", ""),
+                ("bias's least margin", "bias_headroom", "")]
 
 
 def held_cells(r):
@@ -286,9 +391,11 @@ def write_doc(results, path, commit, core_label):
              "crossing (judged at the held code only), the power of the trimmed die at the test condition, and the",
              "supply bench's power at the crossing at the held code and at 1111, records: the power row holds at",
              "typical with typical passives.",
+             f"The bias column is the least margin of the bias's copies and feeds (sienca/bias.py) over the 16 codes,",
+             f"row bias_headroom's reading (at least {BIAS_MIN_MV:g} mV).",
              "", "| crossing | process, vdd, temp, passives | misses | held code | codes under the headroom | "
-                 "power at test, held | power, held | power, 1111 |",
-             "|---|---|---|---|---|---|---|---|"]
+                 "bias, 16 codes | power at test, held | power, held | power, 1111 |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         m = misses(r)
@@ -297,7 +404,7 @@ def write_doc(results, path, commit, core_label):
         test_mw = (f"{trim.TEST_VDD * held['test_idd_ma']:.2f} mW" if "test_idd_ma" in held else "-")
         lines.append(f"| {r['crossing']} | {process}, {vdd:g} V, {temp:g} C, {passives} | "
                      f"{'; '.join(m) if m else 'none'} | {held_short(r)} | {', '.join(short) if short else 'none'} | "
-                     f"{test_mw} | {cell(held, 'power_mw', '{:.2f} mW') if 'code' in held else '-'} | "
+                     f"{bias_cell(bias_least(r))} | {test_mw} | {cell(held, 'power_mw', '{:.2f} mW') if 'code' in held else '-'} | "
                      f"{cell(r['codes'][TOP], 'power_mw', '{:.2f} mW')} |")
     lines += ["", "## 2. The held code", "",
               "At each crossing, the code the trim holds, its supply current at the test condition, its predicted NF",
@@ -308,7 +415,8 @@ def write_doc(results, path, commit, core_label):
               "|---|---|" + "---|" * len(HELD_COLUMNS)]
     for r in results:
         lines.append(f"| {r['crossing']} | " + " | ".join(held_cells(r)) + " |")
-    for i, r in enumerate(results, start=3):
+    lines += seed_section(results)
+    for i, r in enumerate(results, start=4):
         process, vdd, temp, passives = CROSSINGS[r["crossing"]]
         held = r.get("held", {})
         name = f"held ({held['code']})" if "code" in held else "held (none)"
@@ -327,10 +435,59 @@ def write_doc(results, path, commit, core_label):
         if r["headroom_codes"]:
             lines += ["", "Least headroom of every code at the crossing: " + ", ".join(
                 f"{c} {v[0]:.0f} mV ({v[1]})" for c, v in sorted(r["headroom_codes"].items())) + "."]
+        if r.get("bias_codes"):
+            lines += ["", "Least margin of the bias's copies and feeds at every code: " + ", ".join(
+                f"{c} {v[0]:.0f} mV ({v[1]})" for c, v in sorted(r["bias_codes"].items())) + "."]
         m = misses(r)
         lines += ["", "Misses: " + ("; ".join(m) + "." if m else "none.")]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bias_cell(least):
+    return "none" if least is None else f"{least[0]:.1f} mV ({least[1]}, {least[2]})"
+
+
+def seed_section(results):
+    """Section 3: each crossing's mismatch seeds, the least over them of the held code's figures and of the bias's
+    margin, with the seed that gave it."""
+    lines = ["", "## 3. Mismatch seeds", ""]
+    if not any(r.get("seeds") for r in results):
+        return lines + ["No seeds were run (`python -m sienca.crossings --samples 0`)."]
+    lines += ["The trim bench on the seeds 1-N at each crossing (signoff's draws: the kit's mismatch sections and",
+              ".option seed=k), the supply and off benches on the nominal draw only. Each cell: the worst over the",
+              "seeds, (seed); the bias's margin as its least over the 16 codes and at the held code.", "",
+              "| crossing | seeds | held codes | M1-M8 least, held | bias, 16 codes | bias, held | NF max | gain min | "
+              "S11 max | seeds with misses |", "|---|---|---|---|---|---|---|---|---|---|"]
+
+    def worst(seeds, get, how):
+        vals = [(get(s), s["seed"]) for s in seeds if get(s) is not None]
+        if not vals:
+            return None
+        return (min if how == "min" else max)(vals, key=lambda v: v[0] if not isinstance(v[0], tuple) else v[0][0])
+
+    for r in results:
+        seeds = r.get("seeds", [])
+        if not seeds:
+            lines.append(f"| {r['crossing']} | 0 | - | - | - | - | - | - | - | - |")
+            continue
+        held = [s for s in seeds if "code" in s.get("held", {})]
+        codes = sorted({s["held"]["code"] for s in held})
+        h = worst(held, lambda s: s["held"]["headroom"], "min")
+        b = worst(seeds, lambda s: bias_least(s), "min")
+        bh = worst(held, lambda s: s["held"].get("bias_headroom"), "min")
+        nf = worst(held, lambda s: s["held"].get("nf_max_db"), "max")
+        g = worst(held, lambda s: s["held"].get("gain_min_db"), "min")
+        s11 = worst(held, lambda s: s["held"].get("s11_max_db"), "max")
+        bad = [str(s["seed"]) for s in seeds if seed_misses(s)]
+        fmt = lambda w, f: "-" if w is None else f(w[0]) + f" ({w[1]})"
+        lines.append(f"| {r['crossing']} | {len(seeds)} | {', '.join(codes) or 'none'} | "
+                     f"{fmt(h, lambda v: f'{v[0]:.1f} mV {v[1]}')} | "
+                     f"{fmt(b, lambda v: f'{v[0]:.1f} mV {v[1]} at {v[2]}')} | "
+                     f"{fmt(bh, lambda v: f'{v[0]:.1f} mV {v[1]}')} | {fmt(nf, lambda v: f'{v:.3f} dB')} | "
+                     f"{fmt(g, lambda v: f'{v:.2f} dB')} | {fmt(s11, lambda v: f'{v:.2f} dB')} | "
+                     f"{', '.join(bad) if bad else 'none'} |")
+    return lines
 
 
 # ---------------------------------------------------------------- command
@@ -339,12 +496,21 @@ def _one(args):
     return run_crossing(crossing, Path(folder), core)
 
 
+def _seed(args):
+    crossing, folder, core, seed = args
+    s = run_trim(crossing, Path(folder), core, seed)
+    s.pop("fig", None)                     # the runs' figures stay in their folders, not in the pool's pickles
+    return s
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--core", choices=("schematic", "extracted"), default="extracted",
                     help=f"the core's netlist: netlist/sienca_core.sp, or {trim.EXTRACTED.relative_to(ROOT)}")
     ap.add_argument("--only", default="", help="crossings to run, with commas between them (default: all)")
-    ap.add_argument("-j", "--jobs", type=int, default=2, help="crossings run at once (default 2)")
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="runs at once (default 2)")
+    ap.add_argument("--samples", type=int, default=SAMPLES,
+                    help=f"mismatch seeds 1-N of the trim bench at each crossing (default {SAMPLES}; 0: none)")
     ap.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"), help="the document to write")
     a = ap.parse_args(argv)
     names = [n for n in a.only.split(",") if n] or list(CROSSINGS)
@@ -357,8 +523,13 @@ def main(argv=None):
         ap.error(str(err))
     commit = commit_label()
     base = ROOT / "build" / "crossings"
+    if a.samples < 0:
+        ap.error("--samples: 0 or more")
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(_one, [(n, base / n, core) for n in names]))
+        jobs = [(n, base / n / f"sample_{k}", core, k) for n in names for k in range(1, a.samples + 1)]
+        for (n, _, _, _), s in zip(jobs, ex.map(_seed, jobs)):
+            next(r for r in results if r["crossing"] == n)["seeds"].append(s)
     write_doc(results, a.out, commit, core_label)
     bad = 0
     for r in results:

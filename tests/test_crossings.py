@@ -60,13 +60,21 @@ def good_code():
                 pd_ua=0.7)
 
 
+def good_bias(least=80.0, device="XMCB", code="0000"):
+    """A trim run's bias margins: 100 mV at every code, `least` at one."""
+    out = {c: (100.0, "XUD00") for c in trim.CODES}
+    out[code] = (least, device)
+    return out
+
+
 def good_held():
     return dict(code="1010", model_nf_db=3.1, test_idd_ma=15.2, nf_pick_db=3.2, nf_gap_db=0.05, nf_max_db=3.4,
                 gain_min_db=12.5, s11_max_db=-8.0, headroom=(60.0, "M3"), start_ratio=[1.0, 0.999], pd_ua=0.7)
 
 
 def test_misses_judge_the_held_code_and_only_bench_rows_at_1111():
-    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "held": good_held()}
+    r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "held": good_held(),
+         "bias_codes": good_bias()}
     assert crossings.misses(r) == []
     r["codes"]["1111"].update(headroom=(-25.0, "M5"), nf_max_db=3.6)   # printed at 1111, not judged
     assert crossings.misses(r) == []
@@ -97,7 +105,7 @@ def test_spec_limits_read_and_missing_row_fails(tmp_path):
 def test_misses_count_a_nan_figure():
     held = good_held()
     held["nf_max_db"] = float("nan")
-    r = {"crossing": "x", "errors": [], "codes": {"1111": good_code()}, "held": held}
+    r = {"crossing": "x", "errors": [], "codes": {"1111": good_code()}, "held": held, "bias_codes": good_bias()}
     assert crossings.misses(r) == ["held 1010: nf_max_db is not a number: nan"]
 
 
@@ -146,7 +154,7 @@ def test_held_figures_without_a_code_give_the_reason_and_a_miss():
     p = crossings.held_figures(trim_fig((2.9, 2.8), (17.0, 18.0)))
     assert set(p) == {"error"} and "no trim code draws at most 16.5 mA" in p["error"] and "17 mA at code 1000" in p["error"]
     r = {"crossing": "ff_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "headroom_codes": {},
-         "held": p}
+         "held": p, "bias_codes": good_bias()}
     assert crossings.misses(r) == [f"held code: {p['error']}"]
     cells = crossings.held_cells(r)
     assert cells[0] == f"none: {p['error']}" and set(cells[1:]) == {"-"}
@@ -203,3 +211,84 @@ def test_board_doc_names_a_run_without_a_held_code(tmp_path):
     text = path.read_text()
     assert "| typical | 16 nH | 1111 (held) | 16.00 mA | 2.800 |" in text and "| typical | 1111, model NF 2.800 dB |" in text
     assert "| fast | none: no trim code draws at most 16.5 mA" in text and "| fast | 16 nH | 1111 (held)" not in text
+
+
+# ---------------------------------------------------------------- mismatch seeds and the bias's margin
+def test_mismatch_header_as_signoff_writes_a_sample():
+    plain = ngspice.header_at("ss", 1.08, 85, "bcs").splitlines()
+    assert crossings.mismatch_header(plain, 0) == plain
+    got = crossings.mismatch_header(plain, 7)
+    for section in ("mos_ss_mismatch", "res_bcs_mismatch", "cap_bcs_mismatch", "hbt_bcs_mismatch"):
+        assert any(line.endswith(" " + section) for line in got)
+    assert sum(line.endswith("mos_ss_mismatch") for line in got) == 2          # lv and hv
+    assert any(line.endswith(" dio_ss") for line in got) and got[-1] == ".option seed=7"
+    assert crossings.includes("ss_1v08_85c_bcs", seed=3)[:len(got)][-1] == ".option seed=3"
+
+
+def test_mismatch_header_without_a_section_or_with_a_bad_seed_fails():
+    plain = ngspice.header_at("tt", 1.2, 27, "typ").splitlines()
+    with pytest.raises(ValueError, match="cornerCAP"):
+        crossings.mismatch_header([l for l in plain if "cornerCAP" not in l], 1)
+    for seed in (-1, 1.5):
+        with pytest.raises(ValueError):
+            crossings.mismatch_header(plain, seed)
+
+
+@pytest.mark.parametrize("low, high", [("XMCB", "XUD07"), ("XUD07", "XMCB")])
+def test_bias_least_over_the_codes_in_both_orders(low, high):
+    codes = good_bias(least=62.0, device=low, code="0011")
+    codes["1100"] = (71.0, high)
+    assert crossings.bias_least({"bias_codes": codes}) == (62.0, low, "0011")
+    assert crossings.bias_misses({"bias_codes": codes}) == []
+    codes["1111"] = (49.9, high)
+    assert crossings.bias_misses({"bias_codes": codes}) == [f"bias: {high} 49.9 mV over V_DSsat at code 1111, under 50 mV"]
+
+
+def test_bias_misses_a_run_without_every_code():
+    assert crossings.bias_least({}) is None
+    assert "no margin" in crossings.bias_misses({})[0]
+    codes = good_bias()
+    del codes["0101"]
+    assert "no margin" in crossings.bias_misses({"bias_codes": codes})[0]
+    codes = good_bias(least=float("nan"))
+    assert "not a number" in crossings.bias_misses({"bias_codes": codes})[0]
+
+
+def test_bias_codes_from_the_corner_ops():
+    from test_bias import known_op, set_margin
+    op = known_op()
+    set_margin(op, "XMNB15", 35.0)
+    got = crossings.bias_codes({"corner": {"0000": {"op": known_op()}, "1111": {"op": op}}})
+    assert got["1111"] == (pytest.approx(35.0), "XMNB15") and got["0000"] == (pytest.approx(40.0), "XPG")
+
+
+def good_seed(k, least=80.0):
+    return {"seed": k, "errors": [], "held": good_held(), "bias_codes": good_bias(least=least)}
+
+
+def test_seed_misses_judge_held_code_and_bias_but_no_benches():
+    assert crossings.seed_misses(good_seed(3)) == []                    # no start ratio or pd current on seeds
+    s = good_seed(4, least=41.0)
+    s["held"]["headroom"] = (47.0, "M5")
+    got = crossings.seed_misses(s)
+    assert got == ["seed 4 held 1010: M5 47 mV over V_DSsat, under 50 mV",
+                   "seed 4 bias: XMCB 41.0 mV over V_DSsat at code 0000, under 50 mV"]
+    dead = {"seed": 5, "errors": ["trim: ngspice failed"], "bias_codes": {}}
+    assert crossings.seed_misses(dead) == ["seed 5: trim: ngspice failed",
+                                           "seed 5: held code: none (the trim run gave no figures)"]
+    r = {"crossing": "x", "errors": [], "codes": {"1111": good_code()}, "held": good_held(), "bias_codes": good_bias(),
+         "seeds": [good_seed(1), s]}
+    assert crossings.misses(r) == got
+
+
+def test_doc_shows_the_bias_and_the_seeds(tmp_path):
+    r = {"crossing": "ss_1v08_85c_bcs", "errors": [], "codes": {"1111": good_code()}, "headroom_codes": {},
+         "model_nf_codes": {}, "test_idd_codes": {}, "held": dict(good_held(), bias_headroom=(90.0, "XUD02")),
+         "bias_codes": good_bias(least=77.0, device="XMCB"), "seeds": [good_seed(1, 66.0), good_seed(2, 44.0)]}
+    out = tmp_path / "crossings.md"
+    crossings.write_doc([r], out, "abc1234", "schematic")
+    text = out.read_text()
+    assert "| 77.0 mV (XMCB, 0000) |" in text and "90 mV (XUD02)" in text
+    assert "## 3. Mismatch seeds" in text
+    assert "| ss_1v08_85c_bcs | 2 | 1010 | 60.0 mV M3 (1) | 44.0 mV XMCB at 0000 (2) |" in text
+    assert "seed 2 bias: XMCB 44.0 mV over V_DSsat at code 0000" in text and "| 2 |\n" in text

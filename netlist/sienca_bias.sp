@@ -24,11 +24,11 @@
 * vbp vbn: reference lines, pulled off by sienca_pd
 * ena enb: enable and its complement, from sienca_pd
 * pMOS current sources: unit three 8u/1u fingers (24 um), 5 uA
-* 24 um, not 8 um: 50 mV less V_SG and 30 mV less V_SDsat at ss, 85 C, bcs, 1.08 V (A): room for XMCB (vbp) and the
+* 24 um, not 8 um: 78 mV less V_SG and 33 mV less V_SDsat at ss, 85 C, bcs, 1.08 V (A): room for XMCB (vbp) and the
 * DAC's feeds XUD there
-* 8 um fingers: a 16 or 24 um finger of the kit's model has more V_SG, not less (A)
+* 8 um fingers: one 16 or 24 um finger has more V_SG than the same width in 8 um fingers (A)
 * L = 1 um: output resistance, matching
-* source switches, gate enb: 2 um per unit, about 8 mV drop, equal in every branch; off in power-down
+* source switches, gate enb: 2 um per unit, about 8 mV drop at ss, 85 C, equal in every branch; off in power-down
 * a wider switch in one branch alone moves that branch's current (3x on XSWB: the reference 9 % lower)
 * 17 units: 75 uA into XMNA and 10 uA into XMKA, the shift's sink
 XSWA   vdd  enb   spa vdd sg13_lv_pmos w=34u   l=0.13u ng=34
@@ -51,9 +51,11 @@ XMKA   vbn  nk    vss vss sg13_lv_nmos w=3.5u  l=1u    ng=1
 XMNA   na   vbn   vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * XMCB: holds XMNB's drain; XMNB's V_DS is no copy (it sits at 1/16 of M1's density on R_S)
 * I_ref moves 0.1 % per mV of XMNB's V_DS (L = 0.13 um), so XMNB's drain must not follow vdd
-* XMCB's gate from vcas (before): vdd reached I_ref through the 0.44 vdd tap, +5.9 to +7.5 % from 1.08 to 1.32 V (A)
-* XMCB's gate from vcb, a line of its own that holds still over the supply: -0.8 to +1.0 % (A)
-* XMCB's and XMNB's V_DS add up to vbp - I R_S: least at ss, 85 C, bcs, 1.08 V (0.45 V, both V_DSsat and 90 mV each)
+* XMCB's gate from vcas (before): vdd reached I_ref through the 0.44 vdd tap, +5.9 to +6.9 % from 1.08 to 1.32 V at
+* the four corners (bench bias_supply)
+* XMCB's gate from vcb, a line of its own that holds still over the supply: -0.9 to -0.2 % there (bias_supply),
+* -0.9 to +0.9 % over the crossings (A)
+* XMCB's and XMNB's V_DS add up to vbp - I R_S: least at ss, 85 C, bcs, 1.08 V (both V_DSsat and 92, 113 mV) (A)
 * 96 um, L = 0.26 um: lower V_DSsat and V_GS than 12/0.13 (its L is free: it copies nothing)
 * XMNB: K = 16 fingers of 4 um, each its own instance (the kit draws L and W per instance)
 * K = 16: I R_S = V_GS,A - V_GS,B is 0.15 V against 0.10 V at K = 4
@@ -61,8 +63,8 @@ XMNA   na   vbn   vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMCB   vbp  vcb   nb  vss sg13_lv_nmos w=96u   l=0.26u ng=24
 * vcb: XMD's V_GS over tpn, so nb sits at tpn (XMD at XMCB's density and source level: their V_GS cancel)
 * tpn: the divider of XMX's V_GS (falls with temperature) plus XMD's 10 uA in XRL1 || XRL2 (rises with it, I R_S-like)
-* nb 0.38-0.45 V over the ten corners and crossings, within 10 mV over 1.08-1.32 V (A)
-* XMNB's V_DS as before at 1.2 V within 50 mV: I_ref at each corner within 3 % of the old one there (A)
+* nb 0.37-0.44 V over the four corners and six crossings; 11-17 mV over 1.08-1.32 V (XMCB's output conductance) (A)
+* XMNB's V_DS near the old one at 1.2 V: I_ref at each corner and crossing within 3 % of the old one there (A)
 * vcas-free: XPL's and XPX's drains sit low (vcb 0.8 V, vx 0.6 V), saturated at 1.08 V
 * XPL: 2 units, 10 uA; XMD: 12 um, L = 0.26 um (XMCB's 0.78 uA/um)
 * XPX: 4 units into XMX and the divider; XMX: 1 um, L = 0.13 um, near XMNA's density (XMNA's V_GS, scaled)
@@ -92,7 +94,7 @@ XMNB13 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB14 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMNB15 nb   vbn   ns  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * R_S: 7.63 squares of rppd, 2 um wide, 2.0 kohm
-* 7.63 squares: M1 0.795 mA, M3 5.56 mA at typical, 1000 (today's within 0.5 %); power 18.85 mW at 1111 (A)
+* 7.63 squares: M1 0.795 mA, M3 5.56 mA at typical, 1000 (the old ones within 0.5 %); power 18.86 mW at 1111 (A)
 XRS    ns   vss   vss rppd         w=2u    l=15.26u b=0
 * bleed: about 1 uA from vbn while enabled
 * zero-current state: stays stable against leakage (its loop gain would be K otherwise)
@@ -143,8 +145,9 @@ XMCG1  ncg  vbcg  vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
 * XMCSC at M7's density (20 uA/um): ncs within 1-10 mV of M3's drain at 1000
 * XRC-XRC3, XMKC: shift of 10 uA x 24.6 kohm from XMCSC's drain (dcs) down to vbcs, 0.23 V at typical
 * taps: vbcs from csb, cs3, cs2, cs1 at codes 00xx, 01xx, 10xx, 11xx (5.6 um each, 15 mV at ss, 85 C, bcs)
-* the taps follow the replica's V_GS, which rises 47 mV from 0000 to 1111: dcs holds within 15 mV over the codes
-* one shift for all codes: XUD 37 mV at 1111 (ss, 85 C, bcs, 1.08 V) or XMCSC 58 mV at 0000 (fast), not both (A)
+* the taps follow the replica's V_GS, which rises 47 mV from 0000 to 1111 (ss, 85 C, bcs): a step back each quarter
+* one shift for all codes (16 um units): XUD 37.5 mV at 1111 at ss, 85 C, bcs, 1.08 V, with XMCSC 105 mV at 0000 at
+* fast (A)
 * transmission gates: no DC current; 8 um each, 4 fingers: at 1 um the CS gates settled late (row startup 0.90 at
 * slow), at 8 um 0.980 (A)
 * XMCSC 103 mV over V_DSsat at fast, code 0000 (-116 mV with no shift); loop 101-111 degrees, no capacitor
@@ -241,7 +244,8 @@ XTI3N  tb3  trim3 vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * the 20 always-on units: switched with enb; the binary groups: with their trim bits
 XSWD   vdd  enb   sd  vdd sg13_lv_pmos w=40u   l=0.13u ng=40
 * I_v: XRV from vdd (XSWI cuts it in power-down) into dcs, 30 uA at typical in place of six units
-* the supply term: I_v moves 12 uA over 1.08-1.32 V, M3 -4 % at 1.08 V, +4 % at 1.32 V
+* the supply term: the CS replica +6.7 to +10.1 % from 1.08 to 1.32 V (bias_supply; +6.2 to +7.9 % before, then
+* through the reference and every copy alike)
 * why: the trimmed die draws its test current at 1.08 V too once the reference holds still; M5/M6 at ff, 85 C,
 * bcs, 1.08 V then kept 62 mV (34 mV least over 20 seeds); with I_v 88 mV (54 mV least) (A)
 * 59 squares, 15.2 kohm; XSWI 2 um, 22 mV

@@ -23,11 +23,11 @@ xpd     vdd vss en ena enb gcgp gcgn gcsp gcsn vcas vbcg vbcs vbp vbn sienca_pd
 * cap_cmim's model has no plate parasitic
 * inputs: bottom plates of Cx and Cc (Metal5, 0.6 um past the MIM), nothing drawn under them, by the kit's Metal5 to
 * substrate coefficients of its high-capacitance extraction variant (7.78 aF/um2, 30.3 aF/um of edge):
-* two Cc units a side, 56.35 um squares: 2 x (24.7 + 6.8) fF; one Cx, 21.2 um: 3.5 + 2.6 fF; 69 fF
+* two Cc units a side, 56.35 um squares: 2 x (24.7 + 6.8) fF; one Cx, 19.5 um: 3.0 + 2.4 fF; 68 fF
 * inputs: route from the pads' side to the core and the capacitors, about 200 um, 20 fF
 * each fF here: about 0.008 dB of S11 at slow (doc/attempts/margin.md)
-CWINP  inp  vss 89f
-CWINN  inn  vss 89f
+CWINP  inp  vss 88f
+CWINN  inn  vss 88f
 * outputs: core to the loads and out to the mixer, about 150 um of wide Metal3/4, 20 fF
 CWOUTP outp vss 20f
 CWOUTN outn vss 20f

@@ -7,10 +7,12 @@
 *
 * ---------------------------------------------------------------- Cx: CG cross-coupling
 * gate of M1 from inn, of M2 from inp: v_gs = -(1 + k) v_in, Rin = 1/(gm_CG (1 + k)), k = Cx / (Cx + C_g,CG)
-* Cx = 0.6 pF, 20 x 20 um at 1.5 fF/um2: about 9.4x the CG gate capacitance (64 fF with its wire, make size)
-* k = 0.90 by Cx / (Cx + C_g); the AC run reads 0.80, since C_gs returns to the moving source
-XCXP gcgp inn cap_cmim w=20u l=20u
-XCXN gcgn inp cap_cmim w=20u l=20u
+* Cx = 0.5 pF, 18.3 x 18.3 um at 1.5 fF/um2: about 7.8x the CG gate capacitance (64 fF with its wire, make size)
+* k = 0.89 by Cx / (Cx + C_g); the AC run reads 0.73 at typical, since C_gs returns to the moving source
+* 0.5 pF, not 0.6: Rin a little higher, so with x past 1 the CS pair's share of F falls; NF at ff, 1.08 V, 85 C,
+* bcs 0.018 dB lower on the 20 seeds (3.390 dB), S11 at slow 0.07 dB higher (doc/attempts/margin.md, attempt 4)
+XCXP gcgp inn cap_cmim w=18.3u l=18.3u
+XCXN gcgn inp cap_cmim w=18.3u l=18.3u
 *
 * ---------------------------------------------------------------- Cc: CS gates from the opposite input
 * k_c = Cc / (Cc + C_g,CS (1 + Miller))

@@ -244,6 +244,7 @@ def supply_figures(lo, hi):
         pct = 100 * (a_hi / a_lo - 1)
         out.update({f"{g}_lo_ua": 1e6 * a_lo, f"{g}_hi_ua": 1e6 * a_hi, f"{g}_supply_pct": pct,
                     f"{g}_supply_pct_per_v": pct / (v_hi - v_lo)})
+    out["iref_supply_abs_pct"] = abs(out["iref_supply_pct"])     # row iref_supply: either sign judged
     return out
 
 

@@ -181,11 +181,13 @@ def test_supply_figures_known_answer():
     assert got["iref_supply_pct_per_v"] == pytest.approx(10.0 / 0.24)
     assert got["cg_supply_pct"] == pytest.approx(0.0, abs=1e-9)
     assert got["cs_supply_pct"] == pytest.approx(10.0)                 # 198 / 180 - 1, over the four fingers
+    assert got["iref_supply_abs_pct"] == pytest.approx(10.0)
 
 
 def test_supply_figures_sign_follows_the_current():
     got = post.supply_figures(supply_op(1.08, 77e-6), supply_op(1.32, 70e-6))
     assert got["iref_supply_pct"] == pytest.approx(-100 * 7 / 77)
+    assert got["iref_supply_abs_pct"] == pytest.approx(100 * 7 / 77)      # a fall judged as a rise of its size
 
 
 @pytest.mark.parametrize("lo, hi", [(supply_op(1.08, 0.1e-6), supply_op(1.32, 70e-6)),      # never started

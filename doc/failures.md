@@ -255,3 +255,28 @@ commands that remake each figure are `make size`, `make sim` and the signoff run
   slow_hot, G(1 us) 9e-4 dB low.
 - Cause: the en edge and the start-up's first 100 ns move faster than a 1 ns step follows.
 - Fix: the step pilot is also on from 90 to 210 ns: 9 uV and 6e-6 dB from the 50 ps run.
+
+## F32. A reference flat over vdd failed the low-supply headroom row
+- Seen: `signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08 --samples 20` with XMCB's gate on its own
+  line: M5/M6 62 mV nominal, 34.1 mV least over the 20 seeds (6 of 20 under 50 mV).
+- Cause: I_ref had risen 6-7 % from 1.08 to 1.32 V through the vcas tap; the trimmed die's current fell with the
+  supply, and that fall had been holding M5/M6's room at 1.08 V. Flat, the die draws at 1.08 V what it drew at test.
+- Fix: a deliberate supply share in the CS replica only (XRV, 30 uA from vdd in place of six DAC units; the CS
+  replica +7 to +10 % from 1.08 to 1.32 V), the reference and the CG replica flat: 87.5 mV nominal, 54.2 mV least
+  (doc/attempts/bias_reference.md).
+
+## F33. A level shift on the unit mirror's diode latched the bias into a second state
+- Seen: an attempt with a shift on XPB's diode and a sink from the nk mirror: every unit on, vbp 0.30 V, 28.6 mA
+  at typical.
+- Cause: the shift's sink, fed from the same mirror, closed a second positive loop with its own stable high state.
+- Fix: rejected; XMCB's gate from a line of its own instead (doc/attempts/bias_reference.md).
+
+## F34. Transmission gates of 1 um on the CS shift's taps: start-up 0.90 at slow
+- Seen: `signoff sim ... supply --corner slow` with the trim-tapped CS shift: start_ratio 0.90.
+- Cause: the CS gates' charge after en rises passed through the taps' 1 um gates.
+- Fix: 8 um gates (4 fingers): 0.980 at slow.
+
+## F35. A longer XMNB sent I_ref to 137-151 uA and XMNB into triode
+- Seen: an attempt at L = 0.26 um for the reference's K side (R51's "or longer reference devices").
+- Cause: the longer device's lower threshold at that width raised the constant-gm current, with V_DS unchanged.
+- Fix: rejected; XMNB stays at 0.13 um with its drain held still by XMCB.

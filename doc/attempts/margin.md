@@ -99,17 +99,36 @@ The start-up figures are `signoff sim signoff/sienca.toml supply --corner slow` 
   after the edge is 18 % low at slow (doc/failures.md, F27).
 - The CG gates hold 0.7 pF, so 32 kohm is 22 ns.
 
+## Attempt 4: the flat bias reference, then Cx 0.5 pF
+- **The flat reference.** The bias repair makes I_ref flat over the supply (doc/attempts/bias_reference.md). It
+  also gives the CS replica a deliberate supply share (XRV): +7 to +10 % from 1.08 to 1.32 V.
+- At the CI corners this helped NF at fast, which sits at 1.32 V: 3.264 dB against 3.281 dB.
+- At ff, 1.08 V, 85 C, bcs on the 20 seeds it cost 0.060 dB: 3.408 dB (sample 7) against 3.348 dB. The flat
+  reference with the supply share leaves less CS current at 1.08 V than the design before it had.
+  - The trim command by hand at 61fb1b6 merged with the bias branch (a trial tree, not kept).
+  - `signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08 --samples 20` on that tree.
+- **Cx 0.5 pF** (18.3 um), attempt 2's rejected lever, was taken up again to win back the crossing:
+
+| | NF fast | NF, crossing, 20 seeds | S11 slow | gain fast |
+|---|---|---|---|---|
+| flat reference, Cx 0.6 pF | 3.264 | 3.408 (sample 7) | -8.36 | 13.47 |
+| flat reference, Cx 0.5 pF | 3.245 | 3.390 (sample 7) | -8.30 | 13.51 |
+
+Kept: Cx 0.5 pF (commit 2da6176). S11 at slow gives up 0.06 dB of its margin to the -8 dB target.
+
 ## The kept design: each target against its figure
-Every target is met. The figures are the trim command on the committed tree, run by hand
-(`python -m sienca.trim CORNER --extracted` at 61fb1b6) and on the 20 seeds
-(`signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08 --samples 20` at 61fb1b6). The bias repair came
-after this; the README's margin table gives the signoff run of the final design.
+Every target is met. The README's margin table gives the signoff run of this design at the four corners. The
+figures below are the trim command by hand at 2da6176 (`python -m sienca.trim CORNER --extracted`) and the 20 seeds
+at the crossing (`signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08 --samples 20`, on the tree of
+2da6176).
 
 | target | typical | slow | fast | slow_hot | ff, 1.08 V, 85 C, bcs, 20 seeds |
 |---|---|---|---|---|---|
-| NF <= 3.30 dB (3.40 at the crossing) | 2.728 | 2.219 | 3.281 | 3.135 | 3.348 (sample 6) |
-| gain >= 13 dB | 14.23 | 14.35 | 13.41 | 14.09 | |
-| S11 <= -8 dB | -8.93 | -8.297 | -9.453 | -8.394 | |
+| NF <= 3.30 dB (3.40 at the crossing) | 2.711 | 2.218 | 3.245 | 3.146 | 3.390 (sample 7) |
+| gain >= 13 dB | 14.26 | 14.35 | 13.51 | 14.07 | 12.72 (sample 7; no target) |
+| S11 <= -8 dB | -8.861 | -8.303 | -9.363 | -8.491 | |
+
+Power at typical, code 1111: 18.86 mW. I_max at test: 16.5 mA, unchanged.
 
 ## The crossing's headroom account (ff, 1.08 V, 85 C, bcs; least V_DS - V_DSsat of M1-M8 over the 20 seeds)
 Each change in mV, at the held code (1010), from `signoff sim signoff/sienca.toml trim --corner fast --at vdd=1.08
@@ -121,3 +140,9 @@ Each change in mV, at the held code (1010), from `signoff sim signoff/sienca.tom
 | drawn gate paths in series | not run on the seeds | 0 (no DC change: the trim command's headroom at the four corners equal before and after) | trim by hand at 397aa8e and a0a1223 |
 | L_IN 20 nH, plate estimate, CG 32 kohm | 65.53 mV (seed 1) | +0.1 (L_IN's R_s: 7.62 against 6.09 ohm under the CG current) | 61fb1b6 |
 | R_L 5.0 um (not kept) | 29.3 mV | -36 | netlist/sienca_load.sp's comment, df3f3cf |
+| flat reference alone (not kept) | 34.1 mV | -31 | the bias branch's trial (doc/attempts/bias_reference.md) |
+| flat reference with the CS replica's supply share (kept) | 54.36 mV (sample 14) | -11 | 61fb1b6 with the bias branch merged |
+| Cx 0.5 pF | 54.36 mV (sample 14) | 0 (no DC change) | 2da6176's tree |
+
+So the account stands at 54.4 mV against the row's 50 mV. It has no room for R_L 5.0 um, nor for more CS current at
+1.08 V. A further lever must raise the output level or lower V_DSsat.

@@ -7,8 +7,10 @@
 #                 codes at the test condition (1.2 V, 27 C: each code's supply current and model NF), the held code,
 #                 then the 16 codes at the corner's own supply and temperature and the figures at the held code
 #   make model    the model bench by hand at CORNER (CORE as for trim): the model against .noise at code 1000
-#   make crossings  trim, supply and off benches at the corner crossings (outside CI): doc/crossings.md, on
-#                 the extracted core (CORE=schematic takes netlist/sienca_core.sp)
+#   make crossings  trim, supply and off benches at the corner crossings (outside CI), the nominal draw and 20
+#                 mismatch seeds each (the trim bench on the seeds, M1-M8's and the bias's least margins):
+#                 doc/crossings.md, on the extracted core (CORE=schematic takes netlist/sienca_core.sp); XJOBS runs
+#                 at once (default 6; about 12 min)
 #   make board    NF, S11 and gain with the board's L_IN 10 % low and high (outside CI): doc/board_inductor.md
 #   make linearity  two-tone IIP3 at typical, slow, fast and slow_hot, input P1dB at typical (outside CI):
 #                 doc/linearity.md
@@ -64,8 +66,9 @@ trim: extract
 model: extract
 	python -m sienca.modelbench $(CORNER) $(if $(filter extracted,$(CORE)),--extracted)
 
+XJOBS ?= 6
 crossings: extract
-	python -m sienca.crossings --core $(CORE)
+	python -m sienca.crossings --core $(CORE) -j $(XJOBS)
 
 board: extract
 	python -m sienca.board --core $(CORE)

@@ -8,7 +8,8 @@ SIENCA design review table
 One row per case found by the design reviews of the plan (R1-R12), of the first whole circuit (C1, R13-R19), of the
 drawn core's runs (R20-R27), of the last read of the change (R28, R29), of the model's runs (R30-R34), of the last
 read of that change (R35) and of the third review round of the landed model, trim and drawn core with plan revision 4
-(R36-R47), and the 100-seed run at the fast low-supply crossing (R48): the failing case, its severity, the fix
+(R36-R47), the 100-seed run at the fast low-supply crossing (R48), and the fourth review round of the held code,
+the equation model and the bias repairs with plan revision 5 (R49-R59): the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Severity: *high* where the case fails, or would hide the
 failure of, a binding row; *medium* where it costs margin or leaves a check blind; *low* where it is a record or a
 wrong comment. "signoff run X" is `signoff run signoff/sienca.toml` at commit X, on the extracted core from R9 on;
@@ -270,7 +271,62 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - Waits for the drawn macro (plan revision 4): the route estimates move to netlist/sienca_routes.sp, and the macro gets its own extracted netlist.
      - not built yet; the macro is drawn after the notch.
    * - R48
-     - Mismatch at the fast low-supply crossing: the bias's copies keep 57.4 mV on the nominal draw, but over 100 seeds one of XMNB's 16 fingers falls to 24.6 mV at worst (mean 55.7, sigma 12.6 mV), since each finger's V_DSsat moves with its own draw while they share one V_DS.
+     - Mismatch at the fast low-supply crossing: the bias's copies kept 57.4 mV on the nominal draw, but over 100 seeds one of XMNB's 16 fingers fell to 24.6 mV at worst (mean 55.7, sigma 12.6 mV), since each finger's V_DSsat moves with its own draw while they share one V_DS.
      - low
-     - None yet: the rows bias_headroom and bias_headroom_low_supply judge the nominal draw; M1-M8's headroom over the same seeds holds (56.2 mV least), as do NF (3.449 dB) and gain (12.68 dB). Listed.
-     - `signoff sim ... trim --corner fast --at vdd=1.08 --samples 100` at 3104914 (doc/attempts/bias_headroom.md, attempt 5); signoff/pending `review_bias_headroom_mismatch`.
+     - Closed by R54: XMNB's drain on a line of its own and the pMOS units at 24 um give the copies more room; the row bias_headroom_low_supply now judges the 20 seeds.
+     - signoff run 0813ac6: bias_headroom_low_supply 67.7 mV least over 20 seeds (sample 20). The 100-seed run was not repeated.
+   * - R49
+     - The model reads the voltage of every signal net of the differential AC run, so its rows test the simulator's own solution; fed another design's AC run it misses .noise by up to 0.36 dB.
+     - high
+     - Waits for the leaves' drawing and the model of operating points (plan revision 5, "The model"): k, k_c, C_IN and the admittances by equations, the AC run printed beside as the check, and the three changed designs as cases.
+     - not built yet; signoff/pending `model_operating_points`.
+   * - R50
+     - The drawn gate paths of M1-M8 were in no NF figure, and the pending row's "upper bound that counts the finger poly twice" was untrue: the kit's card models only the silicide-to-poly interface. NF at fast 3.363 dB without, 3.407 dB with them.
+     - high
+     - `make extract` writes each of M1-M8's drawn gate path resistance (layout/sienca_core.py's network solve) in series with its gates in the merged extraction that every bench simulates, with tc1 and tc2 through -40, 27 and 85 C (sienca/gate_path.py), and fails where one is missing or differs from the layout's. The model puts PSP's rg and the drawn resistor in series. R13, R30 and pending `gate_r_m3` corrected.
+     - tests/test_gate_path.py (a netlist with a resistor missing fails); doc/gate_resistance.md (make gate-r: ngspice's values against the layout's at three temperatures, NF with and without them); signoff run 0813ac6, every row with the resistors in.
+   * - R51
+     - The constant-gm reference moved with vdd through the 0.44 vdd tap, vcas and XMCB: I_ref +5.9 to +6.9 % from 1.08 to 1.32 V (the bias_supply bench on 397aa8e; the review read +4.4 % at slow by another route).
+     - medium
+     - XMCB's gate from vcb, a line of its own (a diode matched to XMCB on a divider tap that mixes a falling V_GS with a rising I R), so XMNB's drain holds still over the supply. The CS replica keeps a deliberate supply share (XRV, 30 uA from vdd), which the crossing's headroom needs (F32); the reference and the CG replica are flat. Making XMNB's drain track XMNA's was tried in scratch runs and moves I_ref more, not less (doc/attempts/bias_reference.md).
+     - row iref_supply (bias_supply bench, every corner): signoff run 0813ac6, 0.22-0.89 % (limit 2 %); the CS replica's share printed beside it.
+   * - R52
+     - The core is not mirror-symmetric (n3p 238.9 fF against n3n's 181.8; gcsn-n3p 24.3 fF against gcsp-n3n 1.4 fF), and the symmetry check's tolerances cannot fail on that.
+     - medium
+     - Waits for the drawing of the leaves: the core redrawn mirror-symmetric, each tolerance derived from a stated figure.
+     - not built yet; signoff/pending `layout_core_symmetry`.
+   * - R53
+     - The core's layout script holds 560 lines of checks (gate paths, metal currents, symmetry) that every drawing will need.
+     - low
+     - Waits for the drawing of the leaves: the checks move into sienca/ modules with their tests.
+     - not built yet; signoff/pending `layout_shared_checks`.
+   * - R54
+     - The bias's copies lost their room at crossings the rows did not judge: on 20 seeds at ss, 1.08 V, 85 C, bcs every die under 50 mV (0.79 mV least), 5 of 20 at ff, 1.08 V, 85 C, bcs, one at ss, 1.08 V, -40 C, wcs; bias_headroom_low_supply judged the nominal draw only, and the crossings record printed no bias figure.
+     - high
+     - The bias repair of R51, with 24 um pMOS units (50 mV less V_SG at ss, 85 C, bcs, 1.08 V), XMCB 96/0.26 um and the CS shift tapped by trim2/trim3. The row bias_headroom_low_supply judges 20 seeds. `make crossings` runs every crossing on its nominal draw and 20 seeds and prints the bias's least margin.
+     - signoff run 0813ac6: bias_headroom_low_supply 67.7 mV (sample 20); doc/crossings.md (make crossings at 0813ac6): the bias's least margin at each crossing on 20 seeds, ss, 1.08 V, 85 C, bcs among them.
+   * - R55
+     - Plan revision 5's first margin target (NF 3.2 dB at fast) was out of reach of its levers.
+     - medium
+     - Targets reset to NF 3.30 dB at every CI corner and 3.40 dB at ff, 1.08 V, 85 C, bcs on 20 seeds, gain 13 dB and S11 -8 dB, printed beside the rows in the README, not locked. Levers taken: the board inductor 20 nH (its Q fixed, not its value), the inputs' plate estimate from the kit's coefficients, the CG gate resistors 32 kohm, Cx 0.5 pF (doc/attempts/margin.md, attempts 1-4).
+     - The README's margin table from signoff run 0813ac6 and the 20 seeds at the crossing: NF 3.245 dB at fast, 3.390 dB at the crossing.
+   * - R56
+     - The CS width lever fails S11 at slow before its NF optimum, and the 97 fF plate estimate alone moves S11 at slow by 0.82 dB.
+     - medium
+     - The CS width stays; S11's target -8 dB at every CI corner; the input's capacitance budgeted per fF (0.0075 dB of S11 at slow a fF), the plate estimate taken from the kit's Metal5 coefficients (68 fF, 88 fF with the route). s11 judged on the couple's drawn plates once drawn.
+     - signoff run 0813ac6: S11 -8.303 dB at slow; doc/attempts/margin.md, attempt 2.
+   * - R57
+     - R_L and core current spend one headroom account at ff, 1.08 V, 85 C, bcs; a cascode line that follows the output only divides the room.
+     - medium
+     - One account in mV per change on the 20 seeds (doc/attempts/margin.md): R_L stays 4.6 um (5.0 um: -36 mV), the flat reference alone -31 mV, with the CS replica's supply share -11 mV; the account stands at 54.4 mV.
+     - signoff run 0813ac6: headroom_low_supply 54.36 mV (sample 14).
+   * - R58
+     - With the notch, gain fails at fast first: 13.38 dB at fast's held code, 13.02 notch low, 11.82 notch high.
+     - high
+     - The gain won here is the notch's budget: 13.51 dB at fast (signoff run 0813ac6), 0.13 dB more than before; the notch itself waits for its own work.
+     - signoff/pending `notch`.
+   * - R59
+     - The gate resistors stopped the trim command (*_rg_* nets); the kit's rint term was read two ways; the enable bench took 255 s at fast (tmax 50 ps over 4.1 us), and a notch transient inside it would add about 2,300 s through fault 2's reruns.
+     - medium
+     - devices.py follows a two-terminal resistor from a gate to its labelled net (F28); the kit term settled from PSP's equation and the card (R30); the enable deck takes 50 ps steps only in the bursts and the start-up (a step pilot, raised-cosine bursts: F30, F31), 33 s at fast. The notch's 5.5 GHz transient is to be a bench of its own when the notch lands.
+     - tests/test_devices.py, tests/test_post.py (the enable deck's step on an RC); signoff run 0813ac6: spec 223 s, faults 103 s; CI's wall time in the closing note.

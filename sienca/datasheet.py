@@ -68,7 +68,7 @@ PINS = [(("inp", "inn"), "RF input", "50 ohm each to ground (100 ohm differentia
          "on, vdd when off"),
         (("en",), "CMOS input", "high: on; low: power-down (bias off, every amplifier gate pulled low)"),
         (("trim3", "trim2", "trim1", "trim0"), "CMOS inputs", "static binary code of the common-source current, "
-         "I_CS (24 + code) / 32 of nominal; 1000 is nominal"),
+         "I_CS (24 + code) / 32 of nominal at 1.2 V; 1000 is nominal"),
         (("vdd",), "supply", "1.2 V nominal, 1.08-1.32 V"),
         (("vss",), "ground", "ground and substrate")]
 
@@ -769,8 +769,9 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
 
     # 6 trim
     L += ["## 6. Trim", ""]
-    L += para(f"""The trim pins set the common-source current in 16 steps, (24 + code) units of 5 uA into the CS
-        replica. A die's code is chosen once, at test, and held over supply and temperature. The procedure uses
+    L += para(f"""The trim pins set the common-source current in 16 steps: (18 + code) units of 5 uA into the CS
+        replica, with a resistor share from vdd that stands for six units at 1.2 V (+7 to +10 % of the replica's
+        current from 1.08 to 1.32 V, while the reference stays within 1 %: the bias_supply bench). A die's code is chosen once, at test, and held over supply and temperature. The procedure uses
         what a tester measures, the supply current of each of the 16 codes at the test condition (the die's own
         process and passives at {trim.TEST_VDD:g} V and {trim.TEST_TEMP:g} C), and the noise model's NF at 1.5 GHz on
         that condition's operating points; it holds the code of least predicted NF among the codes whose supply

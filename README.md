@@ -109,7 +109,7 @@ The drawn core (`signoff run signoff/sienca_core.toml` at 0813ac6, kind analog, 
 - 716.7 fF of wiring, and the 8 series gate resistors of its signed-off netlist.
 - Its own row core_gm (the core's transconductance at 1.5 GHz, at least 63 mS for 12 dB into R_L = 63.3 ohm):
   77.0-90.9 mS at typical, slow and fast.
-- Every wire carries at most 80 % of the kit's current limit at the currents of doc/core_currents.csv (`make
+- Every wire carries at most 82 % of the kit's current limit at the currents of doc/core_currents.csv (`make
   currents`: fast, 1.32 V, 85 C, the held code, nominal and 20 seeds, mean + 3 sigma). The layout script reads that
   file.
 - `make extract` checks the extraction's differential pairs for symmetry. Those tolerances are not yet derived from

@@ -9,22 +9,26 @@ trim command prints for the code it holds, in the nominal draw and each of the 2
 missing sample, a missing figure, a figure printed twice or a garbled line fails; so does a sample at another
 temperature or supply, without its seed, or a nominal draw with mismatch sections.
 
-Run: the two commands of `make currents` at commit 1b84702 (the held code under the cap I_max, the bias of
-R41 and R_L of 63.3 ohm). Fast corner (ff, 1.32 V, 85 C, bcs); the held codes 1010 in the nominal draw and
-0111-1101 over the 20 seeds (each die holds the largest code that draws at most I_max at its test condition);
-supply current 18.49 mA nominal, 18.25-18.54 mA over the seeds (the cap holds it within one code step).
+Run: the two commands of `make currents` at commit 0813ac6 (the tree dirty only in the records written before it,
+which the run does not read; the drawn gate paths in series, the flat bias reference of R51). Fast corner (ff,
+1.32 V, 85 C, bcs); the held codes 1010 in the nominal draw and 0111-1100 over the 20 seeds (each die holds the
+largest code that draws at most I_max at its test condition); supply current 18.58 mA nominal, 18.22-18.76 mA over
+the seeds (the cap holds it within one code step).
 
 | device | nominal (mA) | mean, 20 seeds (mA) | sigma (mA) | design: max(nominal, mean + 3 sigma) (mA) |
 |---|---|---|---|---|
-| M1, M5 | 1.044 | 1.044 | 0.044 | 1.176 |
-| M2, M6 | 1.044 | 1.036 | 0.040 | 1.157 |
-| M3, M7 | 7.806 | 7.764 | 0.184 | 8.317 |
-| M4, M8 | 7.806 | 7.778 | 0.169 | 8.286 |
+| M1, M5 | 1.013 | 1.015 | 0.053 | 1.174 |
+| M2, M6 | 1.013 | 1.008 | 0.050 | 1.159 |
+| M3, M7 | 7.866 | 7.811 | 0.194 | 8.392 |
+| M4, M8 | 7.866 | 7.826 | 0.215 | 8.470 |
 
-The comment the script used before gave 7.2 mA a CS side and 8.3 mA an output; the design figures are 8.32 mA
-and 9.49 mA (M5 + M7). The wires were widened (section 3) against the record made before the cap, at code 1111 on
-every die (M3 10.73 mA, an output 11.94 mA; `make currents` at 0df6eb5), so they keep that margin: the most loaded
-wire is at 80 % of its limit at these figures (`python layout/sienca_core.py` at 1b84702), 91 % at those.
+The comment the script used before gave 7.2 mA a CS side and 8.3 mA an output. The design figures are now 8.47 mA
+and 9.63 mA (M6 + M8).
+- The wires were widened (section 3) against the record made before the cap: code 1111 on every die, M3 10.73 mA,
+  an output 11.94 mA (`make currents` at 0df6eb5). So they keep that margin.
+- At these figures the most loaded wire is at 82 % of its limit: the n1p track, Metal2 0.72 um, 1.174 mA against
+  1.44 mA (`python layout/sienca_core.py` at 0813ac6). At the record of 1b84702 it was at 80 %, and at 0df6eb5's
+  at 91 %.
 
 ## 2. The current check
 

@@ -39,12 +39,12 @@ least over the band.
 
 | corner | netlist | held code | NF max | NF 0.8 GHz | NF 1.5 GHz | NF 2.5 GHz | gain min |
 |---|---|---|---|---|---|---|---|
-| typical | with the drawn gate resistors (the product) | 1111 | 2.830 | 2.830 | 2.628 | 2.760 | 14.20 |
-| typical | a copy with them taken out | 1111 | 2.796 | 2.796 | 2.594 | 2.724 | 14.20 |
-| fast | with the drawn gate resistors (the product) | 1010 | 3.407 | 3.407 | 3.185 | 3.321 | 13.38 |
-| fast | a copy with them taken out | 1010 | 3.363 | 3.363 | 3.141 | 3.274 | 13.38 |
+| typical | with the drawn gate resistors (the product) | 1111 | 2.711 | 2.696 | 2.566 | 2.711 | 14.26 |
+| typical | a copy with them taken out | 1111 | 2.676 | 2.663 | 2.533 | 2.676 | 14.26 |
+| fast | with the drawn gate resistors (the product) | 1010 | 3.245 | 3.239 | 3.095 | 3.245 | 13.51 |
+| fast | a copy with them taken out | 1010 | 3.199 | 3.195 | 3.052 | 3.199 | 13.51 |
 
-Their cost on the worst NF: +0.034 dB at typical, +0.044 dB at fast.
+Their cost on the worst NF: +0.035 dB at typical, +0.046 dB at fast.
 
 ## 3. The kit's own gate resistance
 
@@ -90,4 +90,4 @@ its gate, or where one differs from the layout's share by more than 1e-04 of it 
 value at tnom, tc1, tc2 and the instance's temperature) and puts each in series with its device's PSP rg,
 with its thermal noise, in F_RG and, for the cascodes, F_CAS.
 
-Made by `make gate-r` at commit dbbe0a9.
+Made by `make gate-r` at commit 0813ac6 + uncommitted changes.

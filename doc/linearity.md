@@ -1,6 +1,6 @@
 # SIENCA: linearity record
 
-Made by `make linearity` (sienca/linearity.py) at commit 8750e1d (two sentences of its text mended since, by hand, as the generator now writes them).
+Made by `make linearity` (sienca/linearity.py) at commit 0813ac6 + uncommitted changes.
 Core netlist: extracted (build/extracted/sienca_core.merged.spice); the other four blocks from their schematics, with the wire loads of
 netlist/sienca.sp. Trim code 1000. A record outside CI: the stretch row iip3 (typical, -25 dBm tones) is
 CI's, and nothing here gates a row. Each run is a bench of benches/ by hand (sienca/bench.py): the kit's
@@ -18,20 +18,20 @@ bench's own tone level.
 
 | corner | process, vdd, temp, passives | each tone | IIP3 | IM3 (worse side) |
 |---|---|---|---|---|
-| typical | tt, 1.2 V, 27 C, typ | -25.00 dBm | +4.05 dBm | -59.13 dBc |
-| slow | ss, 1.08 V, -40 C, wcs | -25.00 dBm | +2.81 dBm | -55.68 dBc |
-| fast | ff, 1.32 V, 85 C, bcs | -25.00 dBm | +5.38 dBm | -61.72 dBc |
-| slow_hot | ss, 1.08 V, 85 C, wcs | -25.00 dBm | +4.02 dBm | -59.16 dBc |
+| typical | tt, 1.2 V, 27 C, typ | -25.00 dBm | +4.07 dBm | -58.93 dBc |
+| slow | ss, 1.08 V, -40 C, wcs | -25.00 dBm | +2.70 dBm | -55.52 dBc |
+| fast | ff, 1.32 V, 85 C, bcs | -25.00 dBm | +5.33 dBm | -61.43 dBc |
+| slow_hot | ss, 1.08 V, 85 C, wcs | -25.00 dBm | +4.04 dBm | -59.09 dBc |
 
 The same bench at typical with each tone 10 dB lower (alterparam va, vb) checks that the products are
 third-order (IIP3 the same at both levels):
 
 | corner | each tone | IIP3 | IM3 (worse side) |
 |---|---|---|---|
-| typical | -25.00 dBm | +4.05 dBm | -59.13 dBc |
-| typical | -35.00 dBm | +3.88 dBm | -79.01 dBc |
+| typical | -25.00 dBm | +4.07 dBm | -58.93 dBc |
+| typical | -35.00 dBm | +3.96 dBm | -78.69 dBc |
 
-IIP3 moves -0.17 dB over those 10 dB of tone level.
+IIP3 moves -0.12 dB over those 10 dB of tone level.
 
 ## 2. Input 1 dB compression point
 
@@ -47,32 +47,32 @@ window ending at 60 ns (settling). On a pure cubic with these levels the method 
 
 | figure | typical |
 |---|---|
-| input P1dB | -5.96 dBm |
-| small-signal gain (lowest level; .ac) | 14.163 dB; 14.163 dB |
-| output at P1dB, differential peak | 1.025 V |
-| IIP3 (section 1) - P1dB | 10.01 dB (9.6 dB for a pure cubic) |
+| input P1dB | -6.00 dBm |
+| small-signal gain (lowest level; .ac) | 14.228 dB; 14.228 dB |
+| output at P1dB, differential peak | 1.027 V |
+| IIP3 (section 1) - P1dB | 10.08 dB (9.6 dB for a pure cubic) |
 
 The sweep, level by level (compression against the lowest level; drift: the 100 ns window against the
 60 ns one):
 
 | tone | gain | compression | drift |
 |---|---|---|---|
-| -40 dBm | 14.163 dB | 0.000 dB | +0.000 dB |
-| -30 dBm | 14.163 dB | 0.000 dB | +0.000 dB |
-| -20 dBm | 14.165 dB | -0.002 dB | -0.002 dB |
-| -16 dBm | 14.165 dB | -0.002 dB | -0.004 dB |
-| -14 dBm | 14.158 dB | 0.005 dB | -0.007 dB |
-| -12 dBm | 14.130 dB | 0.033 dB | -0.009 dB |
-| -11 dBm | 14.096 dB | 0.068 dB | -0.011 dB |
-| -10 dBm | 14.033 dB | 0.130 dB | -0.012 dB |
-| -9 dBm | 13.930 dB | 0.233 dB | -0.012 dB |
-| -8 dBm | 13.770 dB | 0.393 dB | -0.011 dB |
-| -7 dBm | 13.529 dB | 0.634 dB | -0.010 dB |
-| -6 dBm | 13.181 dB | 0.982 dB | -0.008 dB |
-| -5 dBm | 12.720 dB | 1.443 dB | -0.005 dB |
-| -4 dBm | 12.159 dB | 2.004 dB | -0.004 dB |
-| -2 dBm | 10.809 dB | 3.354 dB | -0.002 dB |
-| 0 dBm | 9.244 dB | 4.919 dB | -0.003 dB |
+| -40 dBm | 14.228 dB | 0.000 dB | +0.000 dB |
+| -30 dBm | 14.229 dB | 0.000 dB | +0.000 dB |
+| -20 dBm | 14.232 dB | -0.004 dB | -0.002 dB |
+| -16 dBm | 14.233 dB | -0.005 dB | -0.004 dB |
+| -14 dBm | 14.228 dB | 0.000 dB | -0.006 dB |
+| -12 dBm | 14.202 dB | 0.027 dB | -0.009 dB |
+| -11 dBm | 14.166 dB | 0.062 dB | -0.010 dB |
+| -10 dBm | 14.102 dB | 0.126 dB | -0.010 dB |
+| -9 dBm | 13.996 dB | 0.232 dB | -0.011 dB |
+| -8 dBm | 13.831 dB | 0.398 dB | -0.010 dB |
+| -7 dBm | 13.582 dB | 0.646 dB | -0.008 dB |
+| -6 dBm | 13.227 dB | 1.001 dB | -0.006 dB |
+| -5 dBm | 12.758 dB | 1.470 dB | -0.004 dB |
+| -4 dBm | 12.189 dB | 2.039 dB | -0.002 dB |
+| -2 dBm | 10.827 dB | 3.401 dB | -0.001 dB |
+| 0 dBm | 9.256 dB | 4.972 dB | -0.002 dB |
 
 ## 3. What was not run
 

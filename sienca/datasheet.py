@@ -837,7 +837,7 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
           "F_CG = S_M1 |(a5 - a7 b1 G_cs Z_s)/(1 + b1 g1 Z_s)|^2 / (4 k T0 R |A|^2)   (3): nil near x = Z_s G_cs = 1",
           "F_CS = S_M3 |a7|^2 / (4 k T0 R |A|^2)                          (4)",
           "F_L = (4 k T/R_L) / (4 k T0 R |A|^2)        F_LIN = (T/T0) R Re(Y_LIN)",
-          "F_RG: gate-bias resistors and PSP's rg     F_CAS: M5-M8 through 1 - a",
+          "F_RG: gate-bias resistors, PSP's rg and the drawn gate paths     F_CAS: M5-M8 through 1 - a",
           "F = 1 + F_CG + F_CS + F_L + F_RG + F_LIN + F_CAS    Rin = 1/Re(g1 + Y_C) per side",
           "```", ""]
     L += para("""With a5 = a7 = 1, Y_C = Y_LIN = 0 and the drain nets held, these reduce to the paper's equation
@@ -950,7 +950,8 @@ def build(run=RUN, fig_dir=ROOT / "doc", png_prefix="doc/", core_link="sienca_co
         records at fast, 1.32 V, 85 C at the held code, nominal and 20 seeds, mean plus three sigma; the layout
         script reads that record and fails on a wire over its limit (doc/core_currents.md). `make extract` checks
         the extraction's differential pairs (inp/inn, outp/outn, the gate nets, n1 and n3) for symmetry against
-        tolerances set by their cost in NF, gain and S11.""")
+        tolerances that are not yet derived from a stated figure: the core is not mirror-symmetric (n3p's wiring is
+        57 fF over n3n's) and those tolerances cannot fail on it (signoff/pending, layout_core_symmetry).""")
     if png_at:
         if git("status", "--porcelain", "--", CORE_PNG).strip():     # make datasheet renders it first
             raise DatasheetError(f"{CORE_PNG} as {LAYOUT_SCRIPT} draws it now differs from the committed one: "

@@ -81,24 +81,16 @@ def insert(text, schematic_text, coeffs):
     missing = sorted({dev for dev, _ in share.values()} - set(coeffs))
     if missing:
         raise GatePathError(f"no gate path resistance for {missing}")
-    out, inside = [], False
-    for line in devices._lines(text):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1].lower() == devices.CORE:
-            inside = True
-        elif key == ".ends":
-            inside = False
-        elif inside and words[0].upper() in share:
-            name = words[0].upper()
-            dev, k = share[name]
-            r0, tc1, tc2 = coeffs[dev]
-            gate = words[2]
-            words[2] = f"{gate}_rg_{name.lower()}"
-            out.append(f"{PREFIX}{name} {gate} {words[2]} {r0 * k:.6g} tc1={tc1:.6g} tc2={tc2:.6g}")
-            line = " ".join(words)
-        out.append(line)
-    return "\n".join(out) + "\n"
+
+    def edit(words):
+        name = words[0].upper()
+        if name not in share:
+            return [" ".join(words)]
+        dev, k = share[name]
+        r0, tc1, tc2 = coeffs[dev]
+        gate, words[2] = words[2], f"{words[2]}_rg_{name.lower()}"
+        return [f"{PREFIX}{name} {gate} {words[2]} {r0 * k:.6g} tc1={tc1:.6g} tc2={tc2:.6g}", " ".join(words)]
+    return core_edit(text, edit)
 
 
 def strip(text, schematic_text):
@@ -106,6 +98,20 @@ def strip(text, schematic_text):
     groups = devices.group(schematic_text, text)
     back = {m: r for gr in groups.values() for m, r in gr.series.items() if r.name.startswith(PREFIX)}
     drop = {r.name for r in back.values()}
+
+    def edit(words):
+        name = words[0].upper()
+        if name in drop:
+            return []
+        if name in back:
+            words[2] = back[name].nodes[0]
+        return [" ".join(words)]
+    return core_edit(text, edit)
+
+
+def core_edit(text, edit):
+    """The netlist's logical lines, each element line inside .subckt sienca_core replaced by edit(its words), a
+    list of lines (none drops it); every other line kept as it is."""
     out, inside = [], False
     for line in devices._lines(text):
         words = line.split()
@@ -114,11 +120,9 @@ def strip(text, schematic_text):
             inside = True
         elif key == ".ends":
             inside = False
-        elif inside and words[0].upper() in drop:
+        elif inside:
+            out += edit(words)
             continue
-        elif inside and words[0].upper() in back:
-            words[2] = back[words[0].upper()].nodes[0]
-            line = " ".join(words)
         out.append(line)
     return "\n".join(out) + "\n"
 

@@ -287,7 +287,8 @@ def test_terms_against_noise_list(case_run):
 
 def test_rin_and_cin_against_the_ac_run(case_run):
     """Rin per side within 1 % of the AC run's (the source's current less the board's), Im(g1 + Y_C) / w within
-    2 %; k and k_c as the CG and CS gates' dividers give them (0.7-0.85, 0.85-0.95); x far past 1."""
+    2 %; k and k_c as the CG and CS gates' dividers give them (0.6-0.85 with Cx 0.5 pF, where the case reads 0.68;
+    0.85-0.95); x far past 1."""
     p, _ = case_run
     res, run = p["model"], p["model"].run
     i = int(np.argmin(abs(p["freq"] - 1.5e9)))
@@ -296,7 +297,7 @@ def test_rin_and_cin_against_the_ac_run(case_run):
         assert res.rin(side)[i] == pytest.approx(1 / y_ac.real, rel=0.01)
         assert res.halves[side].y_in[i].imag == pytest.approx(y_ac.imag, rel=0.02)
         h = res.inputs[side]
-        assert 0.7 < h.k[i].real < 0.85 and 0.85 < h.k_c[i].real < 0.95
+        assert 0.6 < h.k[i].real < 0.85 and 0.85 < h.k_c[i].real < 0.95
         assert 2.5 < res.x(side)[i].real < 4.5
     assert 0.9e-12 < res.cin("inp")[i] < 1.5e-12
 

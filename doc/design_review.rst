@@ -99,7 +99,7 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - Gate resistance is in no NF figure: the kit's MOS (rfmode 0) has none, a capacitance-only extraction adds none; about 0.4 ohm on M3's gate took the whole margin at fast.
      - high
      - Every finger contacted at both ends, GatPoly gate bars with three rows of contacts and Metal1-3 over them; layout/sienca_core.py solves each device's gate path as a network of the drawn wiring: M3/M4 0.220/0.216 ohm (0.355 in the first drawing), M1/M2 2.42 ohm (4.8). Extraction stays "c": "rc" splits every net into pieces (6,252 resistors, a substrate network at Magic's well figure), the fingers can no longer be merged (R20) and the core's row ran 42 s against 6 s; the solved gate paths are put in series with the gates of the "c" extraction instead (R50).
-     - Since R50 every bench simulates the drawn gate paths in series (`make extract`); `make gate-r` (doc/gate_resistance.md, at dbbe0a9) prints their cost at the held code: 0.044 dB at fast, 0.034 dB at typical. M3/M4's 0.22 ohm misses the drawing's own 0.20 ohm aim: 0.07 um of finger poly past the Activ edge and the bar poly to the contacts are fixed by the kit's rules (pending `gate_r_m3`).
+     - Since R50 every bench simulates the drawn gate paths in series (`make extract`); `make gate-r` (doc/gate_resistance.md, at 0813ac6) prints their cost at the held code: 0.046 dB at fast, 0.035 dB at typical. M3/M4's 0.22 ohm misses the drawing's own 0.20 ohm aim: 0.07 um of finger poly past the Activ edge and the bar poly to the contacts are fixed by the kit's rules (pending `gate_r_m3`).
    * - R14
      - Device probes by instance name vanish with the layout key; the ac bench and trim would fail at every corner.
      - high
@@ -184,7 +184,7 @@ The table below holds every case; a case that waits names the row of signoff/pen
      - R13 said the kit's MOS has no gate resistance. It has one: PSP's rg, 2.28 ohm for M1, 0.179 ohm for M3, 1.93 ohm for M5, 0.358 ohm for M7 at typical, in series with the gate in .ac and with its noise in .noise. It is the silicide-to-poly interface alone: the sg13_lv card (rfmode 0) sets rint = 1.3025e-11 ohm m2 and leaves rshg, rvpoly and rgo at 0, so PSP's RG_p = RSHG (W_f / (3 NGCON) + XGWE) / (NGCON L) + (RINT + RVPOLY) / (W_f L_f) + NF RGO reduces to RINT / (W_f L_f), 25.05 ohm a 4 x 0.13 um finger. The drawn lateral path (finger poly, contacts, vias, metal) is in no kit term; putting it in series counts nothing twice. The earlier text of this case, that the drawn path on top counts the finger poly twice, was untrue (R50).
      - medium
      - `make extract` puts each of M1-M8's drawn gate path resistance in series with its gates in the merged extraction that every bench simulates (sienca/gate_path.py; tc1, tc2 through -40, 27 and 85 C) and fails where one is missing or differs from the layout's; the model puts PSP's rg and the drawn resistor in series (R50).
-     - doc/gate_resistance.md (make gate-r at dbbe0a9, sections 1, 3 and 4); the model bench's rg_m*_ohm and rg_drawn_m*_ohm; tests/test_gate_path.py, tests/test_model.py.
+     - doc/gate_resistance.md (make gate-r at 0813ac6, sections 1, 3 and 4); the model bench's rg_m*_ohm and rg_drawn_m*_ohm; tests/test_gate_path.py, tests/test_model.py.
    * - R31
      - The least mu of the stability row lies at the 20 GHz end of its sweep, still falling (about 0.03 a point) at typical and fast: the true minimum is above the specified range.
      - low

@@ -39,7 +39,7 @@ CORNER ?= typical
 CORE ?= extracted
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-BENCHES := ac stab enable supply off iip3 trim model
+BENCHES := ac stab enable supply off iip3 bias_supply trim model
 
 PYTHON_EXE ?= python3
 

@@ -231,6 +231,20 @@ def _bench_misses(label, f, out, need):
         out.append(f"{label}: power-down current {f['pd_ua']:.3g} uA over {PD_MAX_UA} uA")
 
 
+def _trim_misses(label, p, out, need):
+    """The trim run's figures of a held code against nf, gain, s11, trim_pick and the headroom of M1-M8."""
+    if need("nf_max_db") and p["nf_max_db"] > NF_MAX_DB:
+        out.append(f"{label}: NF {p['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
+    if need("gain_min_db") and p["gain_min_db"] < GAIN_MIN_DB:
+        out.append(f"{label}: gain {p['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
+    if need("s11_max_db") and p["s11_max_db"] > S11_MAX_DB:
+        out.append(f"{label}: S11 {p['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
+    if need("nf_gap_db") and p["nf_gap_db"] > GAP_MAX_DB:
+        out.append(f"{label}: NF {p['nf_gap_db']:.3f} dB above the best code, over {GAP_MAX_DB} dB")
+    if need("headroom") and p["headroom"][0] < HEADROOM_MIN_MV:
+        out.append(f"{label}: {p['headroom'][1]} {p['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
+
+
 def held_misses(result):
     """Misses of the held code: none made (no trim figures), no code qualifies (NoCodeError's reason), or the
     held code's figures against nf, gain, s11, trim_pick, the headroom, startup and pd_current."""
@@ -242,16 +256,7 @@ def held_misses(result):
     out = [] if "code" in p else ["held code: no code"]
     label = f"held {p.get('code', '?')}"
     need = _need(label, p, out)
-    if need("nf_max_db") and p["nf_max_db"] > NF_MAX_DB:
-        out.append(f"{label}: NF {p['nf_max_db']:.3f} dB over {NF_MAX_DB} dB")
-    if need("gain_min_db") and p["gain_min_db"] < GAIN_MIN_DB:
-        out.append(f"{label}: gain {p['gain_min_db']:.2f} dB under {GAIN_MIN_DB} dB")
-    if need("s11_max_db") and p["s11_max_db"] > S11_MAX_DB:
-        out.append(f"{label}: S11 {p['s11_max_db']:.2f} dB over {S11_MAX_DB} dB")
-    if need("nf_gap_db") and p["nf_gap_db"] > GAP_MAX_DB:
-        out.append(f"{label}: NF {p['nf_gap_db']:.3f} dB above the best code, over {GAP_MAX_DB} dB")
-    if need("headroom") and p["headroom"][0] < HEADROOM_MIN_MV:
-        out.append(f"{label}: {p['headroom'][1]} {p['headroom'][0]:.0f} mV over V_DSsat, under {HEADROOM_MIN_MV:.0f} mV")
+    _trim_misses(label, p, out, need)
     need("model_nf_db")
     _bench_misses(label, p, out, need)
     return out
@@ -290,17 +295,8 @@ def seed_misses(s):
     elif "error" in p:
         out.append(f"{label}: held code: {p['error']}")
     else:
-        need = _need(f"{label} held {p.get('code', '?')}", p, out)
-        for key, bad, text in (("nf_max_db", lambda v: v > NF_MAX_DB, "NF {:.3f} dB over " + f"{NF_MAX_DB} dB"),
-                               ("gain_min_db", lambda v: v < GAIN_MIN_DB, "gain {:.2f} dB under " + f"{GAIN_MIN_DB} dB"),
-                               ("s11_max_db", lambda v: v > S11_MAX_DB, "S11 {:.2f} dB over " + f"{S11_MAX_DB} dB"),
-                               ("nf_gap_db", lambda v: v > GAP_MAX_DB, "NF {:.3f} dB above the best code, over "
-                                + f"{GAP_MAX_DB} dB")):
-            if need(key) and bad(p[key]):
-                out.append(f"{label} held {p['code']}: " + text.format(p[key]))
-        if need("headroom") and p["headroom"][0] < HEADROOM_MIN_MV:
-            out.append(f"{label} held {p['code']}: {p['headroom'][1]} {p['headroom'][0]:.0f} mV over V_DSsat, "
-                       f"under {HEADROOM_MIN_MV:.0f} mV")
+        held = f"{label} held {p.get('code', '?')}"
+        _trim_misses(held, p, out, _need(held, p, out))
     return out + ([] if s["errors"] else bias_misses(s, f"{label} bias"))
 
 
